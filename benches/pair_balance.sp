@@ -1,0 +1,100 @@
+* pair_balance.sp: gate and drain capacitance balance of the pair cells
+*------------------------------------------------------------------------------
+
+* Each copy of a cell has one terminal driven with 1 V of AC and every other
+* terminal held at its DC bias, so the AC current gives the total
+* capacitance of that terminal.  PMOS pairs conduct with the source at VDD
+* and the drains at VDD/4, NMOS pairs with the source at VSS and the drains
+* at VDD/2.  Gates sit at VDD/2.
+
+Vsupply  supply  0 {vdd}
+Vmiddle  middle  0 {vdd/2}
+Vlow     low     0 {vdd/4}
+
+* PMOS pairs: GA GB DA DB S VDD VSS
+Vga_pmos_input  ga_pmos_input 0 dc {vdd/2} ac 1
+Vgb_pmos_input  gb_pmos_input 0 dc {vdd/2} ac 1
+Vda_pmos_input  da_pmos_input 0 dc {vdd/4} ac 1
+Vdb_pmos_input  db_pmos_input 0 dc {vdd/4} ac 1
+Xga_pmos_input  ga_pmos_input middle low low supply supply 0 pair_pmos_input
+Xgb_pmos_input  middle gb_pmos_input low low supply supply 0 pair_pmos_input
+Xda_pmos_input  middle middle da_pmos_input low supply supply 0 pair_pmos_input
+Xdb_pmos_input  middle middle low db_pmos_input supply supply 0 pair_pmos_input
+
+Vga_pmos_odd    ga_pmos_odd 0 dc {vdd/2} ac 1
+Vgb_pmos_odd    gb_pmos_odd 0 dc {vdd/2} ac 1
+Vda_pmos_odd    da_pmos_odd 0 dc {vdd/4} ac 1
+Vdb_pmos_odd    db_pmos_odd 0 dc {vdd/4} ac 1
+Xga_pmos_odd    ga_pmos_odd middle low low supply supply 0 pair_pmos_odd
+Xgb_pmos_odd    middle gb_pmos_odd low low supply supply 0 pair_pmos_odd
+Xda_pmos_odd    middle middle da_pmos_odd low supply supply 0 pair_pmos_odd
+Xdb_pmos_odd    middle middle low db_pmos_odd supply supply 0 pair_pmos_odd
+
+Vga_pmos_long   ga_pmos_long 0 dc {vdd/2} ac 1
+Vgb_pmos_long   gb_pmos_long 0 dc {vdd/2} ac 1
+Vda_pmos_long   da_pmos_long 0 dc {vdd/4} ac 1
+Vdb_pmos_long   db_pmos_long 0 dc {vdd/4} ac 1
+Xga_pmos_long   ga_pmos_long middle low low supply supply 0 pair_pmos_long
+Xgb_pmos_long   middle gb_pmos_long low low supply supply 0 pair_pmos_long
+Xda_pmos_long   middle middle da_pmos_long low supply supply 0 pair_pmos_long
+Xdb_pmos_long   middle middle low db_pmos_long supply supply 0 pair_pmos_long
+
+* NMOS pairs: GA GB DA DB S VSS
+Vga_nmos_latch    ga_nmos_latch 0 dc {vdd/2} ac 1
+Vgb_nmos_latch    gb_nmos_latch 0 dc {vdd/2} ac 1
+Vda_nmos_latch    da_nmos_latch 0 dc {vdd/2} ac 1
+Vdb_nmos_latch    db_nmos_latch 0 dc {vdd/2} ac 1
+Xga_nmos_latch    ga_nmos_latch middle middle middle 0 0 pair_nmos_latch
+Xgb_nmos_latch    middle gb_nmos_latch middle middle 0 0 pair_nmos_latch
+Xda_nmos_latch    middle middle da_nmos_latch middle 0 0 pair_nmos_latch
+Xdb_nmos_latch    middle middle middle db_nmos_latch 0 0 pair_nmos_latch
+
+Vga_nmos_min      ga_nmos_min 0 dc {vdd/2} ac 1
+Vgb_nmos_min      gb_nmos_min 0 dc {vdd/2} ac 1
+Vda_nmos_min      da_nmos_min 0 dc {vdd/2} ac 1
+Vdb_nmos_min      db_nmos_min 0 dc {vdd/2} ac 1
+Xga_nmos_min      ga_nmos_min middle middle middle 0 0 pair_nmos_min
+Xgb_nmos_min      middle gb_nmos_min middle middle 0 0 pair_nmos_min
+Xda_nmos_min      middle middle da_nmos_min middle 0 0 pair_nmos_min
+Xdb_nmos_min      middle middle middle db_nmos_min 0 0 pair_nmos_min
+
+Vga_nmos_centroid ga_nmos_centroid 0 dc {vdd/2} ac 1
+Vgb_nmos_centroid gb_nmos_centroid 0 dc {vdd/2} ac 1
+Vda_nmos_centroid da_nmos_centroid 0 dc {vdd/2} ac 1
+Vdb_nmos_centroid db_nmos_centroid 0 dc {vdd/2} ac 1
+Xga_nmos_centroid ga_nmos_centroid middle middle middle 0 0 pair_nmos_centroid
+Xgb_nmos_centroid middle gb_nmos_centroid middle middle 0 0 pair_nmos_centroid
+Xda_nmos_centroid middle middle da_nmos_centroid middle 0 0 pair_nmos_centroid
+Xdb_nmos_centroid middle middle middle db_nmos_centroid 0 0 pair_nmos_centroid
+
+.control
+set num_threads=1
+ac lin 1 1meg 1meg
+let omega = 2*pi*1e6
+let worst = -1
+
+foreach cell pmos_input pmos_odd pmos_long nmos_latch nmos_min nmos_centroid
+  let c_ga = abs(imag(i(vga_$cell)))/omega
+  let c_gb = abs(imag(i(vgb_$cell)))/omega
+  let c_da = abs(imag(i(vda_$cell)))/omega
+  let c_db = abs(imag(i(vdb_$cell)))/omega
+  let gate_pct = 100*abs(c_ga - c_gb)/(0.5*(c_ga + c_gb))
+  let drain_pct = 100*abs(c_da - c_db)/(0.5*(c_da + c_db))
+  let gate_ff = 0.5e15*(c_ga + c_gb)
+  let drain_ff = 0.5e15*(c_da + c_db)
+  echo "gate_{$cell}_ff = $&gate_ff"
+  echo "drain_{$cell}_ff = $&drain_ff"
+  echo "gate_{$cell}_pct = $&gate_pct"
+  echo "drain_{$cell}_pct = $&drain_pct"
+  if gate_pct > worst
+    let worst = gate_pct
+  end
+  if drain_pct > worst
+    let worst = drain_pct
+  end
+end
+
+echo "imbalance_pct = $&worst"
+.endc
+
+.end

@@ -1,0 +1,119 @@
+.. ==========================================================================
+.. design_review.rst
+.. Failing cases of the comparator plan and their coverage
+.. ==========================================================================
+
+===================================
+Clocked Comparator: Design Review
+===================================
+
+--------
+1 Design
+--------
+
+The comparator cuts the limited 10.7 MHz IF of the UHF proximity-link receiver to one bit at 3.84 MHz, behind the 330 Ohm termination of the IF filter. It is a StrongARM latch with a PMOS input pair in IHP SG13G2 at 1.2 V. The integration nodes P and Q are reset to VSS while CLK is low, and an SR latch holds each decision for a full clock period. A 5-bit sign-and-magnitude trim switches MIM capacitance onto P or Q, and a Verilog state machine searches the code while the radio mutes the IF. The layout will be drawn from Magic Tcl primitives (matched pair, current mirror, MIM array and guard ring), which the limiting amplifier of the next release will reuse.
+
+The plan of this design is *Clocked Comparator with Offset Trim, IHP SG13G2: Design Plan*, and every section number below refers to it. Findings R1 to R10 are those of *Design review of the comparator plan*, whose failing cases were worked out by hand calculation and small schematic-level ngspice probes, and their fixes are part of the plan. Cases S1 to S4 come from a second review of the plan, and the rule of each goes into the description of the part that it concerns. No limit was eased for any of them.
+
+----------
+2 Findings
+----------
+
+The findings, their severity, their fixes and the bench or row that will cover each are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 12 27 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Every ``tran`` starts the Verilator model from reset, so the code found by the search is lost before the next transient measures what is left. A sample at +8 mV with a 2 mV LSB then reads 8 mV after trim.
+     - blocks offset_trimmed
+     - Search and residual measurement share one transient. The trip-point searches are made by a co-simulated module that stays in the benches (Section 7.1).
+     - not built yet: the offset bench and the trim bench row search_error_lsb of the trim search work
+   * - R2
+     - The trim step scales with I/gm of the pair, which grows 2.1 times from ss -40 C to ff 125 C (1.75 mV to 3.66 mV for one capacitor). The 1.5 mV to 2.5 mV step window and the 30 mV range row could never pass together, and an LSB sized at tt leaves more than 3 mV after trim at the hot corners.
+     - blocks offset_trimmed and the own trim rows
+     - LSB sized at the hot corners, with the largest local step at or below 2.5 mV at every corner. The window and the fixed range rows are dropped (Section 3.3).
+     - not built yet: the single-bit steps at 7 corners in the sizing study of the comparator schematic work, then step_max_mv, dnl_lsb and offset_trimmed at 7 corners in the trim search work
+   * - R3
+     - With a PMOS StrongARM both outputs sit at VSS during reset, which drives OUT and OUTB high through a NAND SR latch. The decision measurement then fails in one polarity and the state machine reads 1 every time. The latch also gives no OUT edge to time when the previous decision had the same sign.
+     - blocks decision_time and offset_trimmed
+     - NOR SR latch, or an inverter on each output ahead of a NAND latch. Every timed decision follows one of the opposite sign (Sections 3.1 and 7.1).
+     - not built yet: the decision bench of the comparator schematic work (both polarities, hold across reset)
+   * - R4
+     - The falling edge pulls P and Q from VDD to VSS while the pair still conducts. Reset switches on the raw clock kick back 10 mV to 13 mV at ff -40 C and ff 125 C, against 2.4 mV to 2.9 mV from the controlled tail edge.
+     - blocks kickback
+     - The controlled-edge buffer drives both edges, at 1 ns to 2 ns at every corner (Section 3.1).
+     - not built yet: the kickback bench of the comparator schematic work (each edge printed, all corners)
+   * - R5
+     - A code applied on the rising edge reaches the switches 1 ns to 2 ns later, after the decision, so each decision reflects the previous code. From +9 mV with a 2 mV LSB the search stops at code 8 with -7 mV remaining.
+     - blocks offset_trimmed
+     - The state machine reads the decision and applies the next code on the falling edge, while P and Q are in reset (Section 3.4).
+     - not built yet: an Icarus test with a comparator model that sees only the code present at the rising edge, and search_error_lsb of the trim bench, both in the trim search work
+   * - R6
+     - The kit adds a 2 nm length and a 4 nm width error to every device regardless of area. For a 4 um by 0.13 um PMOS pair this term alone is about 7 mV sigma at ff 125 C, and 200 seeds of the pair alone gave 11.35 mV at that corner.
+     - blocks offset_sigma at ff_hot
+     - At least four separately drawn fingers on each side. A 0.3 um pair also works but raised the kickback to 5.6 mV at ff -40 C. The offset is budgeted per corner (Sections 3.1 and 4).
+     - not built yet: the pair mismatch bench against a hand calculation with the length term, in the mirror and MIM array work, then offset_sigma at ff_hot in the comparator schematic work
+   * - R7
+     - A single MIM unit as LSB needs nodes of about 68 fF once sized for the hot corners, which extrapolates to a 5.2 ns decision at ss -40 C before extraction.
+     - blocks decision_time
+     - Single-unit LSB dropped. The series-pair LSB on 30 fF to 36 fF nodes is kept (Section 3.3).
+     - not built yet: decision_time at ss_cold from the decision bench of the comparator schematic work
+   * - R8
+     - The CI budget took 6 s per mismatch run, but one schematic decision costs 0.5 s. At 33 decisions a run the 280 runs take 82 CPU minutes, the all-code trim bench 22 and faults aimed at the mismatch rows 44, more than 160 in all.
+     - CI over 60 minutes on 2 cores
+     - Budget set per decision (0.3 CPU s on the extracted netlist, 30 decisions a sample), trim bench on single-bit codes, faults aimed at the trim rows, capacitance-only extraction as fallback (Section 8).
+     - The first point of the budget is the CPU time of ``signoff run signoff/primitives.toml``, which the foundation work records in doc/primitives.md. Not built yet: the CPU time per decision and of one whole run on 2 cores, in the trim search work
+   * - R9
+     - A systematic-offset row on the mean of 40 samples has a standard error near 1 mV, so a design with no asymmetry exceeds 1 mV with a probability of 0.29, and the seed fixes the outcome.
+     - fails CI by chance
+     - Systematic offset taken from the nominal extracted netlist without mismatch (Section 7.1).
+     - not built yet: the row systematic_offset at 7 corners from the offset bench of the trim search work
+   * - R10
+     - An off trim switch leaks about 1.3 nA at ff 125 C, which moves its floating plate within one clock period. Off units are then partly on and the step depends on leakage.
+     - blocks offset_trimmed at ff_hot
+     - Off state defined by the design, and the step measured at ff 125 C (Section 3.3).
+     - not built yet: the step at ff_hot in the sizing study of the comparator schematic work, then the trim bench at ff_hot in the trim search work
+   * - S1
+     - The decision time is measured at code zero only. Magnitude 15 adds about 16.5 fF to one 36 fF node at ss -40 C, both nodes then charge about 23 % slower, and a design at 4.5 ns at code zero takes about 5.2 ns at code 15.
+     - blocks decision_time
+     - Decision bench at code zero and at magnitude 15 of both signs, each at its own trip point, with the slowest printed.
+     - not built yet: the decision bench of the comparator schematic work. The rule goes into the description of the part, and the case stands on signoff/pending
+   * - S2
+     - One noisy decision per step. At ff 125 C with a 2.5 mV step and 0.4 mV noise sigma, the last bit flips with a probability of about 7 % when the right code leaves +0.6 mV, and the search ends at 3.1 mV. About 1 % of calibrations at that corner end outside +-3 mV, which the noiseless offset bench cannot show.
+     - blocks offset_trimmed
+     - Default of 15 decisions per step with a majority vote. The noiseless offset bench may set 1.
+     - not built yet: the decision count of rtl/trim_search.v and its Icarus tests, in the trim search work. The rule goes into the description of the part, and the case stands on signoff/pending
+   * - S3
+     - The correction of a held code follows I/gm (about 1.7 times from -40 C to 125 C in weak inversion) while threshold mismatch does not. An offset of 15 mV trimmed at 125 C leaves about 6 mV at -40 C.
+     - blocks offset_trimmed
+     - Offset measured with a code held from another temperature. The datasheet states the temperature change after which the radio must mute the IF and search again.
+     - not built yet: the offset bench of the trim search work, and the datasheet of the hand-over work. The rule goes into the description of the part, and the case stands on signoff/pending
+   * - S4
+     - Steps computed from single-bit weights are wrong at the carries, because each step scales with added capacitance over node capacitance and weights do not add. A perfect array with a 36 fF node, a 1.1 fF LSB and a 2.5 mV first step shows -0.54 LSB of DNL from 7 to 8, while 0.6 fF of wiring on bit 3 hides a true step of 3.2 mV.
+     - blocks trim_step_max and trim_dnl
+     - Codes 3 and 7 of each sign measured as well, and the steps 3 to 4 and 7 to 8 taken directly.
+     - not built yet: the trim bench of the trim search work. The rule goes into the description of the part, and the case stands on signoff/pending
+
+------------
+3 Work items
+------------
+
+Only the foundation is being built now. It contains the repository, the Makefile and CI, the matched-pair and guard-ring Magic Tcl generators, the pair cells signed off alone in signoff/primitives.toml, and a capacitance-balance bench of the pair. No comparator schematic, comparator bench, trim state machine, co-simulation or layout exists yet, so every finding above is still open. The work items are built in the following order.
+
+======================  ========================================================================================
+Work item               Contents
+======================  ========================================================================================
+foundation              repository, Makefile, CI, pair and guard-ring generators, pair balance bench
+mirror and MIM array    mirror and MIM array generators, guard-ring check, pair mismatch bench
+comparator schematic    schematic, sizing study over 7 corners, decision, current, kickback and offset benches
+trim search             rtl/trim_search.v, Icarus tests, co-simulated offset and trim benches, faults
+comparator layout       layout, extraction and full signoff
+hand-over               LEF, behavioural model, datasheet
+======================  ========================================================================================

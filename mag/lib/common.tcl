@@ -1,0 +1,229 @@
+#------------------------------------------------------------------------------
+# common.tcl: shared drawing helpers for the layout primitives
+#------------------------------------------------------------------------------
+
+namespace eval reach {
+    variable grid     5
+    variable devices  [dict create]
+}
+
+# Geometry is kept in integer nanometres and handed to Magic in microns.
+proc reach::um {nm} {
+    return [format %.3f [expr {$nm / 1000.0}]]
+}
+
+proc reach::nm {um} {
+    return [expr {int(round($um * 1000.0))}]
+}
+
+proc reach::at {x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+}
+
+proc reach::draw {layer x1 y1 x2 y2} {
+    reach::at $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Via footprints of 0.2 um square, as Magic draws a single cut
+proc reach::via {layer cx cy} {
+    reach::draw $layer [expr {$cx - 100}] [expr {$cy - 100}] \
+        [expr {$cx + 100}] [expr {$cy + 100}]
+}
+
+proc reach::pin {name layer x1 y1 x2 y2} {
+    reach::at $x1 $y1 $x2 $y2
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+proc reach::fail {who message} {
+    error "$who: $message"
+}
+
+# Parameters
+proc reach::options {who defaults arguments} {
+    if {[llength $arguments] % 2} {
+        reach::fail $who "parameters must come as name value pairs"
+    }
+    set result $defaults
+    foreach {key value} $arguments {
+        if {![dict exists $defaults $key]} {
+            reach::fail $who "unknown parameter '$key' (known: [dict keys $defaults])"
+        }
+        dict set result $key $value
+    }
+    return $result
+}
+
+proc reach::number {who name value minimum maximum} {
+    if {![string is double -strict $value]} {
+        reach::fail $who "$name '$value' is not a number"
+    }
+    if {$value < $minimum - 1e-9} {
+        reach::fail $who "$name $value um is under the minimum of $minimum um"
+    }
+    if {$value > $maximum + 1e-9} {
+        reach::fail $who "$name $value um is over the maximum of $maximum um"
+    }
+    variable grid
+    if {[reach::nm $value] % $grid || abs([reach::nm $value] - $value * 1000.0) > 1e-3} {
+        reach::fail $who "$name $value um is off the ${grid} nm grid"
+    }
+}
+
+proc reach::integer {who name value minimum maximum} {
+    if {![string is integer -strict $value]} {
+        reach::fail $who "$name '$value' is not a whole number"
+    }
+    if {$value < $minimum || $value > $maximum} {
+        reach::fail $who "$name $value is outside $minimum to $maximum"
+    }
+}
+
+proc reach::choice {who name value allowed} {
+    if {$value ni $allowed} {
+        reach::fail $who "$name '$value' is not one of: [join $allowed {, }]"
+    }
+}
+
+#------------------------------------------------------------------------------
+# Kit devices
+#------------------------------------------------------------------------------
+
+# One finger of sg13_lv_nmos or sg13_lv_pmos from the kit generator, with
+# the gate contact above (top), below (bottom) or on both sides (both).  Two contact
+# columns widen the source and drain so that every gate can carry its own
+# via next to the Metal2 of the diffusion strips.
+proc reach::device {type width length contact} {
+    variable devices
+    set key [list $type $width $length $contact]
+    if {[dict exists $devices $key]} {
+        return [dict get $devices $key]
+    }
+
+    set parent [cellname list self]
+    set generator sg13_lv_$type
+    set parameters [dict merge [sg13g2::${generator}_defaults] [list \
+        w $width l $length nf 1 m 1 guard 0 full_metal 1 ccols 2 \
+        viasrc 0 viadrn 0 viagate 0 doports 0 \
+        topc [expr {$contact ne "bottom"}] botc [expr {$contact ne "top"}]]]
+    box values 0 0 0 0
+    set probe reach_probe_[dict size $devices]
+    magic::gencell sg13g2::$generator $probe {*}$parameters
+    set def [instance list celldef $probe]
+    select cell $probe
+    delete
+    select clear
+
+    # measure the drawn finger in its own coordinates
+    load $def
+    select top cell
+    set cell [lmap v [box values] {reach::nm $v}]
+    set info [dict create def $def cell $cell]
+    set d [string index $type 0]
+    foreach {name layers} [list gate $type diffusion "${d}diff,${d}diffc" \
+            contacts ${d}diffc polycont polycont] {
+        select top cell
+        select area $layers
+        dict set info $name [lmap v [select bbox] {reach::nm $v}]
+        select clear
+    }
+    load $parent
+    select top cell
+    select clear
+
+    lassign [dict get $info gate] gx1 gy1 gx2 gy2
+    lassign [dict get $info diffusion] dx1 dy1 dx2 dy2
+    lassign [dict get $info contacts] cx1 cy1 cx2 cy2
+    dict set info gate_x     [expr {($gx1 + $gx2) / 2}]
+    dict set info centre_y   [expr {($dy1 + $dy2) / 2}]
+    dict set info half_width [expr {($dx2 - $dx1) / 2}]
+    dict set info half_height [expr {($dy2 - $dy1) / 2}]
+    dict set info contact_y  [list [expr {$cy1 - ($dy1 + $dy2) / 2}] [expr {$cy2 - ($dy1 + $dy2) / 2}]]
+    # contact columns are 0.5 um wide, so the shared-diffusion pitch is
+    # twice the gate-to-contact-centre distance
+    dict set info pitch [expr {$cx2 - $cx1 - 500}]
+    dict set devices $key $info
+    return $info
+}
+
+# Place a finger with its gate centre at x and its diffusion centre at y.
+proc reach::place {info x y} {
+    lassign [dict get $info cell] cx1 cy1
+    set llx [expr {$x - [dict get $info gate_x] + $cx1}]
+    set lly [expr {$y - [dict get $info centre_y] + $cy1}]
+    box values [um $llx] [um $lly] [um $llx] [um $lly]
+    getcell [dict get $info def]
+    select clear
+}
+
+#------------------------------------------------------------------------------
+# Schematic sizes
+#------------------------------------------------------------------------------
+
+proc reach::spice_value {text} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6}
+    if {[regexp -nocase {^([-+0-9.eE]+)(meg|[fpnumk])?$} $text -> mantissa suffix]} {
+        if {$suffix eq ""} { return [expr {double($mantissa)}] }
+        return [expr {$mantissa * [dict get $scale [string tolower $suffix]]}]
+    }
+    error "spice: cannot read the value '$text'"
+}
+
+# Devices of one subcircuit: a list of dicts with name, nodes, model and
+# the numeric parameters (w and l in microns).
+proc reach::schematic {path cell} {
+    if {![file readable $path]} {
+        error "spice: cannot read $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n\+} $text { } text
+
+    set inside 0
+    set found 0
+    set result {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $cell}]
+            if {$inside} { set found 1 }
+            continue
+        }
+        if {$first eq ".ends"} { set inside 0; continue }
+        if {!$inside || ![string match -nocase x* $first]} continue
+
+        set nodes {}
+        set params [dict create]
+        set model ""
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
+                dict set params [string tolower $key] [spice_value $value]
+            } elseif {[dict size $params] == 0} {
+                lappend nodes $word
+            } else {
+                error "spice: cannot read '$word' in $path"
+            }
+        }
+        set model [lindex $nodes end]
+        set nodes [lrange $nodes 0 end-1]
+        foreach size {w l} {
+            if {[dict exists $params $size]} {
+                dict set params $size [expr {[dict get $params $size] * 1e6}]
+            }
+        }
+        lappend result [dict create name [lindex $words 0] nodes $nodes \
+            model $model params $params]
+    }
+    if {!$found} {
+        error "spice: no subcircuit $cell in $path"
+    }
+    return $result
+}

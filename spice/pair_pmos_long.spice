@@ -1,0 +1,14 @@
+*------------------------------------------------------------------------------
+* pair_pmos_long.spice: long PMOS pair, four fingers a side
+*------------------------------------------------------------------------------
+
+.subckt pair_pmos_long GA GB DA DB S VDD VSS
+XMA1 DA GA S VDD sg13_lv_pmos w=0.5u l=1u ng=1 m=1
+XMA2 DA GA S VDD sg13_lv_pmos w=0.5u l=1u ng=1 m=1
+XMA3 DA GA S VDD sg13_lv_pmos w=0.5u l=1u ng=1 m=1
+XMA4 DA GA S VDD sg13_lv_pmos w=0.5u l=1u ng=1 m=1
+XMB1 DB GB S VDD sg13_lv_pmos w=0.5u l=1u ng=1 m=1
+XMB2 DB GB S VDD sg13_lv_pmos w=0.5u l=1u ng=1 m=1
+XMB3 DB GB S VDD sg13_lv_pmos w=0.5u l=1u ng=1 m=1
+XMB4 DB GB S VDD sg13_lv_pmos w=0.5u l=1u ng=1 m=1
+.ends

@@ -1,0 +1,102 @@
+#------------------------------------------------------------------------------
+# run.tcl: own tests, sign-off runs and the closing count
+#------------------------------------------------------------------------------
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+
+# Each test prints one line a case: pass, fail or miss (a listed weakness).
+set tests {
+    pair_parameters  {magic tests/generators/pair_parameters.tcl}
+    ring_parameters  {magic tests/generators/ring_parameters.tcl}
+    pair_fingers     {tclsh tests/generators/pair_fingers.tcl}
+    schematic        {tclsh tests/generators/schematic.tcl}
+    balance          {tclsh tests/benches/balance.tcl}
+}
+
+set passed 0
+set failed 0
+set misses {}
+file mkdir build/tests
+
+proc command_line {words} {
+    if {[lindex $words 0] ne "magic"} {
+        return $words
+    }
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    return [list magic -dnull -noconsole -rcfile \
+        $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc {*}[lrange $words 1 end]]
+}
+
+proc failure {text} {
+    incr ::failed
+    puts "FAIL  $text"
+}
+
+#------------------------------------------------------------------------------
+# Own tests
+#------------------------------------------------------------------------------
+
+foreach {name words} $tests {
+    set log build/tests/$name.txt
+    set status [catch {exec {*}[command_line $words] </dev/null >$log 2>@1} message]
+    if {$status && ![file exists $log]} {
+        failure "$name: could not run: $message"
+        continue
+    }
+    set handle [open $log]
+    set lines [split [read $handle] \n]
+    close $handle
+
+    set cases 0
+    foreach line $lines {
+        if {![regexp {^(pass|fail|miss): ([^:]+)(?:: (.*))?$} $line -> verdict case detail]} continue
+        incr cases
+        switch $verdict {
+            pass { incr passed }
+            fail { failure "$name/$case: $detail" }
+            miss { lappend misses "$name/$case: $detail" }
+        }
+    }
+    if {$status} {
+        failure "$name: ended with an error ([string trim $message]); see $log"
+    } elseif {$cases == 0} {
+        failure "$name: printed no case; see $log"
+    } else {
+        puts "ran   $name: $cases cases"
+    }
+}
+
+#------------------------------------------------------------------------------
+# Sign-off
+#------------------------------------------------------------------------------
+
+foreach config $argv {
+    puts "\n== signoff run $config"
+    set status [catch {exec signoff run $config </dev/null 2>@1} output]
+    puts $output
+    set last [lindex [split [string trim $output] \n] end]
+    if {$status == 0 && [regexp {^SIGNOFF (PASS|OPEN) } $last]} {
+        incr passed
+    } else {
+        failure "signoff run $config: $last"
+    }
+}
+
+puts "\n== signoff/pending"
+if {[catch {open signoff/pending} handle]} {
+    failure "signoff/pending cannot be read"
+} else {
+    puts [string trimright [read $handle]]
+    close $handle
+}
+
+if {[llength $misses]} {
+    puts "\n== listed misses (counted in neither column)"
+    foreach miss $misses { puts "miss  $miss" }
+}
+
+puts "\n$passed passed, $failed failed"
+exit [expr {$failed > 0}]
