@@ -59,7 +59,7 @@ The findings, their severity, their fixes and the bench or row that will cover e
      - The kit adds a 2 nm length and a 4 nm width error to every device regardless of area. For a 4 um by 0.13 um PMOS pair this term alone is about 7 mV sigma at ff 125 C, and 200 seeds of the pair alone gave 11.35 mV at that corner.
      - blocks offset_sigma at ff_hot
      - At least four separately drawn fingers on each side. A 0.3 um pair also works but raised the kickback to 5.6 mV at ff -40 C. The offset is budgeted per corner (Sections 3.1 and 4).
-     - not built yet: the pair mismatch bench against a hand calculation with the length term, in the mirror and MIM array work, then offset_sigma at ff_hot in the comparator schematic work
+     - In part: pair_pmos_input draws each side as four fingers that stay separate devices in the extracted netlist (its LVS in ``signoff run signoff/primitives.toml``). Not built yet: the pair mismatch bench against a hand calculation with the length term, in the mirror and MIM array work, then offset_sigma at ff_hot in the comparator schematic work
    * - R7
      - A single MIM unit as LSB needs nodes of about 68 fF once sized for the hot corners, which extrapolates to a 5.2 ns decision at ss -40 C before extraction.
      - blocks decision_time
@@ -69,7 +69,7 @@ The findings, their severity, their fixes and the bench or row that will cover e
      - The CI budget took 6 s per mismatch run, but one schematic decision costs 0.5 s. At 33 decisions a run the 280 runs take 82 CPU minutes, the all-code trim bench 22 and faults aimed at the mismatch rows 44, more than 160 in all.
      - CI over 60 minutes on 2 cores
      - Budget set per decision (0.3 CPU s on the extracted netlist, 30 decisions a sample), trim bench on single-bit codes, faults aimed at the trim rows, capacitance-only extraction as fallback (Section 8).
-     - The first point of the budget is the CPU time of ``signoff run signoff/primitives.toml``, which the foundation work records in doc/primitives.md. Not built yet: the CPU time per decision and of one whole run on 2 cores, in the trim search work
+     - The first point of the budget is the CPU time of ``signoff run signoff/primitives.toml``, 41 CPU seconds on 8 cores, recorded with its commit in the primitive guide (Section 6). Not built yet: the CPU time per decision and of one whole run on 2 cores, in the trim search work
    * - R9
      - A systematic-offset row on the mean of 40 samples has a standard error near 1 mV, so a design with no asymmetry exceeds 1 mV with a probability of 0.29, and the seed fixes the outcome.
      - fails CI by chance
@@ -105,7 +105,7 @@ The findings, their severity, their fixes and the bench or row that will cover e
 3 Work items
 ------------
 
-Only the foundation is being built now. It contains the repository, the Makefile and CI, the matched-pair and guard-ring Magic Tcl generators, the pair cells signed off alone in signoff/primitives.toml, and a capacitance-balance bench of the pair. No comparator schematic, comparator bench, trim state machine, co-simulation or layout exists yet, so every finding above is still open. The work items are built in the following order.
+The foundation is built. It contains the repository, the Makefile and CI, the matched-pair and guard-ring Magic Tcl generators, the pair cells signed off alone in signoff/primitives.toml, and a capacitance-balance bench of the pair. No comparator schematic, comparator bench, trim state machine, co-simulation or layout exists yet, so every finding above is still open, except for the part of R6 noted in its row. The work items are built in the following order.
 
 ======================  ========================================================================================
 Work item               Contents

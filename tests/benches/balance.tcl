@@ -95,6 +95,12 @@ foreach line [split [read_file [file join $root tests cases balance.txt]] \n] {
             }
             set worst [expr {max($worst, $expected)}]
         }
+        foreach part {gate drain} mean [list [expr {($ga + $gb) / 2.0}] [expr {($da + $db) / 2.0}]] {
+            set key ${part}_${short}_ff
+            if {![dict exists $figures $key] || ![near [dict get $figures $key] $mean]} {
+                lappend problems "$key is not the mean $mean fF of the stand-in"
+            }
+        }
     }
     if {![dict exists $figures imbalance_pct]} {
         lappend problems "no imbalance_pct"
