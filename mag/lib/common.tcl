@@ -58,12 +58,12 @@ proc reach::options {who defaults arguments} {
     return $result
 }
 
-proc reach::number {who name value minimum maximum} {
-    if {![string is double -strict $value]} {
+proc reach::number {who name value minimum maximum {floor "the minimum"}} {
+    if {![string is double -strict $value] || $value != $value} {
         reach::fail $who "$name '$value' is not a number"
     }
     if {$value < $minimum - 1e-9} {
-        reach::fail $who "$name $value um is under the minimum of $minimum um"
+        reach::fail $who "$name $value um is under $floor of $minimum um"
     }
     if {$value > $maximum + 1e-9} {
         reach::fail $who "$name $value um is over the maximum of $maximum um"

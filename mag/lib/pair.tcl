@@ -74,11 +74,11 @@ proc reach::pair_check {p} {
     set who pair
     reach::choice  $who type     [dict get $p type]    {nmos pmos}
     reach::choice  $who pattern  [dict get $p pattern] {interdigitated commoncentroid}
-    reach::number  $who width    [dict get $p width]   0.15 20.0
+    reach::number  $who width    [dict get $p width]   0.15 20.0 "the kit minimum"
     if {[dict get $p width] < 0.3 - 1e-9} {
         reach::fail $who "width [dict get $p width] um is under 0.3 um, the narrowest finger drawn here without a dogbone contact"
     }
-    reach::number  $who length   [dict get $p length]  0.13 10.0
+    reach::number  $who length   [dict get $p length]  0.13 10.0 "the kit minimum"
     reach::integer $who fingers  [dict get $p fingers] 1 32
     reach::integer $who dummies  [dict get $p dummies] 1 4
     if {[dict get $p pattern] eq "interdigitated" && [dict get $p fingers] % 2} {
@@ -86,6 +86,9 @@ proc reach::pair_check {p} {
     }
     if {[llength [dict get $p origin]] != 2} {
         reach::fail $who "origin must be an x y pair in um"
+    }
+    foreach value [dict get $p origin] {
+        reach::number $who origin $value -10000.0 10000.0
     }
 }
 

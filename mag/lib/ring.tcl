@@ -15,9 +15,10 @@ proc reach::ring_check {p} {
         if {![string is double -strict $value]} {
             reach::fail $who "inner box value '$value' is not a number"
         }
+        reach::number $who "inner box value" $value -10000.0 10000.0
     }
     lassign $inner x1 y1 x2 y2
-    if {$x2 - $x1 < 0.3 || $y2 - $y1 < 0.3} {
+    if {$x2 - $x1 < 0.3 - 1e-9 || $y2 - $y1 < 0.3 - 1e-9} {
         reach::fail $who "inner box $inner is under 0.3 um on a side"
     }
     set need [expr {0.14 + 0.16 * [dict get $p rows] + 0.18 * ([dict get $p rows] - 1)}]

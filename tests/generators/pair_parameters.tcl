@@ -1,0 +1,164 @@
+#------------------------------------------------------------------------------
+# pair_parameters.tcl: parameter checks of the matched pair generator
+#------------------------------------------------------------------------------
+
+# A known weakness turns its failure into a listed miss.
+proc verdict {name problem {known ""}} {
+    if {$problem eq ""} {
+        puts "pass: $name"
+    } elseif {$known ne ""} {
+        puts "miss: $name: $known"
+    } else {
+        puts "fail: $name: $problem"
+    }
+}
+
+#------------------------------------------------------------------------------
+# Returned terminals
+#------------------------------------------------------------------------------
+
+proc shape_problem {net shape outline} {
+    if {[llength $shape] != 5} {
+        return "$net shape {$shape} is not layer x1 y1 x2 y2"
+    }
+    lassign $shape layer x1 y1 x2 y2
+    foreach value [list $x1 $y1 $x2 $y2] {
+        if {![string is double -strict $value]} {
+            return "$net shape {$shape} holds '$value'"
+        }
+    }
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        return "$net shape {$shape} is empty"
+    }
+    lassign $outline ox1 oy1 ox2 oy2
+    if {$x1 < $ox1 - 1e-6 || $y1 < $oy1 - 1e-6 || $x2 > $ox2 + 1e-6 || $y2 > $oy2 + 1e-6} {
+        return "$net shape {$shape} leaves the outline {$outline}"
+    }
+    return ""
+}
+
+proc pair_problem {result} {
+    if {[catch {dict size $result}]} {
+        return "result '$result' is not a dict"
+    }
+    foreach key {outline ga gb da db s} {
+        if {![dict exists $result $key]} {
+            return "no $key in the result"
+        }
+    }
+    set outline [dict get $result outline]
+    if {[llength $outline] != 4} {
+        return "outline {$outline} is not a box"
+    }
+    foreach net {ga gb da db s} {
+        set shapes [dict get $result $net]
+        if {![llength $shapes]} {
+            return "$net has no shapes"
+        }
+        foreach shape $shapes {
+            set problem [shape_problem $net $shape $outline]
+            if {$problem ne ""} {
+                return $problem
+            }
+        }
+    }
+
+    # both halves wired alike
+    foreach {one other} {ga gb da db} {
+        set first  [dict get $result $one]
+        set second [dict get $result $other]
+        if {[llength $first] != [llength $second]} {
+            return "$one has [llength $first] shapes and $other [llength $second]"
+        }
+        foreach a $first b $second {
+            lassign $a layer_a x1_a -> x2_a
+            lassign $b layer_b x1_b -> x2_b
+            if {$layer_a ne $layer_b} {
+                return "$one on $layer_a against $other on $layer_b"
+            }
+            if {abs(($x2_a - $x1_a) - ($x2_b - $x1_b)) > 1e-6} {
+                return "$one shape {$a} and $other shape {$b} differ in length"
+            }
+        }
+    }
+    return ""
+}
+
+#------------------------------------------------------------------------------
+# Case kinds
+#------------------------------------------------------------------------------
+
+# Every case draws into a cell of its own, so a wrongly accepted pair
+# cannot land on the shapes of the next one.
+proc refused {name words parameters {known ""}} {
+    load scratch_pair_$name -silent
+    if {![catch {reach::pair {*}$parameters} message]} {
+        verdict $name "accepted {$parameters}" $known
+    } elseif {![string match "pair: *" $message] || [string first $words $message] < 0} {
+        verdict $name "message '$message' lacks 'pair: ...$words'" $known
+    } else {
+        verdict $name "" $known
+    }
+}
+
+proc accepted {name parameters} {
+    load scratch_pair_$name -silent
+    if {[catch {reach::pair {*}$parameters} result]} {
+        verdict $name "refused {$parameters}: $result"
+    } else {
+        verdict $name [pair_problem $result]
+    }
+}
+
+#------------------------------------------------------------------------------
+# Cases
+#------------------------------------------------------------------------------
+
+set status [catch {
+    source [file join [file dirname [info script]] .. .. mag lib cells.tcl]
+    load scratch_pair -silent
+
+    foreach {name words parameters} {
+        unknown_parameter           "unknown parameter 'colour'"                     {colour red}
+        odd_arguments               "name value pairs"                               {type nmos width}
+        type_jfet                   "type 'jfet' is not one of"                      {type jfet}
+        width_kit_minimum           "width 0.1 um is under the kit minimum of 0.15 um"   {width 0.1}
+        width_under_generator       "under 0.3 um, the narrowest finger"             {width 0.295}
+        width_off_grid              "width 0.3025 um is off the 5 nm grid"           {width 0.3025}
+        width_not_number            "width 'wide' is not a number"                   {width wide}
+        width_over_maximum          "over the maximum of 20.0 um"                    {width 20.005}
+        length_under_minimum        "under the kit minimum of 0.13 um"                   {length 0.125}
+        length_over_maximum         "over the maximum of 10.0 um"                    {length 10.005}
+        fingers_odd_interdigitated  "needs an even number of fingers"                {fingers 3 pattern interdigitated}
+        fingers_zero                "fingers 0 is outside 1 to 32"                   {fingers 0}
+        fingers_over_maximum        "fingers 33 is outside 1 to 32"                  {fingers 33}
+        fingers_fraction            "fingers '2.5' is not a whole number"            {fingers 2.5}
+        pattern_spiral              "pattern 'spiral' is not one of"                 {pattern spiral}
+        dummies_zero                "dummies 0 is outside 1 to 4"                    {dummies 0}
+        dummies_over_maximum        "dummies 5 is outside 1 to 4"                    {dummies 5}
+        origin_single               "origin must be an x y pair"                     {origin 1}
+    } {
+        refused $name $words $parameters
+    }
+
+    # The origin is only counted, never read as numbers, so a word in it
+    # reaches reach::nm and fails there without the pair prefix.
+    refused origin_not_number "pair: origin 'left' is not a number" {origin {left 0}}
+
+    foreach {name parameters} {
+        width_generator_minimum {width 0.3}
+        length_minimum          {width 0.3 length 0.13}
+        fingers_odd_centroid    {width 0.3 fingers 3 pattern commoncentroid}
+        dummies_four            {width 0.3 dummies 4}
+        nmos_centroid           {width 0.5 fingers 2 pattern commoncentroid}
+        pmos_interdigitated     {type pmos width 1 fingers 4}
+        pmos_origin             {type pmos width 0.5 fingers 2 origin {2 -3}}
+    } {
+        accepted $name $parameters
+    }
+} message]
+if {$status} {
+    puts stderr "error: $message"
+    exit 1
+}
+exit 0
