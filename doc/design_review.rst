@@ -69,7 +69,7 @@ The findings, their severity, their fixes and the bench or row that will cover e
      - The CI budget took 6 s per mismatch run, but one schematic decision costs 0.5 s. At 33 decisions a run the 280 runs take 82 CPU minutes, the all-code trim bench 22 and faults aimed at the mismatch rows 44, more than 160 in all.
      - CI over 60 minutes on 2 cores
      - Budget set per decision (0.3 CPU s on the extracted netlist, 30 decisions a sample), trim bench on single-bit codes, faults aimed at the trim rows, capacitance-only extraction as fallback (Section 8).
-     - The first point of the budget is the CPU time of ``signoff run signoff/primitives.toml``, 41 CPU seconds on 8 cores, recorded with its commit in the primitive guide (Section 6). Not built yet: the CPU time per decision and of one whole run on 2 cores, in the trim search work
+     - The first point of the budget is the CPU time of ``signoff run signoff/primitives.toml``, 42 CPU seconds on 8 cores, recorded with its commit in the primitive guide (Section 6). Not built yet: the CPU time per decision and of one whole run on 2 cores, in the trim search work
    * - R9
      - A systematic-offset row on the mean of 40 samples has a standard error near 1 mV, so a design with no asymmetry exceeds 1 mV with a probability of 0.29, and the seed fixes the outcome.
      - fails CI by chance
