@@ -2,13 +2,7 @@
 # pair_fingers.tcl: finger order and diffusion sharing of pairs
 #------------------------------------------------------------------------------
 
-proc verdict {name problem} {
-    if {$problem eq ""} {
-        puts "pass: $name"
-    } else {
-        puts "fail: $name: $problem"
-    }
-}
+source [file join [file dirname [info script]] verdict.tcl]
 
 #------------------------------------------------------------------------------
 # Checks of one row

@@ -2,16 +2,7 @@
 # pair_parameters.tcl: parameter checks of the matched pair generator
 #------------------------------------------------------------------------------
 
-# A known weakness turns its failure into a listed miss.
-proc verdict {name problem {known ""}} {
-    if {$problem eq ""} {
-        puts "pass: $name"
-    } elseif {$known ne ""} {
-        puts "miss: $name: $known"
-    } else {
-        puts "fail: $name: $problem"
-    }
-}
+source [file join [file dirname [info script]] verdict.tcl]
 
 #------------------------------------------------------------------------------
 # Returned terminals
@@ -92,13 +83,7 @@ proc pair_problem {result} {
 # cannot land on the shapes of the next one.
 proc refused {name words parameters {known ""}} {
     load scratch_pair_$name -silent
-    if {![catch {reach::pair {*}$parameters} message]} {
-        verdict $name "accepted {$parameters}" $known
-    } elseif {![string match "pair: *" $message] || [string first $words $message] < 0} {
-        verdict $name "message '$message' lacks 'pair: ...$words'" $known
-    } else {
-        verdict $name "" $known
-    }
+    refusal $name pair $words [list reach::pair {*}$parameters] $known
 }
 
 proc accepted {name parameters} {

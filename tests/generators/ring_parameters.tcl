@@ -2,16 +2,7 @@
 # ring_parameters.tcl: parameter checks and frame of the guard ring
 #------------------------------------------------------------------------------
 
-# A known weakness turns its failure into a listed miss.
-proc verdict {name problem {known ""}} {
-    if {$problem eq ""} {
-        puts "pass: $name"
-    } elseif {$known ne ""} {
-        puts "miss: $name: $known"
-    } else {
-        puts "fail: $name: $problem"
-    }
-}
+source [file join [file dirname [info script]] verdict.tcl]
 
 proc nanometres {values} {
     return [lmap value $values {expr {round($value * 1000.0)}}]
@@ -121,13 +112,7 @@ proc ring_problem {result parameters} {
 
 proc refused {name words parameters {known ""}} {
     load scratch_ring_$name -silent
-    if {![catch {reach::guard_ring {*}$parameters} message]} {
-        verdict $name "accepted {$parameters}" $known
-    } elseif {![string match "guard_ring: *" $message] || [string first $words $message] < 0} {
-        verdict $name "message '$message' lacks 'guard_ring: ...$words'" $known
-    } else {
-        verdict $name "" $known
-    }
+    refusal $name guard_ring $words [list reach::guard_ring {*}$parameters] $known
 }
 
 proc accepted {name parameters {known ""}} {

@@ -2,13 +2,7 @@
 # schematic.tcl: SPICE reader that gives the generators their sizes
 #------------------------------------------------------------------------------
 
-proc verdict {name problem} {
-    if {$problem eq ""} {
-        puts "pass: $name"
-    } else {
-        puts "fail: $name: $problem"
-    }
-}
+source [file join [file dirname [info script]] verdict.tcl]
 
 proc close_to {value expected} {
     return [expr {abs($value - $expected) <= 1e-9 * max(1.0, abs($expected))}]
