@@ -110,7 +110,7 @@ proc reach::pair {args} {
     set oy [reach::nm $oy]
 
     set variants [dict create]
-    foreach contact {top bottom both} {
+    foreach contact {top bottom} {
         dict set variants $contact [reach::device $type $width $length $contact]
     }
     set top    [dict get $variants top]
@@ -169,11 +169,10 @@ proc reach::pair {args} {
             }
             reach::place [dict get $variants $contact] $x $y
 
-            # gate pads, vias and risers; a dummy gate is tied in Metal1 to
-            # the source strips on either side of it
+            # gate pads, vias and risers
             set net g$half
             foreach side {top bottom} sign {1 -1} {
-                if {$contact ne $side && $contact ne "both"} continue
+                if {$contact ne $side} continue
                 set base [expr {$y + $sign * ($side eq "top" ? $above : $below)}]
                 reach::draw metal1 [expr {$x - $padhalf}] [expr {min($base, $base + 320 * $sign)}] \
                     [expr {$x + $padhalf}] [expr {max($base, $base + 320 * $sign)}]
@@ -185,6 +184,7 @@ proc reach::pair {args} {
                     [expr {$x + 100}] [expr {max($from, $to) + 145}]
                 reach::via via2 $x $to
             }
+            # a dummy gate is tied in Metal1 to the source strips beside it
             if {$half eq "dummy"} {
                 set reach_y [expr {$contact eq "top" ? $y + $above + 320 : $y - $below - 320}]
                 reach::draw metal1 [expr {$x - $pitch / 2}] [expr {min($y, $reach_y)}] \
