@@ -166,7 +166,8 @@ proc reach::place {info x y} {
 
 proc reach::spice_value {text} {
     set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6}
-    if {[regexp -nocase {^([-+0-9.eE]+)(meg|[fpnumk])?$} $text -> mantissa suffix]} {
+    if {[regexp -nocase {^([-+0-9.eE]+)(meg|[fpnumk])?$} $text -> mantissa suffix]
+            && [string is double -strict $mantissa]} {
         if {$suffix eq ""} { return [expr {double($mantissa)}] }
         return [expr {$mantissa * [dict get $scale [string tolower $suffix]]}]
     }
@@ -182,7 +183,7 @@ proc reach::schematic {path cell} {
     set handle [open $path]
     set text [read $handle]
     close $handle
-    regsub -all {\n\+} $text { } text
+    regsub -all {\n[ \t]*\+} $text { } text
 
     set inside 0
     set found 0
@@ -193,7 +194,7 @@ proc reach::schematic {path cell} {
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
         if {$first eq ".subckt"} {
-            set inside [expr {[lindex $words 1] eq $cell}]
+            set inside [string equal -nocase [lindex $words 1] $cell]
             if {$inside} { set found 1 }
             continue
         }

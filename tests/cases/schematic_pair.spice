@@ -9,7 +9,8 @@ XMA2 DA GA S VDD sg13_lv_pmos w=1u
 + l=130n ng=1 m=1
 * half b
 XMB1 DB GB S VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-XMB2 DB GB S VDD sg13_lv_pmos w=1u l=130n ng=1 m=1
+XMB2 DB GB S VDD sg13_lv_pmos w=1u
+  + l=130n ng=1 m=1
 .ends
 
 * bias, unrelated to the pair

@@ -70,6 +70,7 @@ set status [catch {
         }
     }
     refused value_garbage "spice: cannot read the value '1q'" {reach::spice_value 1q}
+    refused value_bare_exponent "spice: cannot read the value '1e'" {reach::spice_value 1e}
 
     #--------------------------------------------------------------------------
     # Pair subcircuit
@@ -112,6 +113,28 @@ set status [catch {
         verdict $name "parameters [dict get $device params]"
     } else {
         verdict $name ""
+    }
+
+    # a continuation line indented before its plus
+    set name indented_continuation
+    set device ""
+    foreach candidate $devices {
+        if {[dict get $candidate name] eq "XMB2"} { set device $candidate }
+    }
+    if {$device eq ""} {
+        verdict $name "no XMB2"
+    } elseif {![dict exists $device params l] || ![close_to [dict get $device params l] 0.13]} {
+        verdict $name "parameters [dict get $device params]"
+    } else {
+        verdict $name ""
+    }
+
+    # subcircuit names are matched without regard to case
+    set name subcircuit_case
+    if {[catch {reach::schematic $path SCHEMATIC_BIAS} others]} {
+        verdict $name "refused: $others"
+    } else {
+        verdict $name [expr {[llength $others] == 1 ? "" : "[llength $others] devices"}]
     }
 
     # the second subcircuit alone
