@@ -101,32 +101,20 @@ set status [catch {
         verdict $name [field_problem $devices $field $expected]
     }
 
-    # parameters of the line continued with a plus
-    set name continued_line
-    set device ""
-    foreach candidate $devices {
-        if {[dict get $candidate name] eq "XMA2"} { set device $candidate }
-    }
-    if {$device eq ""} {
-        verdict $name "no XMA2"
-    } elseif {[lsort [dict keys [dict get $device params]]] ne {l m ng w}} {
-        verdict $name "parameters [dict get $device params]"
-    } else {
-        verdict $name ""
-    }
-
-    # a continuation line indented before its plus
-    set name indented_continuation
-    set device ""
-    foreach candidate $devices {
-        if {[dict get $candidate name] eq "XMB2"} { set device $candidate }
-    }
-    if {$device eq ""} {
-        verdict $name "no XMB2"
-    } elseif {![dict exists $device params l] || ![close_to [dict get $device params l] 0.13]} {
-        verdict $name "parameters [dict get $device params]"
-    } else {
-        verdict $name ""
+    # lines continued with a plus, at the line start or indented
+    foreach {name wanted} {continued_line XMA2 indented_continuation XMB2} {
+        set device ""
+        foreach candidate $devices {
+            if {[dict get $candidate name] eq $wanted} { set device $candidate }
+        }
+        if {$device eq ""} {
+            verdict $name "no $wanted"
+        } elseif {[lsort [dict keys [dict get $device params]]] ne {l m ng w}
+                || ![close_to [dict get $device params l] 0.13]} {
+            verdict $name "parameters [dict get $device params]"
+        } else {
+            verdict $name ""
+        }
     }
 
     # subcircuit names are matched without regard to case
