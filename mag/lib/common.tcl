@@ -94,7 +94,7 @@ proc reach::choice {who name value allowed} {
 #------------------------------------------------------------------------------
 
 # One finger of sg13_lv_nmos or sg13_lv_pmos from the kit generator, with
-# the gate contact above (top), below (bottom) or on both sides (both).  Two contact
+# the gate contact above (top) or below (bottom) the channel.  Two contact
 # columns widen the source and drain so that every gate can carry its own
 # via next to the Metal2 of the diffusion strips.
 proc reach::device {type width length contact} {
@@ -109,7 +109,7 @@ proc reach::device {type width length contact} {
     set parameters [dict merge [sg13g2::${generator}_defaults] [list \
         w $width l $length nf 1 m 1 guard 0 full_metal 1 ccols 2 \
         viasrc 0 viadrn 0 viagate 0 doports 0 \
-        topc [expr {$contact ne "bottom"}] botc [expr {$contact ne "top"}]]]
+        topc [expr {$contact eq "top"}] botc [expr {$contact eq "bottom"}]]]
     box values 0 0 0 0
     set probe reach_probe_[dict size $devices]
     magic::gencell sg13g2::$generator $probe {*}$parameters

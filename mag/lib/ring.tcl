@@ -12,9 +12,6 @@ proc reach::ring_check {p} {
         reach::fail $who "inner must be a box x1 y1 x2 y2 in um"
     }
     foreach value $inner {
-        if {![string is double -strict $value]} {
-            reach::fail $who "inner box value '$value' is not a number"
-        }
         reach::number $who "inner box value" $value -10000.0 10000.0
     }
     lassign $inner x1 y1 x2 y2
