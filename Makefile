@@ -8,11 +8,26 @@ LIBRARY = $(wildcard mag/lib/*.tcl)
 PAIRS   = pair_pmos_input pair_nmos_latch pair_nmos_min pair_pmos_odd \
           pair_nmos_centroid pair_pmos_long
 RINGS   = guard_ring_ptap guard_ring_ntap
-CELLS   = $(PAIRS) $(RINGS)
+MIRRORS = mirror_nmos_1x1 mirror_nmos_1x4 mirror_pmos_1x1 mirror_pmos_1x4
+CELLS   = $(PAIRS) $(RINGS) $(MIRRORS)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 CONFIGS = signoff/primitives.toml
 
-.PHONY: all views signoff test clean
+# Every cell that carries a ring, with the nets its rings must be on
+RINGED  = pair_pmos_input:--ground=VSS,--supply=VDD \
+          pair_pmos_odd:--ground=VSS,--supply=VDD \
+          pair_pmos_long:--ground=VSS,--supply=VDD \
+          pair_nmos_latch:--ground=VSS \
+          pair_nmos_min:--ground=VSS \
+          pair_nmos_centroid:--ground=VSS \
+          mirror_nmos_1x1:--ground=VSS \
+          mirror_nmos_1x4:--ground=VSS \
+          mirror_pmos_1x1:--ground=VSS,--supply=VDD \
+          mirror_pmos_1x4:--ground=VSS,--supply=VDD \
+          guard_ring_ptap:--ground=VSS \
+          guard_ring_ntap:--supply=VDD
+
+.PHONY: all views check-rings signoff test clean
 
 all: views signoff
 
@@ -23,6 +38,21 @@ build/gds/%.gds: mag/%.tcl spice/%.spice $(LIBRARY)
 	@echo "magic  $*"
 	@$(MAGIC) $< </dev/null >build/logs/$*.magic.txt 2>&1 || \
 	    { grep -i error build/logs/$*.magic.txt; exit 1; }
+
+# One line a cell in the form the test runner reads
+check-rings: views
+	@test -n "$(PYTHON_EXE)" || { echo "fail: rings: PYTHON_EXE is not set"; exit 1; }
+	@status=0; \
+	for entry in $(RINGED); do \
+	    cell=$${entry%%:*}; options=$$(echo $${entry#*:} | tr , ' '); \
+	    log=build/logs/$$cell.rings.txt; \
+	    if $(PYTHON_EXE) checks/guard_ring.py build/gds/$$cell.gds $$cell $$options >$$log 2>&1; then \
+	        echo "pass: rings_$$cell"; \
+	    else \
+	        echo "fail: rings_$$cell: $$(grep -m1 -v ': pass$$' $$log | sed 's/^guard_ring: [^:]*: //')"; \
+	        status=1; \
+	    fi; \
+	done; exit $$status
 
 signoff: views
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -7,11 +7,16 @@ cd $root
 
 # Each test prints one line a case: pass, fail or miss (a listed weakness).
 set tests {
-    pair_parameters  {magic tests/generators/pair_parameters.tcl}
-    ring_parameters  {magic tests/generators/ring_parameters.tcl}
-    pair_fingers     {tclsh tests/generators/pair_fingers.tcl}
-    schematic        {tclsh tests/generators/schematic.tcl}
-    balance          {tclsh tests/benches/balance.tcl}
+    pair_parameters   {magic tests/generators/pair_parameters.tcl}
+    ring_parameters   {magic tests/generators/ring_parameters.tcl}
+    pair_fingers      {tclsh tests/generators/pair_fingers.tcl}
+    schematic         {tclsh tests/generators/schematic.tcl}
+    balance           {tclsh tests/benches/balance.tcl}
+    mirror_parameters {magic tests/generators/mirror_parameters.tcl}
+    mirror_ratio      {tclsh tests/benches/mirror_ratio.tcl}
+    mismatch          {tclsh tests/benches/mismatch.tcl}
+    guard_ring        {tclsh tests/checks/guard_ring.tcl}
+    rings             {make -s check-rings}
 }
 
 set passed 0

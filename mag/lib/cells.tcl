@@ -3,7 +3,7 @@
 #------------------------------------------------------------------------------
 
 set reach_root [file normalize [file join [file dirname [info script]] .. ..]]
-foreach part {common pair ring} {
+foreach part {common pair ring mirror} {
     source [file join $reach_root mag lib $part.tcl]
 }
 

@@ -1,0 +1,6 @@
+#------------------------------------------------------------------------------
+# mirror_nmos_1x4.tcl: layout of the NMOS 1:4 bias mirror
+#------------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] lib cells.tcl]
+reach::run {reach::build_mirror mirror_nmos_1x4 1}

@@ -1,0 +1,161 @@
+#------------------------------------------------------------------------------
+# mirror_ratio.tcl: mirror ratio bench on ideal stand-in cells
+#------------------------------------------------------------------------------
+
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+set work [file join $root build tests mirror_ratio]
+file mkdir $work
+
+# cell, type, reference units, ratio
+set cells {
+    mirror_nmos_1x1 nmos 2 1
+    mirror_nmos_1x4 nmos 1 4
+    mirror_pmos_1x1 pmos 2 1
+    mirror_pmos_1x4 pmos 1 4
+}
+set unit  2e-6
+set sweep {0.3 0.9}
+
+# Every cell not named in a case keeps a gain of 1.001 and no resistor.
+set plain {1.001 0 0}
+
+proc read_file {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Stand-in mirror: a resistor takes the reference current, a CCCS of gain
+# times the ratio gives the output, and an optional resistor from OUT to a
+# knee at |Vds| = knee adds (|Vds| - knee)/R.
+proc stand_in {cell type ratio values {garble 0}} {
+    lassign $values gain resistance knee
+    set mirror [expr {$garble ? "twelve" : $gain * $ratio}]
+    if {$type eq "nmos"} {
+        set text ".subckt $cell IN OUT VSS\n"
+        append text "Vsense IN mid 0\nRref mid VSS 100k\nFout OUT VSS Vsense $mirror\n"
+        if {$resistance > 0} {
+            append text "Vknee knee VSS $knee\nRout OUT knee $resistance\n"
+        }
+    } else {
+        set text ".subckt $cell IN OUT VDD VSS\n"
+        append text "Rref VDD mid 100k\nVsense mid IN 0\nFout VDD OUT Vsense $mirror\n"
+        if {$resistance > 0} {
+            append text "Vknee VDD knee $knee\nRout knee OUT $resistance\n"
+        }
+    }
+    return "$text.ends\n"
+}
+
+# Deck: stand-ins, the supply parameter signoff would give, then the bench
+proc run_deck {name overrides {omit ""} {garble 0}} {
+    global cells root work plain
+    set deck "* mirror ratio test $name\n.param vdd=1.2\n"
+    foreach {cell type units ratio} $cells {
+        if {$cell eq $omit} continue
+        set values $plain
+        if {[dict exists $overrides $cell]} { set values [dict get $overrides $cell] }
+        append deck [stand_in $cell $type $ratio $values $garble]
+    }
+    set bench [read_file [file join $root benches mirror_ratio.sp]]
+    append deck [join [lrange [split $bench \n] 1 end] \n]
+    set path [file join $work $name.sp]
+    set handle [open $path w]
+    puts $handle $deck
+    close $handle
+
+    set status [catch {exec ngspice -b $path </dev/null 2>@1} output]
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = ([-+0-9.eE]+)\s*$} $line -> key value]} {
+            dict set figures $key $value
+        }
+    }
+    return [list $status $figures]
+}
+
+# Hand value: the error is linear in |Vds|, so the worst lies at an end.
+proc expected_pct {values units ratio} {
+    global unit sweep
+    lassign $values gain resistance knee
+    set worst 0.0
+    foreach vds $sweep {
+        set error [expr {$gain - 1.0}]
+        if {$resistance > 0} {
+            set error [expr {$error + ($vds - $knee) / ($resistance * $ratio * $units * $unit)}]
+        }
+        set worst [expr {max($worst, 100.0 * abs($error))}]
+    }
+    return $worst
+}
+
+proc near {a b} {
+    return [expr {abs($a - $b) <= 1e-4 + 1e-4 * abs($b)}]
+}
+
+#------------------------------------------------------------------------------
+# Cases with a known answer
+#------------------------------------------------------------------------------
+
+# Each case names the cells that differ, with gain, resistor (ohm, 0 for
+# none) and knee (V).  Over the 0.6 V sweep a 5 Mohm resistor moves the
+# error of a 1x1 (4 uA) by 3 %, and 2.5 Mohm that of a 1x4 (8 uA).
+set cases {
+    plain_cells         {}
+    low_end_larger      {mirror_nmos_1x1 {1.0 5e6 0.9}}
+    high_end_larger     {mirror_nmos_1x1 {1.0 5e6 0.3}}
+    pmos_low_end        {mirror_pmos_1x4 {1.0 2.5e6 0.9}}
+    pmos_high_end       {mirror_pmos_1x1 {1.0 5e6 0.3}}
+    gain_up_slope       {mirror_nmos_1x4 {1.01 1.25e6 0.6}}
+    gain_down_slope     {mirror_nmos_1x4 {0.99 1.25e6 0.6}}
+    negative_error      {mirror_pmos_1x4 {0.97 0 0}}
+    positive_error      {mirror_pmos_1x4 {1.03 0 0}}
+    inside_limit        {mirror_nmos_1x1 {1.099 0 0}}
+    past_limit          {mirror_nmos_1x1 {0.899 0 0}}
+    cells_in_order      {mirror_nmos_1x4 {1.02 0 0} mirror_pmos_1x1 {1.03 0 0}}
+    cells_reversed      {mirror_nmos_1x4 {1.03 0 0} mirror_pmos_1x1 {1.02 0 0}}
+}
+
+foreach {name overrides} $cases {
+    lassign [run_deck $name $overrides] status figures
+    set problems {}
+    set worst 0.0
+    foreach {cell type units ratio} $cells {
+        set values $plain
+        if {[dict exists $overrides $cell]} { set values [dict get $overrides $cell] }
+        set expected [expected_pct $values $units $ratio]
+        set key error_[string range $cell 7 end]_pct
+        if {![dict exists $figures $key]} {
+            lappend problems "no $key"
+        } elseif {![near [dict get $figures $key] $expected]} {
+            lappend problems "$key [dict get $figures $key], expected $expected"
+        }
+        set worst [expr {max($worst, $expected)}]
+    }
+    if {![dict exists $figures ratio_error_pct]} {
+        lappend problems "no ratio_error_pct"
+    } elseif {![near [dict get $figures ratio_error_pct] $worst]} {
+        lappend problems "ratio_error_pct [dict get $figures ratio_error_pct], expected $worst"
+    }
+    if {$status} { lappend problems "ngspice failed" }
+    if {[llength $problems]} {
+        puts "fail: $name: [join $problems {; }]"
+    } else {
+        puts "pass: $name"
+    }
+}
+
+#------------------------------------------------------------------------------
+# Inputs that must give no figure
+#------------------------------------------------------------------------------
+
+foreach {name omit garble} {missing_cell mirror_pmos_1x4 0 garbled_value "" 1} {
+    lassign [run_deck $name {} $omit $garble] status figures
+    if {[dict exists $figures ratio_error_pct]} {
+        puts "fail: $name: printed ratio_error_pct = [dict get $figures ratio_error_pct]"
+    } else {
+        puts "pass: $name"
+    }
+}
+exit 0
