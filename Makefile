@@ -9,7 +9,8 @@ PAIRS   = pair_pmos_input pair_nmos_latch pair_nmos_min pair_pmos_odd \
           pair_nmos_centroid pair_pmos_long
 RINGS   = guard_ring_ptap guard_ring_ntap
 MIRRORS = mirror_nmos_1x1 mirror_nmos_1x4 mirror_pmos_1x1 mirror_pmos_1x4
-CELLS   = $(PAIRS) $(RINGS) $(MIRRORS)
+ARRAYS  = mim_4x4 mim_trim
+CELLS   = $(PAIRS) $(RINGS) $(MIRRORS) $(ARRAYS)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 CONFIGS = signoff/primitives.toml
 

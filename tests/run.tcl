@@ -15,6 +15,8 @@ set tests {
     mirror_parameters {magic tests/generators/mirror_parameters.tcl}
     mirror_ratio      {tclsh tests/benches/mirror_ratio.tcl}
     mismatch          {tclsh tests/benches/mismatch.tcl}
+    mim_parameters    {magic tests/generators/mim_parameters.tcl}
+    mim_unit          {tclsh tests/benches/mim_unit.tcl}
     guard_ring        {tclsh tests/checks/guard_ring.tcl}
     rings             {make -s check-rings}
 }

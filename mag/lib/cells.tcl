@@ -3,7 +3,7 @@
 #------------------------------------------------------------------------------
 
 set reach_root [file normalize [file join [file dirname [info script]] .. ..]]
-foreach part {common pair ring mirror} {
+foreach part {common pair ring mirror mim} {
     source [file join $reach_root mag lib $part.tcl]
 }
 
