@@ -13,7 +13,7 @@ Clocked Comparator: Design Review
 
 The comparator cuts the limited 10.7 MHz IF of the UHF proximity-link receiver to one bit at 3.84 MHz, behind the 330 Ohm termination of the IF filter. It is a StrongARM latch with a PMOS input pair in IHP SG13G2 at 1.2 V. The integration nodes P and Q are reset to VSS while CLK is low, and an SR latch holds each decision for a full clock period. A 5-bit sign-and-magnitude trim switches MIM capacitance onto P or Q, and a Verilog state machine searches the code while the radio mutes the IF. The layout will be drawn from Magic Tcl primitives (matched pair, current mirror, MIM array and guard ring), which the limiting amplifier of the next release will reuse.
 
-The plan of this design is *Clocked Comparator with Offset Trim, IHP SG13G2: Design Plan*, and every section number below refers to it. Findings R1 to R10 are those of *Design review of the comparator plan*, whose failing cases were worked out by hand calculation and small schematic-level ngspice probes, and their fixes are part of the plan. Cases S1 to S4 come from a second review of the plan, and the rule of each goes into the description of the part that it concerns. No limit was eased for any of them.
+The plan of this design is *Clocked Comparator with Offset Trim, IHP SG13G2: Design Plan*, and every section number below refers to it. Findings R1 to R10 are those of *Design review of the comparator plan*, whose failing cases were worked out by hand calculation and small schematic-level ngspice probes, and their fixes are part of the plan. Cases S1 to S4 come from a second review of the plan, and the rule of each goes into the description of the part that it concerns. Findings P1 to P3 were found here while the primitives were built and characterised. No limit was eased for any of them.
 
 ----------
 2 Findings
@@ -59,7 +59,7 @@ The findings, their severity, their fixes and the bench or row that will cover e
      - The kit adds a 2 nm length and a 4 nm width error to every device regardless of area. For a 4 um by 0.13 um PMOS pair this term alone is about 7 mV sigma at ff 125 C, and 200 seeds of the pair alone gave 11.35 mV at that corner.
      - blocks offset_sigma at ff_hot
      - At least four separately drawn fingers on each side. A 0.3 um pair also works but raised the kickback to 5.6 mV at ff -40 C. The offset is budgeted per corner (Sections 3.1 and 4).
-     - In part: pair_pmos_input draws each side as four fingers that stay separate devices in the extracted netlist (its LVS in ``signoff run signoff/primitives.toml``). Not built yet: the pair mismatch bench against a hand calculation with the length term, in the mirror and MIM array work, then offset_sigma at ff_hot in the comparator schematic work
+     - Row pair_offset of ``signoff/primitives.toml`` (40 fixed-seed samples at each of the 7 corners, 4.27 mV at ff_hot after the resizing of P1) and ``tests/benches/mismatch.tcl``, which holds the sampled sigma within 25 % of a hand calculation with the threshold, mobility, length and width terms at tt and ff_hot (0.95 of it at both). Not built yet: offset_sigma at ff_hot in the comparator schematic work
    * - R7
      - A single MIM unit as LSB needs nodes of about 68 fF once sized for the hot corners, which extrapolates to a 5.2 ns decision at ss -40 C before extraction.
      - blocks decision_time
@@ -69,7 +69,7 @@ The findings, their severity, their fixes and the bench or row that will cover e
      - The CI budget took 6 s per mismatch run, but one schematic decision costs 0.5 s. At 33 decisions a run the 280 runs take 82 CPU minutes, the all-code trim bench 22 and faults aimed at the mismatch rows 44, more than 160 in all.
      - CI over 60 minutes on 2 cores
      - Budget set per decision (0.3 CPU s on the extracted netlist, 30 decisions a sample), trim bench on single-bit codes, faults aimed at the trim rows, capacitance-only extraction as fallback (Section 8).
-     - The first point of the budget is the CPU time of ``signoff run signoff/primitives.toml``, 42 CPU seconds on 8 cores, recorded with its commit in the primitive guide (Section 6). Not built yet: the CPU time per decision and of one whole run on 2 cores, in the trim search work
+     - The first point of the budget is the CPU time of ``signoff run signoff/primitives.toml``, 42 CPU seconds on 8 cores, recorded with its commit in the primitive guide (Section 12). Not built yet: the CPU time per decision and of one whole run on 2 cores, in the trim search work
    * - R9
      - A systematic-offset row on the mean of 40 samples has a standard error near 1 mV, so a design with no asymmetry exceeds 1 mV with a probability of 0.29, and the seed fixes the outcome.
      - fails CI by chance
@@ -79,7 +79,7 @@ The findings, their severity, their fixes and the bench or row that will cover e
      - An off trim switch leaks about 1.3 nA at ff 125 C, which moves its floating plate within one clock period. Off units are then partly on and the step depends on leakage.
      - blocks offset_trimmed at ff_hot
      - Off state defined by the design, and the step measured at ff 125 C (Section 3.3).
-     - not built yet: the step at ff_hot in the sizing study of the comparator schematic work, then the trim bench at ff_hot in the trim search work
+     - not built yet: the step at ff_hot in the sizing study of the comparator schematic work, then the trim bench at ff_hot in the trim search work. The trim array mim_trim brings every switched plate out as a port (PS0 to PS3, QS0 to QS3), so the comparator can reset each plate every cycle or hang it on a defined node. The middle node of the series LSB has no switch and no path to leak through other than the MIM dielectric.
    * - S1
      - The decision time is measured at code zero only. Magnitude 15 adds about 16.5 fF to one 36 fF node at ss -40 C, both nodes then charge about 23 % slower, and a design at 4.5 ns at code zero takes about 5.2 ns at code 15.
      - blocks decision_time
@@ -100,12 +100,27 @@ The findings, their severity, their fixes and the bench or row that will cover e
      - blocks trim_step_max and trim_dnl
      - Codes 3 and 7 of each sign measured as well, and the steps 3 to 4 and 7 to 8 taken directly.
      - not built yet: the trim bench of the trim search work. The rule goes into the description of the part, and the case stands on signoff/pending
+   * - P1
+     - The input pair as the plan sizes it (four fingers of 1 um by 0.13 um a half) gives 7.05 mV of offset sigma at ff_hot (40 samples; 7.06 mV with 300), above the pair's 5.5 mV share of the 6 mV design target. The threshold roll-off of the PDK model at 0.13 um makes the length term 4.2 mV there, as large as the threshold term.
+     - blocks offset_sigma at ff_hot
+     - Eight fingers of 0.5 um by 0.15 um a half, 4.27 mV at ff_hot. The gate area grows by 15 %, which adds to the kickback.
+     - Row pair_offset and ``tests/benches/mismatch.tcl``. Not built yet: the kickback with this pair in the comparator schematic work
+   * - P2
+     - The plan's smallest MIM unit, 1.14 um square, is 1.2996 um2, under the 1.30 um2 of rule MIM.f, so an array of such units fails the PDK's DRC deck.
+     - blocks drc of the MIM cells
+     - Units of 1.15 um. The array generator refuses smaller units and units off the 10 nm grid.
+     - drc of mim_4x4 and mim_trim in ``signoff run signoff/primitives.toml``, and ``tests/generators/mim_parameters.tcl``
+   * - P3
+     - The trim array as drawn takes 1025 um2 (a dummy ring around 38 units, with 1.75 um kept between its Metal5 zone wiring and TopMetal1 for the 2 % ratio row), about two thirds of the 1500 um2 layout box. A tighter clearance saves area but raises the ratio error (944 um2 and 3.9 % at 1.0 um).
+     - risk to layout_area
+     - None yet. The array is to sit above the devices, as Section 4 plans, and the fixed count or the clearance can be changed in the cell script.
+     - not built yet: layout_area in the comparator layout work
 
 ------------
 3 Work items
 ------------
 
-The foundation is built. It contains the repository, the Makefile and CI, the matched-pair and guard-ring Magic Tcl generators, the pair cells signed off alone in signoff/primitives.toml, and a capacitance-balance bench of the pair. No comparator schematic, comparator bench, trim state machine, co-simulation or layout exists yet, so every finding above is still open, except for the part of R6 noted in its row. The work items are built in the following order.
+The foundation and the mirror and MIM array work are built. They contain the repository, the Makefile and CI, the matched-pair, current-mirror, MIM-array and guard-ring Magic Tcl generators, their cells signed off alone in signoff/primitives.toml, the guard-ring check, and the balance, mirror ratio, MIM ratio and pair mismatch benches. No comparator schematic, comparator bench, trim state machine, co-simulation or layout exists yet, so every finding above is still open, except for the parts noted in the rows of R6, P1 and P2. The work items are built in the following order.
 
 ======================  ========================================================================================
 Work item               Contents

@@ -2,11 +2,11 @@
   primitives.md: guide to the layout primitives and their cells
 -->
 
-# Layout Primitives: Matched Pair and Guard Ring
+# Layout Primitives: Matched Pair, Current Mirror, MIM Array and Guard Ring
 
 ## 1 Design
 
-The primitives are Magic Tcl procedures in `mag/lib/` that draw into the current edit cell and return the metal of every terminal, so that a caller can route to it. Devices are drawn by the PDK's Magic generators for sg13_lv_nmos and sg13_lv_pmos, one finger at a time, and the primitives place, connect and surround them. A cell script in `mag/` reads the device sizes and nets from the cell's schematic in `spice/`, draws the primitive with its guard rings, labels every port on metal in the top cell, flattens the drawing and writes `build/gds/CELL.gds`. Each cell is signed off alone by `signoff run signoff/primitives.toml`, which runs the PDK's KLayout DRC deck, LVS through Magic and netgen, capacitance extraction and the balance bench of Section 4.
+The primitives are Magic Tcl procedures in `mag/lib/` that draw into the current edit cell and return the metal of every terminal, so that a caller can route to it. Devices are drawn by the PDK's Magic generators for sg13_lv_nmos, sg13_lv_pmos and cap_cmim, one finger or one unit at a time, and the primitives place, connect and surround them. A cell script in `mag/` reads the device sizes and nets from the cell's schematic in `spice/`, draws the primitive with its guard rings, labels every port on metal in the top cell, flattens the drawing and writes `build/gds/CELL.gds`. Each cell is signed off alone by `signoff run signoff/primitives.toml`, which runs the PDK's KLayout DRC deck, LVS through Magic and netgen, capacitance extraction and the benches of Sections 8 to 11. The guard-ring check of Section 6 runs on every cell that carries a ring.
 
 ## 2 Matched pair
 
@@ -30,7 +30,48 @@ The source and drain strips use two contact columns, which widens the finger pit
 
 Parameters are checked before anything is drawn. A width under the PDK minimum of 0.15 um, a length under 0.13 um, an odd finger count in the interdigitated pattern, an unknown parameter name and a value off the 5 nm grid each stop the procedure with an error that names the parameter. Widths from 0.15 um to 0.3 um are legal in the PDK but are refused here too, because the PDK generator draws such a finger with a dogbone contact that breaks rule Gat.d at two contact columns.
 
-## 3 Guard ring
+## 3 Current mirror
+
+`reach::mirror` draws a diode-connected reference and an output of N times its current from equal unit fingers in one row. It takes the parameters below.
+
+| Parameter | Values                   | Meaning |
+|-----------|--------------------------|---------|
+| type      | nmos, pmos               | sg13_lv_nmos or sg13_lv_pmos |
+| width     | 0.3 to 20 um, 5 nm grid  | width of one unit finger |
+| length    | 0.13 to 10 um, 5 nm grid | gate length |
+| ratio     | 1 to 8                   | output units for each reference unit |
+| units     | 1 to 4                   | reference units; even where the ratio is odd |
+| dummies   | 1 to 4                   | shorted dummy fingers at each row end |
+| origin    | x y in um                | gate centre of the first finger |
+
+The reference units sit at evenly spaced places of the row, rounded away from its middle, so that the row reads the same from both ends and both devices share the centroid (O O R O O for 1:4 with one reference unit, R O O R for 1:1 with two). An odd ratio with an odd number of reference units has no such row and is refused. The diffusion breaks are placed symmetrically about the middle as well, because a break on one side only moved the two centroids 425 nm apart. Every active gate takes its contact above the row and rises to the IN bus, which also takes the reference drains. The output drains drop to the OUT bus below, at the same riser length. The source bus runs on both sides, and where the source is the bulk net, via stacks tie both source buses to the bulk ring. Dummies have gate, source and drain tied. The procedure returns the outline and the shapes of in, out and s.
+
+`reach::build_mirror` reads the units from the cell's schematic (XR* for the reference, XO* for the output, one device a unit), checks that the reference is diode-connected and that all units are equal, and draws the rings of Section 5.
+
+## 4 Unit MIM array
+
+`reach::mim_array` draws a rows by columns array of equal cap_cmim units from the PDK's Magic generator, with a ring of dummy units around it, and connects each unit to the nets that a small map assigns to it. It takes the parameters below.
+
+| Parameter | Values                       | Meaning |
+|-----------|------------------------------|---------|
+| unit      | 1.15 to 30 um, 10 nm grid    | side of one square unit |
+| rows, columns | 1 to 16                  | active sites, without the dummy ring |
+| map       | rows of group names          | the group of each site, top row first, `-` for a dummy; `<` or `>` names the side of its stub |
+| groups    | name and {top bottom}        | the top-plate and bottom-plate net of each group |
+| dummy     | net name                     | both plates of every dummy unit, normally VSS |
+| spines    | top net and side             | where the TopMetal1 spine of each top net runs (top or bottom zone) |
+| zones     | bottom net and zone          | the zone in which a bottom net leaves, where it is not implied |
+| buses     | inside, outside              | bottom-net wires inside or outside the spine |
+| clearance | 0 to 10 um                   | space between the Metal5 wires of the zones and TopMetal1 |
+| origin    | x y in um                    | lower left of the array |
+
+The top plates run on TopMetal1 down each column and are joined by a spine in the zone above or below the array. Each bottom plate takes one Metal5 stub of the same shape to a track beside its column, and the tracks meet in nested Metal5 wires in the zones, so every unit of a group sees the same wiring. The two plates of a series pair meet plate to plate. The dummy ring closes on both metals, tied together by TopVia1. The site pitch is 3.44 um by 2.59 um, widened to 3.28 um between rows where a column's top net changes. A map that the routing cannot draw is refused with the reason (more than two bottom nets on one track, bottom nets that cross in a zone, a top net left in pieces, a dummy that cannot reach the ring).
+
+The smallest unit is 1.15 um, not the 1.14 um of rule MIM.a. A 1.14 um square is 1.2996 um2, under the 1.30 um2 of rule MIM.f, which both the KLayout deck and Magic's rules apply, and a unit centred on a site must lie on a 10 nm grid to keep its plate edges on the 5 nm grid. The PDK generator insets the Vmim cut 0.2 um inside the MIM, which leaves a unit under 1.54 um with no cut, so the array sets that inset to zero; the GDS cut border still keeps every cut 0.36 um inside the MIM edge (MIM.d).
+
+`reach::build_mim` takes the map and the group table from the cell script, and the units and ports from the schematic, which must hold exactly the units drawn, counted per pair of top and bottom net. The dummy units are left out of the schematics, because LVS drops a device whose terminals share one net, so the ring can change without touching the schematic.
+
+## 5 Guard ring
 
 `reach::guard_ring` draws a closed tap ring just outside an inner box. It takes the parameters below.
 
@@ -41,38 +82,60 @@ Parameters are checked before anything is drawn. A width under the PDK minimum o
 | width     | 0.3 to 5 um       | width of the tap diffusion |
 | rows      | 1 or 2            | contact rows along every side |
 
-The ring carries contacts along every side and continuous Metal1 over its whole width. An ntap ring fills its outline with NWell, 0.31 um beyond the tap. A PMOS pair is surrounded by an ntap ring on its bulk net, 0.3 um outside the pair, inside a ptap ring on VSS 0.4 um outside that NWell. An NMOS pair has a single ptap ring on VSS 0.3 um outside it. The procedure returns the outline and the four Metal1 sides.
+The ring carries contacts along every side and continuous Metal1 over its whole width. An ntap ring fills its outline with NWell, 0.31 um beyond the tap. A PMOS pair is surrounded by an ntap ring on its bulk net, 0.3 um outside the pair, inside a ptap ring on VSS 0.4 um outside that NWell. An NMOS pair has a single ptap ring on VSS 0.3 um outside it. The mirror cells are ringed in the same way. The procedure returns the outline and the four Metal1 sides.
 
-## 4 Cells
+## 6 Guard-ring check
 
-The cells below are signed off alone. Sizes come from the schematics, and the areas are those of `signoff run signoff/primitives.toml` at commit 3f7a532.
+`checks/guard_ring.py` is a KLayout Python script, run as `$PYTHON_EXE checks/guard_ring.py GDS CELL --ground NET --supply NET`, with either option or both. It reads the layer numbers from the PDK's KLayout layer properties and takes p+ taps, n+ taps and gates as the PDK's LVS deck does (an n+ tap is Activ without pSD inside NWell, because Magic writes no nSD layer). The net of a ring is found by extraction from Cont up to TopMetal2 and the labels on the metal text layers.
 
-| Cell               | Type | Finger W x L (um) | Fingers a half | Pattern          | Dummies | Area (um2) |
-|--------------------|------|-------------------|----------------|------------------|---------|------------|
-| pair_pmos_input    | pmos | 1.0 x 0.13        | 4              | interdigitated   | 1       | 116.0      |
-| pair_nmos_latch    | nmos | 0.3 x 0.13        | 4              | interdigitated   | 1       | 60.5       |
-| pair_nmos_min      | nmos | 0.3 x 0.13        | 2              | interdigitated   | 4       | 79.9       |
-| pair_pmos_odd      | pmos | 0.5 x 0.13        | 6 (3 a row)    | commoncentroid   | 1       | 178.2      |
-| pair_nmos_centroid | nmos | 1.0 x 0.5         | 4 (2 a row)    | commoncentroid   | 2       | 159.3      |
-| pair_pmos_long     | pmos | 0.5 x 1.0         | 4              | interdigitated   | 2       | 208.0      |
-| guard_ring_ptap    | ring | 4 x 4 um inner box |               |                  |         | 23.6       |
-| guard_ring_ntap    | ring | 4 x 4 um inner box |               |                  |         | 29.4       |
+With `--ground NET` the cell passes only if one closed p+ tap ring on NET encloses every gate of the cell. With `--supply NET` every NWell that holds a PMOS gate must be enclosed by a closed n+ tap ring on NET that encloses every PMOS gate of that well, and a cell without PMOS must still hold one closed n+ ring on NET. Tap sides that meet only at a corner point count as open. A ring that carries no label, or any label besides NET, is on the wrong net. The script prints one line for each problem with its place in um and a last line that ends in `pass` or `fail (N problems)`, and it exits 0 only on a pass. A missing file, a GDS that is cut or garbled, a cell that is not in the file, an unknown option and any exception end it with exit code 2 and a message.
 
-pair_pmos_input is the comparator's input pair, 4 um by 0.13 um a side in four separate fingers, in its NWell with the n+ ring inside the p+ ring. pair_nmos_latch is at the size of the latch's cross-coupled devices (1.2 um a side). The other four cover the smallest finger this generator draws, an odd finger count in a row, both patterns, both types and a bias-grade length.
+`make check-rings` runs it on every cell that carries a ring, with VSS as the ground net and, for PMOS cells and the lone n+ ring, VDD as the supply net. For the two lone ring cells this check stands in for LVS, which signoff refuses on a schematic with no device; their LVS items stay on `signoff/pending` as 'tool:' rows.
 
-The lone rings pass DRC only. signoff's LVS refuses a cell whose schematic holds no device, so their LVS items stand on `signoff/pending` as 'tool:' rows, and each ring type goes through LVS inside the pair cells, where it ties the bulk. The guard-ring layout check that is to stand in for them is not built yet.
+Its tests (`tests/checks/guard_ring.tcl`) draw small cells with Magic scripts in `tests/cases/` at test time, from the same ring and device generators, and run the check on each. The cases are an intact ring, a gap of one grid step (5 nm) across the tap, a device one grid step outside the ring, the ring labelled VDD, a PMOS in its well inside both rings, a well ring with a gap, and a missing file, a GDS cut in half, a GDS without its last record, a text file and an absent cell name. Further cases found by probing are a device on the inner edge of the ring and one touching its outer edge, two ring sides that meet at a corner point, poly across the ring, a ring with no label or with two, a label on Metal2 through a via and on a floating Metal2, two rings around two device groups (in both orders), and a well ring on the wrong net or on one side only. The corner case passed at first, because KLayout joined the two sides into one closed ring, and the check was changed to keep such sides apart.
 
-## 5 Capacitance balance
+A GDS whose bytes are changed inside a shape but whose records stay well formed is judged on the shapes that it then holds, so such damage is not found. The planted fault `tests/faults/ring_removed.patch` removes the substrate ring from the NMOS pair cells, and the `[[fault]]` entry of `signoff/primitives.toml` shows `make check-rings` failing on it.
+
+## 7 Cells
+
+The cells below are signed off alone. Sizes come from the schematics, and the areas are those of `signoff run signoff/primitives.toml` at commit 54bc979.
+
+| Cell               | Type | Finger or unit (um) | Fingers or units          | Pattern          | Dummies | Area (um2) |
+|--------------------|------|---------------------|---------------------------|------------------|---------|------------|
+| pair_pmos_input    | pmos | 0.5 x 0.15          | 8 a half                  | interdigitated   | 1       | 167.5      |
+| pair_nmos_latch    | nmos | 0.3 x 0.13          | 4 a half                  | interdigitated   | 1       | 60.5       |
+| pair_nmos_min      | nmos | 0.3 x 0.13          | 2 a half                  | interdigitated   | 4       | 79.9       |
+| pair_pmos_odd      | pmos | 0.5 x 0.13          | 6 a half (3 a row)        | commoncentroid   | 1       | 178.2      |
+| pair_nmos_centroid | nmos | 1.0 x 0.5           | 4 a half (2 a row)        | commoncentroid   | 2       | 159.3      |
+| pair_pmos_long     | pmos | 0.5 x 1.0           | 4 a half                  | interdigitated   | 2       | 208.0      |
+| mirror_nmos_1x1    | nmos | 0.6 x 4             | 2 reference, 2 output     | R O O R          | 1       | 160.3      |
+| mirror_nmos_1x4    | nmos | 0.6 x 4             | 1 reference, 4 output     | O O R O O        | 1       | 183.8      |
+| mirror_pmos_1x1    | pmos | 4 x 4               | 2 reference, 2 output     | R O O R          | 1       | 370.9      |
+| mirror_pmos_1x4    | pmos | 4 x 4               | 1 reference, 4 output     | O O R O O        | 1       | 421.0      |
+| mim_4x4            | mim  | 1.15 x 1.15         | 16 in groups of 1, 1, 2, 4, 8 | common centroid | ring | 394.6 |
+| mim_trim           | mim  | 1.15 x 1.15         | 38 (19 a node)            | P and Q point-mirrored | ring | 1024.9 |
+| guard_ring_ptap    | ring | 4 x 4 inner box     |                           |                  |         | 23.6       |
+| guard_ring_ntap    | ring | 4 x 4 inner box     |                           |                  |         | 29.4       |
+
+pair_pmos_input is the comparator's input pair, in its NWell with the n+ ring inside the p+ ring. It was 4 um by 0.13 um a side in four fingers until its mismatch was measured (Section 11). pair_nmos_latch is at the size of the latch's cross-coupled devices (1.2 um a side). The other four pairs cover the smallest finger this generator draws, an odd finger count in a row, both patterns, both types and a bias-grade length.
+
+The mirrors bias the limiting amplifier of the next release, at 2 uA a unit, so the 1:4 cells give 8 uA, one limiter stage's tail. The lengths of 4 um keep the output conductance down, and the widths hold the saturation voltage of the output at ss and -40 C to 0.21 V (NMOS) and 0.18 V (PMOS), under the 0.3 V low end of the range of Section 9. Ports are IN, OUT and VSS, and VDD for the PMOS cells.
+
+mim_4x4 is a 4-bit binary array with a dummy LSB. Its groups C0 and C1 (one unit each), C2 (2), C3 (4) and C4 (8) share the top plate TOP, each group's bottom plate is its own port, and C2, C3 and C4 share the centroid of the array. mim_trim holds the trim capacitors of the comparator's integration nodes P and Q as Section 3.3 of the Clocked Comparator with Offset Trim, IHP SG13G2: Design Plan plans them. Each node has a fixed group of 10 units to VSS, binary groups of 1, 2 and 4 units to the switch nodes PS1 to PS3 (QS1 to QS3), and an LSB of two units in series from P to PS0 (Q to QS0), about half a unit. The top plates are P and Q and the switch nodes are bottom plates, except PS0 and QS0, which are TopMetal1 islands. The layout of Q is the point mirror of that of P. The fixed count is one line in the cell script (`set fixed 10`) and one `m` in the schematic, and counts from 8 to 60 build. The ports lie inside the dummy ring, so the comparator reaches them by vias from above or below.
+
+Every cell passes drc, lvs and pex in that run, except that the LVS items of the lone rings stand on `signoff/pending` as 'tool:' rows (Section 6). `make check-rings` passes on all twelve ringed cells.
+
+## 8 Pair capacitance balance
 
 The balance bench (`benches/pair_balance.sp`) drives one terminal of a copy of each pair cell with 1 V of AC at 1 MHz and holds every other terminal at its DC bias, so the AC current gives the total capacitance of that terminal, devices and extracted wiring together. PMOS pairs conduct with the source at VDD, the gates at VDD/2 and the drains at VDD/4. NMOS pairs have the source at VSS and the gates and drains at VDD/2. For each cell the bench prints the mean gate and drain capacitance and the imbalance of each between the halves, 100 |Ca - Cb| / ((Ca + Cb) / 2), and the worst of all as `imbalance_pct`.
 
 The row pair_balance holds `balance.imbalance_pct` at 1 % or less at every corner. A drain imbalance on the integration nodes of the StrongARM shifts its trip point by about I/gm of the input pair times the relative imbalance. By hand estimate, I/gm of a pair in weak or moderate inversion lies between n kT/q (about 40 mV at 27 C for n of 1.5) and a few times that, so 1 % keeps the pair's own systematic offset to a fraction of a millivolt, inside the 1 mV systematic-offset bound that the comparator is to hold. A gate imbalance turns the common part of the kickback into a differential error, and 1 % of the 5 mV kickback limit is 0.05 mV.
 
-The worst values over the seven corners of the same run are given below. Every cell meets the row.
+The worst values over the seven corners of `signoff run signoff/primitives.toml` at commit 54bc979 are given below. Every cell meets the row. The figures of pair_pmos_input are those of its present size (Section 11), and the other cells give the same figures as the first run at commit 3f7a532.
 
 | Cell               | Gate (fF) | Gate imbalance (%) | Drain (fF) | Drain imbalance (%) |
 |--------------------|-----------|--------------------|------------|---------------------|
-| pair_pmos_input    | 7.38      | 0.54               | 7.00       | 0.022               |
+| pair_pmos_input    | 11.22     | 0.36               | 10.09      | 0.015               |
 | pair_nmos_latch    | 5.20      | 0.79               | 5.01       | 0.029               |
 | pair_nmos_min      | 4.16      | 0.85               | 5.38       | 0.019               |
 | pair_pmos_odd      | 11.90     | 0.002              | 12.46      | 0.000               |
@@ -94,6 +157,80 @@ The layouts of pair_nmos_min that were tried are listed below. The figures come 
 
 The bench's arithmetic is tested on capacitor-only stand-in cells in `tests/benches/balance.tcl`, whose cases include values just inside and just past 1 % and unequal gate and drain values in both orders.
 
-## 6 Run time
+## 9 Mirror ratio error
 
-The CPU time of `signoff run signoff/primitives.toml` on this machine (8 cores) at commit 3f7a532, measured with `/usr/bin/time -v` after `make views`, was 42.2 s (39.2 s user and 3.0 s system) in 12.3 s of wall time. This is the first point of the CI budget, against the 3 CPU minutes that Section 8 of the Clocked Comparator with Offset Trim, IHP SG13G2: Design Plan allows for the primitives sign-off.
+The mirror bench (`benches/mirror_ratio.sp`) feeds each mirror cell an ideal reference current of 2 uA for each of its reference units and holds its output with an ideal source while the output |Vds| is swept from 0.3 V to 0.9 V in 10 mV steps. The low end is a limiter tail under its input pair, and the high end is a bias leg beside a diode-connected load at 1.2 V. The error of a cell is the largest |Iout / (N Iref) - 1| over the sweep, and the bench prints it for each cell and the worst of the four as `ratio_error_pct`.
+
+The row mirror_ratio holds `mirror.ratio_error_pct` at 10 % or less at every corner. A ratio error moves a limiter stage's tail current by the same fraction. The limited swing I R moves with it, and so does the gain of an input pair in weak inversion, by 0.8 dB a stage at 10 %. That is no more than the spread of the rppd load resistor (235 to 285 Ohm per square, SG13G2 Process Specification, section 2.8 Rppd) already brings, so the mirror does not set the limiter's margins. The row covers the systematic error only; random mismatch of the mirror units is not simulated, and wire resistance is not extracted.
+
+The errors of `signoff run signoff/primitives.toml` at commit 54bc979 are given below, in %.
+
+| Corner  | mirror_nmos_1x1 | mirror_nmos_1x4 | mirror_pmos_1x1 | mirror_pmos_1x4 |
+|---------|-----------------|-----------------|-----------------|-----------------|
+| tt      | 5.12            | 5.11            | 1.28            | 1.28            |
+| tt_cold | 5.90            | 5.90            | 1.37            | 1.37            |
+| tt_hot  | 5.27            | 5.27            | 1.33            | 1.33            |
+| ss_cold | 4.97            | 4.97            | 1.52            | 1.52            |
+| ss_hot  | 6.05            | 6.05            | 1.50            | 1.50            |
+| ff_cold | 6.88            | 6.88            | 1.20            | 1.20            |
+| ff_hot  | 4.94            | 4.93            | 1.13            | 1.14            |
+
+The NMOS error is set by the output conductance of the PDK model, which leaves gds/Id at about 0.23 per volt even at a length of 6 um at ss and -40 C, so no simple mirror tried while sizing stayed under about 6 % at every corner. A cascode is the remedy if the limiter needs a tighter bias. The bench's arithmetic is tested on stand-in cells (a current-controlled source with a resistor to a knee voltage) in `tests/benches/mirror_ratio.tcl`, with the worst error at either end of the sweep, in either cell, of either sign, just inside and just past 10 %, and with a missing cell or a garbled value, which must give no figure.
+
+## 10 MIM group ratios and unit capacitance
+
+The MIM bench (`benches/mim_ratio.sp`) drives one group port of a copy of each array with 1 V of AC at 1 MHz, holds the group's top node with a 0 V source and every other port on a quiet node, and takes the capacitance from the group to its top node as |I| / (2 pi f). The series LSB is driven from its switched plate PS0 or QS0. The bench prints each group's capacitance, its ratio to the one-unit group of its array (C1, P1 or Q1), the worst |ratio / ideal - 1| over C0, C2, C3, C4, X0 (against 1/2), X2 and X3 as `ratio_error_pct`, and the worst difference between a P group and its Q group.
+
+The row mim_ratio holds `mim.ratio_error_pct` at 2 % or less at every corner. The step from code 7 to 8 exchanges bit 3 (8 LSB) for bits 2, 1 and 0 (4, 2 and 1 LSB). With every ratio taken against the one-unit group, the worst DNL there is 8 e3 + 4 e2 + e0 in LSB (bit 1 being the reference), at most 13 times the ratio error, so 2 % gives 0.26 LSB and leaves the rest of the project's 0.5 LSB DNL bound to the switches and to the change of node capacitance between codes. The floating middle node of the series LSB lowers that bit by about 2 % for each 0.1 fF of parasitic capacitance on it, so the bound also holds that node nearly free of wiring.
+
+The capacitances of `signoff run signoff/primitives.toml` at commit 54bc979 at tt are given below. The lock's corners set no capacitor corner, so every corner runs the typical MIM, and the ratios of the other six corners agree with these to within 0.001 %.
+
+| Group | C (fF) | Ratio  | Ideal | Error (%) |
+|-------|--------|--------|-------|-----------|
+| C0    | 2.457  | 1.0145 | 1     | +1.45     |
+| C1    | 2.422  | 1      | 1     | reference |
+| C2    | 4.849  | 2.0021 | 2     | +0.10     |
+| C3    | 9.573  | 3.9526 | 4     | -1.19     |
+| C4    | 19.659 | 8.1166 | 8     | +1.46     |
+| P0    | 1.322  | 0.5062 | 0.5   | +1.23     |
+| P1    | 2.612  | 1      | 1     | reference |
+| P2    | 5.264  | 2.0153 | 2     | +0.76     |
+| P3    | 10.596 | 4.0568 | 4     | +1.42     |
+
+The Q groups equal the P groups, because their layout is the exact point mirror. The worst error, 1.46 % on C4, meets the row. The units next to a spine, and those whose track passes the floating middle plate of the LSB, pick up about 0.1 fF more than the others, and the groups of mim_trim are spread over both kinds of site to balance that share; the figures therefore depend on the placement in the cell script. Part of P3's error is 0.85 fF from PS3 to the LSB's middle node, from a track 0.24 um beside that plate. The array's Metal5 is a single layer, so every switched unit of P lies in the two rows next to P's spine and the switched groups do not share the centroid of the array, while the fixed groups and P and Q as wholes do. The space kept between the zone wiring and TopMetal1 (`clearance`) trades area for accuracy: for mim_trim, 1.0, 1.5, 1.75 and 2.0 um gave 944, 992, 1025 and 1058 um2 and a worst trim group of 3.9, 2.5, 1.4 and 1.2 %, in runs of uncommitted variants of the cell script; the cell uses 1.75 um.
+
+The unit capacitance is compared once with a hand calculation in `tests/benches/mim_unit.tcl`. With the specific area capacitance of 1.5 fF/um2 and the perimeter capacitance of 40 aF/um of the SG13G2 Process Specification, section 2.12 MIM Capacitor, a 1.15 um unit is 1.5 x 1.3225 + 0.040 x 4.6 = 2.168 fF. The extracted one-unit group C1 of mim_4x4 at tt is 2.422 fF, 11.7 % above it (the rest is wiring and Magic's fringe extraction), inside the test's 20 % tolerance, which fails half and double the hand value. The same test runs the bench on ideal-capacitor stand-ins: the worst group in both orders, errors of both signs, the LSB pair high and low, and a missing cell or garbled value, which must give no figure.
+
+## 11 Input pair mismatch
+
+The mismatch bench (`benches/pair_mismatch.sp`) biases pair_pmos_input as in the comparator's integration phase: the source at VDD through the closed tail switch, the gates at the 0.6 V common mode, and the drains at VDD/4 while P and Q charge. It sweeps the differential gate voltage from -80 mV to 80 mV in 0.2 mV steps and prints as `vos_mv` the voltage at which the two drain currents are equal. The row pair_offset runs it on 40 fixed-seed mismatch samples at each of the seven corners of the lock and holds the sigma at 5.5 mV or less. That is the pair's share of the 6 mV offset design target at ff and 125 C in Section 4 of the Design Plan (4.3 mV of threshold term and about 3.5 mV of length and width terms, 5.5 mV together), the rest being left to the cross-coupled pair.
+
+The hand calculation in `tests/benches/mismatch.tcl` takes the coefficients of the PDK's ngspice mismatch model by name: `sg13g2_lv_pmos_delvto_mm` (2.2 mV um, threshold), `sg13g2_lv_pmos_factuo_mm` (0.0033 um, mobility factor), `sg13g2_lv_pmos_dl_mm` (2 nm, length) and `sg13g2_lv_pmos_dw_mm` (4 nm, width). The model draws each of them for every device, the first two divided by the square root of its area. The drain current of one finger and its sensitivities to the gate voltage, the length and the width are taken from the nominal model at the bench's bias (the same finger with the gate 1 mV lower, 1 nm longer and 1 nm wider, in one operating point). The mobility factor is taken to scale the whole current, an upper bound where velocity saturation sets in. Each finger is its own device in the extracted netlist, so with n fingers a half the current error of a half grows as the square root of n while its gm grows as n, and the offset sigma is sqrt(2/n) times the root sum of squares of the four terms of one finger over gm of one finger. The test fails where the sampled sigma is more than 25 % from the hand value at tt or at ff and 125 C.
+
+With the present pair, eight fingers of 0.5 um by 0.15 um a half, the hand terms and the sampled sigma of `signoff run signoff/primitives.toml` at commit 54bc979 (the same figures as the test's `signoff sim` runs) are given below, in mV.
+
+| Corner  | Threshold | Mobility | Length | Width | Hand total | 40 samples | Ratio |
+|---------|-----------|----------|--------|-------|------------|------------|-------|
+| tt      | 4.02      | 0.67     | 0.63   | 0.50  | 4.15       | 3.96       | 0.95  |
+| ff_hot  | 4.02      | 1.04     | 1.58   | 0.70  | 4.49       | 4.27       | 0.95  |
+
+The 40-sample sigma at the other corners is 3.91 mV (tt_cold), 4.09 mV (tt_hot), 3.91 mV (ss_cold), 3.97 mV (ss_hot) and 3.98 mV (ff_cold), so the row holds at every corner with 1.2 mV of margin at the worst, ff and 125 C. A run of 300 samples (`signoff sim signoff/primitives.toml mismatch --corner C --samples 300`) gave 4.05 mV at tt and 4.35 mV at ff and 125 C.
+
+The pair was first drawn as the Design Plan sized it, four fingers of 1 um by 0.13 um a half. On the same bench, run by a configuration under `build/dev/` that held the pair of commit bc209ca, it gave 5.57 mV at tt and 7.05 mV at ff and 125 C with 40 samples, and 5.52 mV and 7.06 mV with 300, against hand values of 4.80 mV and 6.12 mV (length terms 1.93 mV and 4.16 mV). It missed the pair's 5.5 mV share at ff and 125 C, because the threshold roll-off of the PDK model at 0.13 um makes the length term nearly as large as the threshold term there. At that length the sampled sigma also lay 15 % above the hand value. Each term sampled alone, with the other three coefficients set to zero in a scratch deck over 100 seeds, matched its hand term within 10 % at tt, so the excess comes from the terms together; at 0.15 um the two methods agree within 5 %.
+
+The candidates below were run at ff and 125 C with 300 samples, each on a rebuilt cell, from a scratch script that rewrote the schematic (not committed). The hand values come from the same calculation as the test.
+
+| Fingers a half | Finger W x L (um) | Gate area a half (um2) | Hand (mV) | 300 samples (mV) |
+|----------------|-------------------|------------------------|-----------|------------------|
+| 4              | 1.0 x 0.13        | 0.52                   | 6.12      | 7.06             |
+| 4              | 1.0 x 0.15        | 0.60                   | 4.85      | 5.04             |
+| 4              | 0.75 x 0.18       | 0.54                   | 4.66      | 4.79             |
+| 8              | 0.5 x 0.15        | 0.60                   | 4.49      | 4.35             |
+
+The eight-finger pair keeps the total width of 4 um, lowers the length term by averaging over twice the fingers and by the longer gate, and meets the share with the largest margin. Its gate area is 15 % larger than that of the first pair, which adds to the gate capacitance that sets the kickback; the kickback row is judged in the comparator's sizing study, where this pair is used.
+
+## 12 Run time
+
+The whole of CI on a clean clone of commit 54bc979 with the shared folder beside it (`HOME=$(mktemp -d) bash .ci/run`, under `/usr/bin/time -v`, on this machine's 8 cores) took 240.5 CPU seconds (225.6 s user and 14.9 s system) in 71 s of wall time, and ended with 256 passed and 0 failed. Within it, `signoff run signoff/primitives.toml` alone, run again the same way on that clone's build, took 184.4 CPU seconds (174.2 s user and 10.2 s system) in 35 s of wall time. The 280 mismatch runs, the DRC of fourteen cells and the planted fault, which rebuilds every view in a copy, take most of it.
+
+Section 8 of the Design Plan allows 1 CPU minute for building the views, 2 for the own tests and 3 for the primitives sign-off. The sign-off now takes 3.1 CPU minutes, slightly over its line, while the views and own tests together take 0.9 of their 3, so the three stages use 4.0 of their 6 CPU minutes. It was not run on a 2-core machine.
