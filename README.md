@@ -8,7 +8,7 @@ The SPICE schematic of a cell is the single source of its device sizes. Each lay
 
 ## 1 Building and testing
 
-Everything is run from the repository root with GNU make, through the two targets below.
+Everything is run from the repository root with GNU make, through the targets below.
 
 | Command            | Action |
 |--------------------|--------|
