@@ -12,7 +12,7 @@ MIRRORS = mirror_nmos_1x1 mirror_nmos_1x4 mirror_pmos_1x1 mirror_pmos_1x4
 ARRAYS  = mim_4x4 mim_trim
 CELLS   = $(PAIRS) $(RINGS) $(MIRRORS) $(ARRAYS)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
-CONFIGS = signoff/primitives.toml
+CONFIGS = signoff/primitives.toml signoff/comparator.toml
 
 # Every cell that carries a ring, with the nets its rings must be on
 RINGED  = pair_pmos_input:--ground=VSS,--supply=VDD \

@@ -17,6 +17,8 @@ set tests {
     mismatch          {tclsh tests/benches/mismatch.tcl}
     mim_parameters    {magic tests/generators/mim_parameters.tcl}
     mim_unit          {tclsh tests/benches/mim_unit.tcl}
+    comparator        {tclsh tests/benches/comparator.tcl}
+    trim_post         {tclsh tests/benches/trim_post.tcl}
     guard_ring        {tclsh tests/checks/guard_ring.tcl}
     rings             {make -s check-rings}
 }

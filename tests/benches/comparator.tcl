@@ -1,0 +1,304 @@
+#------------------------------------------------------------------------------
+# comparator.tcl: comparator benches on a behavioural stand-in
+#------------------------------------------------------------------------------
+
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+set work [file join $root build tests comparator]
+file mkdir $work
+source [file join $root tests generators verdict.tcl]
+
+# Bench conditions
+set vdd    1.2
+set vcm    0.6
+set edge   0.1e-9
+set source 330.0
+set clock  3.84e6
+
+# Stand-in values: offset and trim step in mV, delays in ns at codes 0, +15
+# and -15, kicks in fF (INP rise, INP fall, INN rise, INN fall), load in
+# ohm (0 for none), phase and per-code currents in uA, and a capacitor in
+# fF that is charged from VDD while CLK is high and emptied while it is low.
+set defaults {
+    offset   0
+    step     2
+    rise     {1 1 1}
+    fall     {1 1 1}
+    reset    hold
+    kick     {0 0 0 0}
+    load     0
+    idle     0
+    active   0
+    per_code 0
+    switched 0
+}
+
+proc read_file {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+#------------------------------------------------------------------------------
+# Stand-in and deck
+#------------------------------------------------------------------------------
+
+# Delay by trim code, in the order the decision bench visits the codes
+proc by_code {delays} {
+    lassign $delays zero plus minus
+    return "(v(code,VSS) > 0.5 ? ${plus}n : (v(code,VSS) < -0.5 ? ${minus}n : ${zero}n))"
+}
+
+# A master-slave sample of v(INP,INN) against the trimmed trip point sets
+# the target of OUT at each rising CLK edge.  OUT follows its target
+# exponentially, with the time constant that puts the 50 % point one delay
+# after the edge.  The kick sources scale the current of a 1 pF capacitor
+# on CLK, so 1 fF of kick is a 1 fF coupling on that edge.
+proc stand_in {values garble} {
+    dict with values {}
+    set half "v(half,VSS)"
+    set ramp [expr {$garble ? "onep" : "1p"}]
+    set text ".subckt comparator VDD VSS CLK INP INN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OUT OUTB\n"
+    append text "Bhalf   half   VSS V = v(VDD,VSS) / 2\n"
+    append text "Bcode   code   VSS V = (v(TRIM4,VSS) > $half ? 1 : -1) * (8 * (v(TRIM3,VSS) > $half)\
+        + 4 * (v(TRIM2,VSS) > $half) + 2 * (v(TRIM1,VSS) > $half) + (v(TRIM0,VSS) > $half))\n"
+    append text "Bdecide decide VSS V = v(INP,INN) > ${offset}m - ${step}m * v(code,VSS) ? 1 : 0\n"
+
+    # sample and hold
+    append text "Bmaster VSS master I = v(CLK,VSS) < $half ? v(decide,master) : 0\n"
+    append text "Cmaster master VSS 1p\nRmaster master VSS 1T\n"
+    append text "Bslave  VSS slave  I = v(CLK,VSS) > $half ? v(master,slave) : 0\n"
+    append text "Cslave  slave  VSS 1p\nRslave  slave  VSS 1T\n"
+    append text "Btarget target VSS V = v(slave,VSS) > 0.5 ? 1 : 0\n"
+
+    # delayed output
+    append text "Bramp   VSS ramp I = 0.693147 * 1p * v(target,ramp) /\
+        (v(target,ramp) > 0 ? [by_code $rise] : [by_code $fall])\n"
+    append text "Cramp   ramp VSS $ramp\n"
+    set shown "v(ramp,VSS)"
+    switch $reset {
+        low  { set shown "v(ramp,VSS) * (v(CLK,VSS) > $half)" }
+        high { set shown "1 - (1 - v(ramp,VSS)) * (v(CLK,VSS) > $half)" }
+    }
+    append text "Bout    OUT  VSS V = v(VDD,VSS) * ($shown)\n"
+    append text "Boutb   OUTB VSS V = v(VDD,OUT)\n"
+
+    # kickback
+    lassign [lmap value $kick {expr {$value / 1000.0}}] rise_p fall_p rise_n fall_n
+    append text "Csense  CLK sense 1p\nVsense  sense VSS 0\n"
+    append text "Bkickp  VSS INP I = $rise_p * max(i(Vsense), 0) - $fall_p * max(-i(Vsense), 0)\n"
+    append text "Bkickn  VSS INN I = $rise_n * max(i(Vsense), 0) - $fall_n * max(-i(Vsense), 0)\n"
+
+    # supply current
+    if {$load > 0} {
+        append text "Rload   VDD VSS $load\n"
+    }
+    append text "Bsupply VDD VSS I = ${idle}u + [expr {$active - $idle}]u * v(CLK,VSS) / v(VDD,VSS)\
+        + ${per_code}u * v(code,VSS)\n"
+
+    # The switched capacitor is steered by the clock level, not a threshold,
+    # because a current that steps between time points is averaged wrongly.
+    if {$switched > 0} {
+        append text "Bfill   VDD bucket I = v(CLK,VSS) / v(VDD,VSS) * v(VDD,bucket) / 10k\n"
+        append text "Bempty  bucket VSS I = (1 - v(CLK,VSS) / v(VDD,VSS)) * v(bucket,VSS) / 10k\n"
+        append text "Cbucket bucket VSS ${switched}f\n"
+    }
+    return "$text.ends\n"
+}
+
+# Deck: stand-in, the parameters signoff would give, then the bench
+proc run_deck {name bench values {omit 0} {garble 0}} {
+    global root work vdd vcm defaults
+    set deck "* comparator test $name\n.param vdd=$vdd vcm=$vcm\n"
+    if {!$omit} {
+        append deck [stand_in [dict merge $defaults $values] $garble]
+    }
+    set text [read_file [file join $root benches $bench.sp]]
+    append deck [join [lrange [split $text \n] 1 end] \n]
+    set path [file join $work $name.sp]
+    set handle [open $path w]
+    puts $handle $deck
+    close $handle
+
+    set status [catch {exec ngspice -b $path </dev/null 2>@1} output]
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^([-\w]+) = (\S+)\s*$} $line -> key value]} {
+            dict set figures $key $value
+        }
+    }
+    return [list $status $figures]
+}
+
+# One figure against its hand value, within an absolute plus a relative
+# allowance
+proc check {figures key expected absolute relative} {
+    upvar problems problems
+    if {![dict exists $figures $key]} {
+        lappend problems "no $key"
+        return
+    }
+    set value [dict get $figures $key]
+    if {![string is double -strict $value]} {
+        lappend problems "$key reads '$value'"
+    } elseif {abs($value - $expected) > $absolute + $relative * abs($expected)} {
+        lappend problems [format "%s %s, expected %.5g" $key $value $expected]
+    }
+}
+
+proc max_of {values} {
+    return [tcl::mathfunc::max {*}$values]
+}
+
+#------------------------------------------------------------------------------
+# Offset
+#------------------------------------------------------------------------------
+
+# Nine halvings of 64 mV leave 0.125 mV, so the midpoint lies within
+# 0.0625 mV of the trip point.  The trim step of 5 mV would move the trip
+# point far if the bench left any trim pin high.
+set offset_cases {
+    offset_zero          0
+    offset_positive      12.3
+    offset_negative      -7.7
+    offset_inside_high   31.8
+    offset_inside_low    -31.8
+}
+foreach {name offset} $offset_cases {
+    lassign [run_deck $name offset [dict create offset $offset step 5]] status figures
+    set problems {}
+    check $figures vos_mv $offset 0.0626 0
+    if {$status} { lappend problems "ngspice failed" }
+    verdict $name [join $problems "; "]
+}
+
+# A trip point past the search range must not come back as a figure.
+foreach {name offset} {offset_outside_high 32.2 offset_outside_low -32.2} {
+    lassign [run_deck $name offset [dict create offset $offset]] status figures
+    set problem ""
+    set known ""
+    if {[dict exists $figures vos_mv]} {
+        set value [dict get $figures vos_mv]
+        set problem "printed vos_mv = $value for a trip point at $offset mV"
+        if {[string is double -strict $value] && abs(abs($value) - 32.0) < 0.125} {
+            set known "prints the end of its +-32 mV search (vos_mv = $value) for a trip point at $offset mV"
+        }
+    }
+    verdict $name $problem $known
+}
+
+#------------------------------------------------------------------------------
+# Decision time
+#------------------------------------------------------------------------------
+
+# offset, step, then rise and fall delays at codes 0, +15 and -15
+set decision_cases {
+    decision_even           5   2  {1.0 1.0 1.0}  {1.0 1.0 1.0}
+    decision_rise_slower    5   2  {1.6 1.6 1.6}  {0.8 0.8 0.8}
+    decision_fall_slower    5   2  {0.8 0.8 0.8}  {1.6 1.6 1.6}
+    decision_first_code     -8  3  {2.0 1.2 1.0}  {1.1 0.9 1.3}
+    decision_middle_code    -8  3  {1.0 1.3 1.1}  {1.2 2.2 0.9}
+    decision_last_code      12  1  {1.1 1.0 2.4}  {0.9 1.2 1.4}
+    decision_last_fall      12  1  {1.1 1.0 1.2}  {0.9 1.3 2.6}
+}
+foreach {name offset step rise fall} $decision_cases {
+    set values [dict create offset $offset step $step rise $rise fall $fall]
+    lassign [run_deck $name decision $values] status figures
+    set problems {}
+    foreach code {0 15 -15} label {0 p15 n15} r $rise f $fall {
+        check $figures trip_code${label}_mv [expr {$offset - $step * $code}] 0.0626 0
+        check $figures t_rise_code${label}_ns $r 0.01 0.01
+        check $figures t_fall_code${label}_ns $f 0.01 0.01
+    }
+    check $figures hold_errors 0 0 0
+    check $figures t_decision_ns [max_of [concat $rise $fall]] 0.01 0.01
+    if {$status} { lappend problems "ngspice failed" }
+    verdict $name [join $problems "; "]
+}
+
+# OUT reset with CLK, and a trip point past the +-64 mV search at code -15
+set refused_cases {
+    decision_reset_low   {offset 5 reset low}
+    decision_reset_high  {offset 5 reset high}
+    decision_trip_beyond {offset 36 step 2}
+}
+foreach {name values} $refused_cases {
+    lassign [run_deck $name decision $values] status figures
+    set problem ""
+    if {[dict exists $figures t_decision_ns]} {
+        set problem "printed t_decision_ns = [dict get $figures t_decision_ns]"
+    }
+    verdict $name $problem
+}
+
+#------------------------------------------------------------------------------
+# Kickback
+#------------------------------------------------------------------------------
+
+# A kick of C on an edge through the 330 ohm source gives R C VDD / edge,
+# which is 3.96 mV per fF.  The stand-in puts no other element on the
+# inputs.
+set per_ff [expr {1e3 * $source * 1e-15 * $vdd / $edge}]
+set kick_cases {
+    kick_none            {0   0   0   0}
+    kick_rise_on_inp     {1   0.5 0   0}
+    kick_fall_on_inp     {0.5 1   0   0}
+    kick_rise_on_inn     {0   0   1   0.5}
+    kick_fall_on_inn     {0   0   0.5 1}
+    kick_inp_larger      {1.2 0.6 0.8 0.4}
+    kick_inn_larger      {0.8 0.4 1.2 0.6}
+    kick_split           {1   0.3 0.5 0.7}
+    kick_split_reversed  {0.5 0.7 1   0.3}
+}
+foreach {name kick} $kick_cases {
+    lassign [run_deck $name kickback [dict create kick $kick]] status figures
+    lassign $kick rise_p fall_p rise_n fall_n
+    set rise [expr {$per_ff * max($rise_p, $rise_n)}]
+    set fall [expr {$per_ff * max($fall_p, $fall_n)}]
+    set problems {}
+    check $figures kick_rise_mv $rise 0.01 0.01
+    check $figures kick_fall_mv $fall 0.01 0.01
+    check $figures kick_peak_mv [expr {max($rise, $fall)}] 0.01 0.01
+    if {$status} { lappend problems "ngspice failed" }
+    verdict $name [join $problems "; "]
+}
+
+#------------------------------------------------------------------------------
+# Supply current
+#------------------------------------------------------------------------------
+
+# The bench sets code +15.  A current that follows CLK averages to the
+# mean of its two phase values over whole periods, and the switched
+# capacitor draws C VDD each period.
+set current_cases {
+    current_load         {load 240e3}
+    current_clock_high   {active 8 idle 2}
+    current_clock_low    {active 2 idle 8}
+    current_by_code      {per_code 0.2}
+    current_switched     {switched 1000}
+}
+foreach {name values} $current_cases {
+    lassign [run_deck $name current $values] status figures
+    set all [dict merge $defaults $values]
+    set load [dict get $all load]
+    set expected [expr {($load > 0 ? 1e6 * $vdd / $load : 0.0)
+        + 0.5 * ([dict get $all idle] + [dict get $all active])
+        + 15 * [dict get $all per_code] + 1e-9 * [dict get $all switched] * $vdd * $clock}]
+    set problems {}
+    check $figures idd_avg_ua $expected 0.001 0.001
+    if {$status} { lappend problems "ngspice failed" }
+    verdict $name [join $problems "; "]
+}
+
+#------------------------------------------------------------------------------
+# Inputs that must give no figure
+#------------------------------------------------------------------------------
+
+foreach bench {offset decision kickback current} {
+    foreach {name omit garble} [list missing_$bench 1 0 garbled_$bench 0 1] {
+        lassign [run_deck $name $bench {} $omit $garble] status figures
+        set printed [lmap figure [dict keys $figures] {expr {"$figure = [dict get $figures $figure]"}}]
+        verdict $name [expr {[llength $printed] ? "printed [join $printed {, }]" : ""}]
+    }
+}
+exit 0
