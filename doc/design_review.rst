@@ -13,7 +13,7 @@ Clocked Comparator: Design Review
 
 The comparator cuts the limited 10.7 MHz IF of the UHF proximity-link receiver to one bit at 3.84 MHz, behind the 330 Ohm termination of the IF filter. It is a StrongARM latch with a PMOS input pair in IHP SG13G2 at 1.2 V. The integration nodes P and Q are reset to VSS while CLK is low, and an SR latch holds each decision for a full clock period. A 5-bit sign-and-magnitude trim switches MIM capacitance onto P or Q, and a Verilog state machine searches the code while the radio mutes the IF. The layout will be drawn from Magic Tcl primitives (matched pair, current mirror, MIM array and guard ring), which the limiting amplifier of the next release will reuse.
 
-The plan of this design is *Clocked Comparator with Offset Trim, IHP SG13G2: Design Plan*, and every section number below refers to it. Findings R1 to R10 are those of *Design review of the comparator plan*, whose failing cases were worked out by hand calculation and small schematic-level ngspice probes, and their fixes are part of the plan. Cases S1 to S4 come from a second review of the plan, and the rule of each goes into the description of the part that it concerns. Findings P1 to P3 were found here while the primitives were built and characterised. No limit was eased for any of them.
+The plan of this design is *Clocked Comparator with Offset Trim, IHP SG13G2: Design Plan*, and every section number below refers to it. Findings R1 to R10 are those of *Design review of the comparator plan*, whose failing cases were worked out by hand calculation and small schematic-level ngspice probes, and their fixes are part of the plan. Cases S1 to S4 come from a second review of the plan, and the rule of each goes into the description of the part that it concerns. Findings P1 to P7 were found here while the primitives and the comparator schematic were built and characterised. No limit was eased for any of them.
 
 ----------
 2 Findings
@@ -39,17 +39,17 @@ The findings, their severity, their fixes and the bench or row that will cover e
      - The trim step scales with I/gm of the pair, which grows 2.1 times from ss -40 C to ff 125 C (1.75 mV to 3.66 mV for one capacitor). The 1.5 mV to 2.5 mV step window and the 30 mV range row could never pass together, and an LSB sized at tt leaves more than 3 mV after trim at the hot corners.
      - blocks offset_trimmed and the own trim rows
      - LSB sized at the hot corners, with the largest local step at or below 2.5 mV at every corner. The window and the fixed range rows are dropped (Section 3.3).
-     - not built yet: the single-bit steps at 7 corners in the sizing study of the comparator schematic work, then step_max_mv, dnl_lsb and offset_trimmed at 7 corners in the trim search work
+     - Trim bench at 7 corners, schematic level (``doc/sizing.md`` Section 4): largest local step 2.31 mV at ff_hot, at most 2.5 mV everywhere; 15 steps at ss_cold reach 16.7 mV against a worst untrimmed sample of 10.19 mV plus a 1.31 mV step. Rows trim_step_max and trim_dnl hold it at every corner. Not built yet: offset_trimmed, which needs the trim search
    * - R3
      - With a PMOS StrongARM both outputs sit at VSS during reset, which drives OUT and OUTB high through a NAND SR latch. The decision measurement then fails in one polarity and the state machine reads 1 every time. The latch also gives no OUT edge to time when the previous decision had the same sign.
      - blocks decision_time and offset_trimmed
      - NOR SR latch, or an inverter on each output ahead of a NAND latch. Every timed decision follows one of the opposite sign (Sections 3.1 and 7.1).
-     - not built yet: the decision bench of the comparator schematic work (both polarities, hold across reset)
+     - NAND latch behind an inverter on each of XA and XB. The decision bench times every decision after one of the opposite sign and checks that OUT holds through reset; hold_errors is 0 at 7 corners and 3 codes at schematic level (``doc/sizing.md`` Section 3)
    * - R4
      - The falling edge pulls P and Q from VDD to VSS while the pair still conducts. Reset switches on the raw clock kick back 10 mV to 13 mV at ff -40 C and ff 125 C, against 2.4 mV to 2.9 mV from the controlled tail edge.
      - blocks kickback
      - The controlled-edge buffer drives both edges, at 1 ns to 2 ns at every corner (Section 3.1).
-     - not built yet: the kickback bench of the comparator schematic work (each edge printed, all corners)
+     - CLKB from a slow last buffer stage drives the tail and all reset switches. The kickback bench prints each edge: at most 3.18 mV (rising edge, ff_cold) at schematic level. The edges are 1.1 ns to 2.7 ns, slower than 2 ns at the hot corners (``doc/sizing.md`` Section 4). Not built yet: the figure after extraction
    * - R5
      - A code applied on the rising edge reaches the switches 1 ns to 2 ns later, after the decision, so each decision reflects the previous code. From +9 mV with a 2 mV LSB the search stops at code 8 with -7 mV remaining.
      - blocks offset_trimmed
@@ -59,17 +59,17 @@ The findings, their severity, their fixes and the bench or row that will cover e
      - The kit adds a 2 nm length and a 4 nm width error to every device regardless of area. For a 4 um by 0.13 um PMOS pair this term alone is about 7 mV sigma at ff 125 C, and 200 seeds of the pair alone gave 11.35 mV at that corner.
      - blocks offset_sigma at ff_hot
      - At least four separately drawn fingers on each side. A 0.3 um pair also works but raised the kickback to 5.6 mV at ff -40 C. The offset is budgeted per corner (Sections 3.1 and 4).
-     - Row pair_offset of ``signoff/primitives.toml`` (40 fixed-seed samples at each of the 7 corners, 4.27 mV at ff_hot after the resizing of P1) and ``tests/benches/mismatch.tcl``, which holds the sampled sigma within 25 % of a hand calculation with the threshold, mobility, length and width terms at tt and ff_hot (0.95 of it at both). Not built yet: offset_sigma at ff_hot in the comparator schematic work
+     - Row pair_offset of ``signoff/primitives.toml`` (4.27 mV at ff_hot after the resizing of P1) and ``tests/benches/mismatch.tcl`` (sampled sigma within 25 % of a hand calculation with the threshold, mobility, length and width terms at tt and ff_hot). The comparator offset bench draws the same terms: 6.82 mV at ff_hot at schematic level, under the 10 mV limit and 0.82 mV over the 6 mV target, most of the rest from the small latch devices (``doc/sizing.md`` Section 5)
    * - R7
      - A single MIM unit as LSB needs nodes of about 68 fF once sized for the hot corners, which extrapolates to a 5.2 ns decision at ss -40 C before extraction.
      - blocks decision_time
      - Single-unit LSB dropped. The series-pair LSB on 30 fF to 36 fF nodes is kept (Section 3.3).
-     - not built yet: decision_time at ss_cold from the decision bench of the comparator schematic work
+     - Series-pair LSB on nodes of 10 fixed units. Decision bench at schematic level: 4.64 ns at ss_cold, code -15, 7 % under the limit and over the 3.5 ns target (``doc/sizing.md`` Section 3). Not built yet: the figure after extraction
    * - R8
      - The CI budget took 6 s per mismatch run, but one schematic decision costs 0.5 s. At 33 decisions a run the 280 runs take 82 CPU minutes, the all-code trim bench 22 and faults aimed at the mismatch rows 44, more than 160 in all.
      - CI over 60 minutes on 2 cores
      - Budget set per decision (0.3 CPU s on the extracted netlist, 30 decisions a sample), trim bench on single-bit codes, faults aimed at the trim rows, capacitance-only extraction as fallback (Section 8).
-     - The first point of the budget is the CPU time of ``signoff run signoff/primitives.toml``, 42 CPU seconds on 8 cores, recorded with its commit in the primitive guide (Section 12). Not built yet: the CPU time per decision and of one whole run on 2 cores, in the trim search work
+     - CPU time of the primitives sign-off in the primitive guide (Section 12), and 0.45 CPU seconds a schematic decision in ``doc/sizing.md`` Section 6, already over the 0.3 s that the budget allows on the extracted netlist. Not built yet: the cost inside the co-simulated offset bench and one whole CI run on 2 cores, in the trim search work
    * - R9
      - A systematic-offset row on the mean of 40 samples has a standard error near 1 mV, so a design with no asymmetry exceeds 1 mV with a probability of 0.29, and the seed fixes the outcome.
      - fails CI by chance
@@ -79,12 +79,12 @@ The findings, their severity, their fixes and the bench or row that will cover e
      - An off trim switch leaks about 1.3 nA at ff 125 C, which moves its floating plate within one clock period. Off units are then partly on and the step depends on leakage.
      - blocks offset_trimmed at ff_hot
      - Off state defined by the design, and the step measured at ff 125 C (Section 3.3).
-     - not built yet: the step at ff_hot in the sizing study of the comparator schematic work, then the trim bench at ff_hot in the trim search work. The trim array mim_trim brings every switched plate out as a port (PS0 to PS3, QS0 to QS3), so the comparator can reset each plate every cycle or hang it on a defined node. The middle node of the series LSB has no switch and no path to leak through other than the MIM dielectric.
+     - An unused trim plate is switched to its own node instead of floating, so leakage cannot move it during the decision. The trim bench at ff_hot with the 3.84 MHz clock checks the step with full leaky hold and reset phases (``doc/sizing.md`` Section 4)
    * - S1
      - The decision time is measured at code zero only. Magnitude 15 adds about 16.5 fF to one 36 fF node at ss -40 C, both nodes then charge about 23 % slower, and a design at 4.5 ns at code zero takes about 5.2 ns at code 15.
      - blocks decision_time
      - Decision bench at code zero and at magnitude 15 of both signs, each at its own trip point, with the slowest printed.
-     - not built yet: the decision bench of the comparator schematic work. The rule goes into the description of the part, and the case stands on signoff/pending
+     - Decision bench at codes 0, +15 and -15, each at its own trip point: code 15 adds 0.38 ns at ss_cold (``doc/sizing.md`` Section 3)
    * - S2
      - One noisy decision per step. At ff 125 C with a 2.5 mV step and 0.4 mV noise sigma, the last bit flips with a probability of about 7 % when the right code leaves +0.6 mV, and the search ends at 3.1 mV. About 1 % of calibrations at that corner end outside +-3 mV, which the noiseless offset bench cannot show.
      - blocks offset_trimmed
@@ -99,12 +99,12 @@ The findings, their severity, their fixes and the bench or row that will cover e
      - Steps computed from single-bit weights are wrong at the carries, because each step scales with added capacitance over node capacitance and weights do not add. A perfect array with a 36 fF node, a 1.1 fF LSB and a 2.5 mV first step shows -0.54 LSB of DNL from 7 to 8, while 0.6 fF of wiring on bit 3 hides a true step of 3.2 mV.
      - blocks trim_step_max and trim_dnl
      - Codes 3 and 7 of each sign measured as well, and the steps 3 to 4 and 7 to 8 taken directly.
-     - not built yet: the trim bench of the trim search work. The rule goes into the description of the part, and the case stands on signoff/pending
+     - Trim bench measures codes 3, 4, 7 and 8 of both signs and takes the carry steps directly; they are the largest steps, 15 % to 18 % above the mean (``doc/sizing.md`` Section 4)
    * - P1
      - The input pair as the plan sizes it (four fingers of 1 um by 0.13 um a half) gives 7.05 mV of offset sigma at ff_hot (40 samples; 7.06 mV with 300), above the pair's 5.5 mV share of the 6 mV design target. The threshold roll-off of the PDK model at 0.13 um makes the length term 4.2 mV there, as large as the threshold term.
      - blocks offset_sigma at ff_hot
      - Eight fingers of 0.5 um by 0.15 um a half, 4.27 mV at ff_hot. The gate area grows by 15 %, which adds to the kickback.
-     - Row pair_offset and ``tests/benches/mismatch.tcl``. Not built yet: the kickback with this pair in the comparator schematic work
+     - Row pair_offset and ``tests/benches/mismatch.tcl``. With this pair the comparator kicks back at most 3.18 mV at schematic level (``doc/sizing.md`` Section 3)
    * - P2
      - The plan's smallest MIM unit, 1.14 um square, is 1.2996 um2, under the 1.30 um2 of rule MIM.f, so an array of such units fails the PDK's DRC deck.
      - blocks drc of the MIM cells
@@ -115,12 +115,32 @@ The findings, their severity, their fixes and the bench or row that will cover e
      - risk to layout_area
      - None yet. The array is to sit above the devices, as Section 4 plans, and the fixed count or the clearance can be changed in the cell script.
      - not built yet: layout_area in the comparator layout work
+   * - P4
+     - A NOR SR latch driven straight from XA and XB loads them according to the decision it holds. The trip point then depends on the previous decision, and at ss_cold the single-bit trim steps came out 1.2 mV on one side and 0 mV on the other.
+     - blocks offset_trimmed and trim_dnl
+     - An inverter on each of XA and XB ahead of a NAND latch, so that XA and XB see the same load whatever is held.
+     - Trim bench at 7 corners: the weights of both signs agree within 0.07 mV (``doc/sizing.md`` Section 4)
+   * - P5
+     - Unused trim plates left floating in the decision and reset on the fast internal clock are pulled down from about 1 V while P and Q are still high. In a sizing variant with 1 um pair fingers that kicked back 6.5 mV at tt and 8.2 mV at ff_cold on the falling clock edge, and the floating plates made bit 1 weigh 2.3 LSB instead of 2.
+     - blocks kickback and trim_step_max
+     - An unused plate is switched to its own node, by an NMOS scaled with the weight of the group, and never floats.
+     - Kickback bench at 7 corners: falling edge at most 1.63 mV (``doc/sizing.md`` Section 3)
+   * - P6
+     - The middle node of the series LSB has no DC path. At some inputs ngspice found no operating point (a singular matrix at that node), the transient gave no value, and a bisection read the missing decision as a low one and ended at a wrong trip point.
+     - wrong figures from every comparator bench
+     - ``rshunt=1e12`` in the [spice] options of ``signoff/comparator.toml`` (1 pA at 1 V). The offset and decision benches print no figure when the trip point lies at the end of their search.
+     - ``tests/benches/comparator.tcl`` (search-range cases) and every comparator bench run
+   * - P7
+     - The decision time at schematic level leaves 7 % to the limit at ss_cold and code -15, where the 3.5 ns target was to leave 30 % for the wiring that extraction adds.
+     - risk to decision_time after extraction
+     - None yet. Extraction also adds wiring capacitance to P and Q, which lowers the trim step, so the fixed count of the trim array can then come down to win back speed.
+     - not built yet: decision_time after extraction in the comparator layout work
 
 ------------
 3 Work items
 ------------
 
-The foundation and the mirror and MIM array work are built. They contain the repository, the Makefile and CI, the matched-pair, current-mirror, MIM-array and guard-ring Magic Tcl generators, their cells signed off alone in signoff/primitives.toml, the guard-ring check, and the balance, mirror ratio, MIM ratio and pair mismatch benches. No comparator schematic, comparator bench, trim state machine, co-simulation or layout exists yet, so every finding above is still open, except for the parts noted in the rows of R6, P1 and P2. The work items are built in the following order.
+The foundation, the mirror and MIM array work and the comparator schematic are built. They contain the repository, the Makefile and CI, the matched-pair, current-mirror, MIM-array and guard-ring Magic Tcl generators, their cells signed off alone in signoff/primitives.toml, the guard-ring check, the primitive benches, and the comparator schematic with its decision, offset, current, kickback and trim benches at schematic level. No trim state machine, co-simulation or comparator layout exists yet, so the findings that need them are still open, and every comparator figure above is a schematic-level one. The work items are built in the following order.
 
 ======================  ========================================================================================
 Work item               Contents

@@ -117,7 +117,7 @@ The cells below are signed off alone. Sizes come from the schematics, and the ar
 | guard_ring_ptap    | ring | 4 x 4 inner box     |                           |                  |         | 23.6       |
 | guard_ring_ntap    | ring | 4 x 4 inner box     |                           |                  |         | 29.4       |
 
-pair_pmos_input is the comparator's input pair, in its NWell with the n+ ring inside the p+ ring. It was 4 um by 0.13 um a side in four fingers until its mismatch was measured (Section 11). pair_nmos_latch is at the size of the latch's cross-coupled devices (1.2 um a side). The other four pairs cover the smallest finger this generator draws, an odd finger count in a row, both patterns, both types and a bias-grade length.
+pair_pmos_input is the comparator's input pair, in its NWell with the n+ ring inside the p+ ring. It was 4 um by 0.13 um a side in four fingers until its mismatch was measured (Section 11). pair_nmos_min, the smallest finger this generator draws, is the cross-coupled NMOS pair of the comparator's latch (0.6 um a side), and pair_nmos_latch is the 1.2 um pair first planned for it. The other three pairs cover an odd finger count in a row, both patterns, both types and a bias-grade length.
 
 The mirrors bias the limiting amplifier of the next release, at 2 uA a unit, so the 1:4 cells give 8 uA, one limiter stage's tail. The lengths of 4 um keep the output conductance down, and the widths hold the saturation voltage of the output at ss and -40 C to 0.21 V (NMOS) and 0.18 V (PMOS), under the 0.3 V low end of the range of Section 9. Ports are IN, OUT and VSS, and VDD for the PMOS cells.
 

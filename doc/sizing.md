@@ -1,0 +1,131 @@
+<!--
+  sizing.md: schematic-level sizing study of the comparator
+-->
+
+# Clocked Comparator: Sizing Study at Schematic Level
+
+## 1 Design
+
+The comparator (`spice/comparator.spice`) is a StrongARM latch with a PMOS input pair. While CLK is low, NMOS switches hold the integration nodes P and Q and the latch outputs XA and XB at VSS, and the tail switch is off. When CLK rises, the tail switch connects the source of the pair to VDD. P and Q charge at rates set by the input, and once they pass the threshold of the latch PMOS the cross-coupled pair regenerates. XB high means INP above INN. XA and XB each drive one inverter, and a NAND latch behind the inverters holds the decision. During reset both inverter outputs are high and the latch holds, so OUT is valid for a whole clock period. Because XA and XB drive only the inverters, the state of the held decision does not load them unequally. An earlier version drove a NOR latch from XA and XB directly, and its trip point depended on the previous decision.
+
+The clock buffer is two small inverters followed by a slow inverter at 1.5 um length. Its output CLKB drives the tail switch and all four reset switches, so both clock edges that move P and Q are controlled (finding R4). The tail switch is 16 um wide. Its gate loads CLKB and slows both edges, and it keeps the source of the pair close to VDD during integration.
+
+The trim is sign and magnitude. TRIM[4] selects the node that receives capacitance (high puts it on P, which moves the trip point negative), and TRIM[3:0] selects binary groups of the trim array `mim_trim`: 4, 2 and 1 units, and the LSB as a series pair of units (R7). A used group has its lower plate switched to VSS. An unused group has its lower plate switched to its own node, P or Q, so that it adds no capacitance and never floats (R10). The two switches of a group are NMOS devices scaled with its weight, 0.15 um, 0.3 um, 0.6 um and 1.2 um for bits 0 to 3, so that the gate capacitance that an unused group's switch adds to its node also scales with the weight. The switch to the node passes P or Q up to about VDD less a threshold, beyond the level at which the latch has decided. A NAND gate and an inverter for each group decode the code.
+
+An earlier trim left unused plates floating during the decision and reset them on the internal clock each cycle. Its reset pulled each floating plate down from about 1 V while P and Q were still high, which kicked back about 6.5 mV at tt on the falling clock edge, and its single-bit weights were 2.3 LSB apart instead of 2 because a floating plate still couples through its parasitic capacitance. Both were measured on a parameterised copy of the schematic under `build/dev/`, which is not committed.
+
+## 2 Device sizes
+
+The devices of the comparator are listed below, all of them sg13_lv_nmos, sg13_lv_pmos or cap_cmim.
+
+| Device | Instance | Type | W / L (um) |
+|---|---|---|---|
+| Input pair | Xpair (pair_pmos_input) | PMOS | 8 fingers of 0.5 / 0.15 a side |
+| Tail switch | XT | PMOS | 16 / 0.13 |
+| Latch PMOS | XPA, XPB | PMOS | 0.5 / 0.13 |
+| Latch NMOS | Xlatch (pair_nmos_min) | NMOS | 2 fingers of 0.3 / 0.13 a side |
+| Reset switches of P, Q, XA, XB | XRP, XRQ, XRA, XRB | NMOS | 0.3 / 0.13 |
+| Clock buffer, first two stages | XC1 to XC4 | NMOS, PMOS | 0.3 / 0.13, 0.6 / 0.13 |
+| Clock buffer, last stage | XC5, XC6 | NMOS, PMOS | 0.3 / 1.5, 0.9 / 1.5 |
+| Inverters on XA and XB | XIA1 to XIB2 | NMOS, PMOS | 0.3 / 0.13, 0.6 / 0.13 |
+| NAND latch | XLA1 to XLB4 | NMOS, PMOS | 0.6 / 0.13 |
+| Trim capacitors | Xcaps (mim_trim) | cap_cmim | 1.15 x 1.15 units: 10 fixed a node, groups of 4, 2, 1 and a series pair |
+| Trim switches, bits 0 to 3 | XPS0 to XQT3 | NMOS | 0.15, 0.3, 0.6, 1.2 / 0.13 |
+| Trim decoder | XSEL1, XSEL2, comparator_select | NMOS, PMOS | 0.3 / 0.13 |
+
+## 3 Results over the corners
+
+Every figure in this section comes from `signoff sim signoff/comparator.toml BENCH --schematic` at commit a6f3dea, run for each of the benches decision, offset, current, kickback and trim, with the 40 fixed-seed mismatch samples that the offset row asks for. The schematic netlists carry no wiring. `signoff run signoff/comparator.toml` at the same commit, which runs the same schematic netlists because there is no layout, gave the same figures.
+
+The binding rows of the specification and the own trim rows are summarised below, with the worst corner, the margin to the limit and the margin to the design target of Section 4 of the Design Plan.
+
+| Row | Limit | Design target | Worst | Corner | Margin to limit | Against the target |
+|---|---|---|---|---|---|---|
+| decision_time | 5 ns | 3.5 ns | 4.64 ns | ss_cold, code -15, OUT falling | 7 % | missed by 1.14 ns |
+| offset_sigma | 10 mV | 6 mV | 6.82 mV | ff_hot | 32 % | missed by 0.82 mV |
+| supply_current | 10 uA | 3 uA | 1.20 uA | ff_hot | 88 % | met |
+| kickback | 5 mV | 3.5 mV | 3.18 mV | ff_cold, rising edge | 36 % | met |
+| trim_step_max (own) | 2.5 mV | | 2.31 mV | ff_hot | 8 % | |
+| trim_dnl (own) | +-0.5 LSB | | 0.18 LSB | ss_cold | 64 % | |
+
+The decision time at each corner is given below in ns, for CLK at 50 % to OUT at 50 % with 1 mV beyond the trip point and 10 fF on OUT. Each entry is the slower of OUT rising and OUT falling, and every timed decision follows one of the opposite sign (R3). OUT held every decision through the following reset at every corner and code (hold_errors = 0).
+
+| Corner  | Code 0 | Code +15 | Code -15 |
+|---------|--------|----------|----------|
+| tt      | 2.45   | 2.58     | 2.59     |
+| tt_cold | 2.56   | 2.72     | 2.74     |
+| tt_hot  | 2.49   | 2.58     | 2.58     |
+| ss_cold | 4.26   | 4.61     | 4.64     |
+| ss_hot  | 3.24   | 3.39     | 3.39     |
+| ff_cold | 1.78   | 1.88     | 1.88     |
+| ff_hot  | 2.03   | 2.08     | 2.08     |
+
+A held magnitude of 15 adds about 16 fF to one node and slows the decision at ss_cold by 0.38 ns, 9 % (S1). OUT falling is slower than OUT rising by 0.1 ns to 0.2 ns, because it takes one more gate of the NAND latch.
+
+The untrimmed offset over 40 samples is given below in mV. The mean is the systematic offset plus the sampling error of 40 samples.
+
+| Corner  | Sigma | Mean | Largest magnitude |
+|---------|-------|------|-------------------|
+| tt      | 4.57  | 0.39 | 10.56 |
+| tt_cold | 4.33  | 0.39 | 10.56 |
+| tt_hot  | 5.55  | 0.57 | 12.31 |
+| ss_cold | 4.07  | 0.57 | 10.19 |
+| ss_hot  | 4.56  | 0.50 | 10.31 |
+| ff_cold | 4.73  | 0.35 | 10.94 |
+| ff_hot  | 6.82  | 0.46 | 14.69 |
+
+The kickback and the supply current are given below. The kickback is the peak excursion of either input from its source voltage through 330 Ohm, in the 30 ns after each clock edge and over the whole period. The current is the average over four periods at 3.84 MHz with TRIM[4] high and magnitude 15.
+
+| Corner  | Kick, rising edge (mV) | Kick, falling edge (mV) | Kick, period (mV) | Supply current (uA) |
+|---------|------|------|------|------|
+| tt      | 2.12 | 1.20 | 2.12 | 0.73 |
+| tt_cold | 2.18 | 1.23 | 2.18 | 0.70 |
+| tt_hot  | 1.53 | 1.19 | 1.53 | 0.87 |
+| ss_cold | 1.77 | 1.03 | 1.77 | 0.71 |
+| ss_hot  | 1.26 | 0.90 | 1.26 | 0.74 |
+| ff_cold | 3.18 | 1.63 | 3.18 | 0.75 |
+| ff_hot  | 1.75 | 1.48 | 1.75 | 1.20 |
+
+The rising edge kicks harder at every corner. There the tail switch lifts the source of the pair by a few hundred millivolts, and the gate-source capacitance of the pair carries that to both inputs. The supply current is close to the C V f estimate of Section 4: P and Q (about 45 fF each with the fixed units), XA, XB and the clock buffer switch some 150 fF to 200 fF once a period, which at 1.2 V and 3.84 MHz is 0.7 uA to 0.9 uA. The rise at ff_hot is leakage.
+
+## 4 Trim design
+
+The trim steps at each corner are given below in mV, from the trim bench: the mean step to code 15, the single-bit weights of the P side, the largest local step and the worst DNL over the steps 0 to 1, 1 to 2, 2 to 3, 3 to 4 and 7 to 8 of both signs, and the range to code 15 on the smaller side. The carries 3 to 4 and 7 to 8 are taken directly, because single-bit weights do not add up at the carries (S4). Every other local step repeats one of the measured ones with more capacitance already on the node, which makes it smaller.
+
+| Corner  | Mean step | Bit 0 | Bit 1 | Bit 2 | Bit 3 | Largest step | DNL (LSB) | Range |
+|---------|------|------|------|------|-------|------|------|-------|
+| tt      | 1.73 | 1.81 | 3.81 | 7.63 | 14.81 | 2.00 | 0.15 | 26.0 |
+| tt_cold | 1.48 | 1.56 | 3.25 | 6.50 | 12.63 | 1.69 | 0.14 | 22.1 |
+| tt_hot  | 1.95 | 2.00 | 4.19 | 8.44 | 16.56 | 2.25 | 0.15 | 29.2 |
+| ss_cold | 1.11 | 1.19 | 2.44 | 4.94 | 9.56  | 1.31 | 0.18 | 16.7 |
+| ss_hot  | 1.82 | 1.94 | 3.94 | 7.94 | 15.50 | 2.06 | 0.14 | 27.3 |
+| ff_cold | 1.77 | 1.88 | 3.88 | 7.75 | 15.13 | 2.06 | 0.16 | 26.6 |
+| ff_hot  | 1.97 | 2.00 | 4.19 | 8.44 | 16.62 | 2.31 | 0.18 | 29.5 |
+
+The largest local step stays at or below 2.5 mV at every corner, with 0.19 mV to spare at ff_hot (R2). The largest steps are the carries 3 to 4 and 7 to 8, which are 15 % to 18 % above the mean step because each added unit counts against a node that has already grown. At ss and -40 C the 15 steps reach 16.7 mV, while the worst of the 40 untrimmed samples there is 10.19 mV and one step is at most 1.31 mV, so the range covers the worst sample plus one step with 5.2 mV to spare.
+
+Leakage (R10) was checked at ff_hot by running the trim bench with the clock period of 3.84 MHz, so that every measured decision follows a full hold and reset phase of 130 ns each in which the off switches leak: `signoff sim signoff/comparator.toml trim --schematic --corner ff_hot --at clock_period=260.4n` at commit a6f3dea. RESULT_R10
+
+The fixed capacitance sets the balance between the trim step at ff_hot and the decision time at ss_cold. The variants below were run on the parameterised copy of the schematic (not committed) with the trip point found to 0.04 mV; they led to the present sizes.
+
+| Fixed units a node | Tail width (um) | Largest step at ff_hot (mV) | Decision at ss_cold, code 15 (ns) | Kickback at ff_cold (mV) |
+|---|---|---|---|---|
+| 10 | 8  | 2.56 | 4.54 | 4.46 |
+| 12 | 8  | 2.34 | 4.82 | |
+| 10 | 16 | 2.30 | 4.61 | 2.96 |
+
+The wider tail switch loads CLKB more, which slows its edges to 1.1 ns to 2.4 ns (falling) and 1.75 ns to 2.7 ns (rising) over the corners. That halved the kickback of the rising edge at ff_cold and also lowered the trim step at ff_hot, at a cost of 0.1 ns at ss_cold. At the hot corners the edges are slower than the 1 ns to 2 ns of Section 3.1 of the Design Plan. Shortening the last buffer stage to 1.2 um brought them inside that window but raised the largest trim step at ff_hot to 2.46 mV.
+
+## 5 Offset with the length and width terms
+
+The offset samples draw every mismatch term of the PDK's model: threshold and mobility for each device by its area, and the 2 nm length and 4 nm width errors for every drawn device regardless of area (R6). At ff and 125 C the sigma is 6.82 mV, inside the 10 mV limit but 0.82 mV above the 6 mV design target. The input pair alone gives 4.27 mV there (40 samples of the pair bench of the primitive guide), so about 5.3 mV comes from the rest, mainly the latch devices (two NMOS fingers of 0.3 um by 0.13 um and one PMOS of 0.5 um by 0.13 um a side), whose own mismatch is divided by the small gain of the integration phase at that corner. Larger latch devices would lower it at some cost in decision time, and this is left open for the layout work, where the decision time after extraction decides how much can be spent.
+
+## 6 CPU cost of a decision
+
+The CPU cost of a decision was taken from the offset bench, whose 280 runs make 2,520 decisions of one 10 ns transient each (9 a sample, each from its own operating point). `/usr/bin/time -v signoff sim signoff/comparator.toml offset --schematic` at commit a6f3dea took 1,124 CPU seconds of user time and 10 of system time on this machine's 8 cores, which is 0.45 CPU seconds a decision, or 4.0 CPU seconds a sample. The decision bench, with three decisions of 40 ns clock periods in each measuring transient, came to 0.61 CPU seconds a decision (167 CPU seconds for 273 decisions).
+
+Section 8 of the Design Plan budgets 0.3 CPU seconds a decision on the extracted netlist and 30 decisions a sample. The schematic already takes 0.45 CPU seconds, so a co-simulated offset bench of 30 decisions a sample would cost about 13.5 CPU seconds a sample and 63 CPU minutes for the 280 samples before extraction, against the 43 CPU minutes of the plan. About 0.3 CPU seconds of each transient are its operating point and set-up, which a search held in one transient (as the co-simulated bench will be) does not repeat. The whole of `make test` at commit a6f3dea took 54 CPU minutes (8 minutes 52 seconds of wall time on 8 cores). The views, own tests and primitives sign-off took 4 CPU minutes in the run recorded in the primitive guide, so about 50 fall to the comparator's `signoff run`. It was not run on a 2-core machine.
+
+## 7 Open points
+
+The decision time has 7 % margin at schematic level, against the 30 % that the design target of 3.5 ns was to leave for extraction. Wiring on P, Q, XA and XB will slow it. After extraction the same wiring on P and Q also lowers the trim step, so the fixed count of the trim array can then come down to win back speed; the step at ff_hot has 8 % margin now. The offset sigma at ff_hot misses its design target by 0.82 mV (Section 5). The edges of CLKB exceed 2 ns at the hot corners (Section 4).
