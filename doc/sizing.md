@@ -104,7 +104,7 @@ The trim steps at each corner are given below in mV, from the trim bench: the me
 
 The largest local step stays at or below 2.5 mV at every corner, with 0.19 mV to spare at ff_hot (R2). The largest steps are the carries 3 to 4 and 7 to 8, which are 15 % to 18 % above the mean step because each added unit counts against a node that has already grown. At ss and -40 C the 15 steps reach 16.7 mV, while the worst of the 40 untrimmed samples there is 10.19 mV and one step is at most 1.31 mV, so the range covers the worst sample plus one step with 5.2 mV to spare.
 
-Leakage (R10) was checked at ff_hot by running the trim bench with the clock period of 3.84 MHz, so that every measured decision follows a full hold and reset phase of 130 ns each in which the off switches leak: `signoff sim signoff/comparator.toml trim --schematic --corner ff_hot --at clock_period=260.4n` at commit a6f3dea. RESULT_R10
+Leakage (R10) was checked at ff_hot by running the trim bench with the clock period of 3.84 MHz, so that every measured decision follows a full hold and reset phase of 130 ns each in which the off switches leak: `signoff sim signoff/comparator.toml trim --schematic --corner ff_hot --at clock_period=260.4n` at commit a6f3dea. It gave the same trip points as the bench at its 12 ns period to the 0.0625 mV resolution of the search: mean step 1.97 mV, largest step 2.31 mV and DNL 0.18 LSB. With every unused plate tied to its node, the leakage of the off switches has nothing to move.
 
 The fixed capacitance sets the balance between the trim step at ff_hot and the decision time at ss_cold. The variants below were run on the parameterised copy of the schematic (not committed) with the trip point found to 0.04 mV; they led to the present sizes.
 
