@@ -318,15 +318,22 @@ def guard_problems(rings, devices, net, kind, dbu, scope=""):
     return problems, best
 
 
+# Open and mislabelled rings of one tap kind.  With no device to guard,
+# one closed ring on the net is all that is asked.
+def ring_problems(cell, tap, kind, devices, net):
+    rings = cell.rings(tap, kind)
+    problems = open_problems(rings, devices, cell.dbu)
+    problems += label_problems(rings, net, cell.dbu)
+    if not devices and not any(r["closed"] and on_net(r, net) for r in rings):
+        problems.append(f"no closed {kind} tap ring on {net}")
+    return rings, problems
+
+
 def ground_findings(cell, net):
     dbu = cell.dbu
-    rings = cell.rings(cell.ptap, "p+")
-    problems = open_problems(rings, cell.devices, dbu)
+    rings, problems = ring_problems(cell, cell.ptap, "p+", cell.devices, net)
     notes = []
-    problems += label_problems(rings, net, dbu)
     if not cell.devices:
-        if not any(r["closed"] and on_net(r, net) for r in rings):
-            problems.append(f"no closed p+ tap ring on {net}")
         return problems, notes
     found, best = guard_problems(rings, cell.devices, net, "p+", dbu)
     problems += found
@@ -339,14 +346,10 @@ def ground_findings(cell, net):
 
 def supply_findings(cell, net):
     dbu = cell.dbu
-    rings = cell.rings(cell.ntap, "n+")
     pmos = [d for d in cell.devices if d["kind"] == "PMOS"]
-    problems = open_problems(rings, pmos, dbu)
+    rings, problems = ring_problems(cell, cell.ntap, "n+", pmos, net)
     notes = []
-    problems += label_problems(rings, net, dbu)
     if not pmos:
-        if not any(r["closed"] and on_net(r, net) for r in rings):
-            problems.append(f"no closed n+ tap ring on {net}")
         return problems, notes
 
     for device in pmos:

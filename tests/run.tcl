@@ -19,6 +19,7 @@ set tests {
     mim_unit          {tclsh tests/benches/mim_unit.tcl}
     comparator        {tclsh tests/benches/comparator.tcl}
     trim_post         {tclsh tests/benches/trim_post.tcl}
+    trim_search       {tclsh tests/rtl/run.tcl}
     guard_ring        {tclsh tests/checks/guard_ring.tcl}
     rings             {make -s check-rings}
 }
@@ -60,16 +61,20 @@ foreach {name words} $tests {
     close $handle
 
     set cases 0
+    set failures 0
     foreach line $lines {
         if {![regexp {^(pass|fail|miss): ([^:]+)(?:: (.*))?$} $line -> verdict case detail]} continue
         incr cases
         switch $verdict {
             pass { incr passed }
-            fail { failure "$name/$case: $detail" }
+            fail { failure "$name/$case: $detail"; incr failures }
             miss { lappend misses "$name/$case: $detail" }
         }
     }
-    if {$status} {
+
+    # A test that exits non-zero because of its own failed cases is not
+    # counted a second time.
+    if {$status && $failures == 0} {
         failure "$name: ended with an error ([string trim $message]); see $log"
     } elseif {$cases == 0} {
         failure "$name: printed no case; see $log"

@@ -7,9 +7,9 @@ foreach part {common pair ring mirror mim} {
     source [file join $reach_root mag lib $part.tcl]
 }
 
-proc reach::output {cell} {
+proc reach::output {cell {folder {build gds}}} {
     global reach_root
-    set folder [file join $reach_root build gds]
+    set folder [file join $reach_root {*}$folder]
     file mkdir $folder
     return [file join $folder $cell.gds]
 }
@@ -26,7 +26,7 @@ proc reach::label_shape {name shape} {
 }
 
 # Flatten the drawing into the cell itself and write its GDS.
-proc reach::finish {cell draft labels} {
+proc reach::finish {cell draft labels {folder {build gds}}} {
     load $draft
     select top cell
     flatten $cell
@@ -36,7 +36,23 @@ proc reach::finish {cell draft labels} {
     }
     select top cell
     puts "reach: $cell box [box values]"
-    gds write [reach::output $cell]
+    gds write [reach::output $cell $folder]
+}
+
+# Guard rings around a MOS row: the bulk ring 0.3 um out (ntap for PMOS,
+# ptap for NMOS) and, for PMOS, a ptap ring on VSS 0.4 um outside that.
+# Returns the outer outline, the ring labels and the bulk ring.
+proc reach::surround {type bulk outline} {
+    set kind [expr {$type eq "pmos" ? "ntap" : "ptap"}]
+    set ring [reach::guard_ring type $kind inner [reach::grow $outline 0.3]]
+    set outline [dict get $ring outline]
+    set labels [list $bulk [lindex [dict get $ring metal] 0]]
+    if {$type eq "pmos"} {
+        set substrate [reach::guard_ring type ptap inner [reach::grow $outline 0.4]]
+        set outline [dict get $substrate outline]
+        lappend labels VSS [lindex [dict get $substrate metal] 0]
+    }
+    return [dict create outline $outline labels $labels bulk $ring]
 }
 
 #------------------------------------------------------------------------------
@@ -90,21 +106,11 @@ proc reach::build_pair {cell pattern dummies} {
         length [format %.3f [dict get $first params l]] \
         fingers [expr {$count / $rows}] pattern $pattern dummies $dummies]
 
-    set outline [dict get $pair outline]
     set labels [list $gate_a [lindex [dict get $pair ga] 0] $gate_b [lindex [dict get $pair gb] 0] \
         $drain_a [lindex [dict get $pair da] 0] $drain_b [lindex [dict get $pair db] 0] \
         $source [lindex [dict get $pair s] 0]]
-    if {$type eq "pmos"} {
-        set well [reach::guard_ring type ntap inner [reach::grow $outline 0.3]]
-        set outline [dict get $well outline]
-        lappend labels $bulk [lindex [dict get $well metal] 0]
-        set substrate [reach::guard_ring type ptap inner [reach::grow $outline 0.4]]
-        lappend labels VSS [lindex [dict get $substrate metal] 0]
-    } else {
-        set substrate [reach::guard_ring type ptap inner [reach::grow $outline 0.3]]
-        lappend labels $bulk [lindex [dict get $substrate metal] 0]
-    }
-    reach::finish $cell $draft $labels
+    set rings [reach::surround $type $bulk [dict get $pair outline]]
+    reach::finish $cell $draft [concat $labels [dict get $rings labels]]
 }
 
 #------------------------------------------------------------------------------

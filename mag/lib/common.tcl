@@ -89,9 +89,53 @@ proc reach::choice {who name value allowed} {
     }
 }
 
+# Type, finger size, dummies and origin of a MOS row generator
+proc reach::mos_check {who p} {
+    reach::choice  $who type    [dict get $p type]    {nmos pmos}
+    reach::number  $who width   [dict get $p width]   0.15 20.0 "the kit minimum"
+    if {[dict get $p width] < 0.3 - 1e-9} {
+        reach::fail $who "width [dict get $p width] um is under 0.3 um, the narrowest finger drawn here without a dogbone contact"
+    }
+    reach::number  $who length  [dict get $p length]  0.13 10.0 "the kit minimum"
+    reach::integer $who dummies [dict get $p dummies] 1 4
+    if {[llength [dict get $p origin]] != 2} {
+        reach::fail $who "origin must be an x y pair in um"
+    }
+    foreach value [dict get $p origin] {
+        reach::number $who origin $value -10000.0 10000.0
+    }
+}
+
 #------------------------------------------------------------------------------
 # Kit devices
 #------------------------------------------------------------------------------
+
+# Generates a kit cell as a definition of its own and measures it in its
+# own coordinates: the cell box and the box of every named layer group.
+# Returns def, cell and the groups in nm.
+proc reach::kit_cell {generator probe parameters {groups {}}} {
+    set parent [cellname list self]
+    box values 0 0 0 0
+    magic::gencell sg13g2::$generator $probe {*}$parameters
+    set def [instance list celldef $probe]
+    select cell $probe
+    delete
+    select clear
+
+    load $def
+    select top cell
+    set info [dict create def $def cell [lmap v [box values] {reach::nm $v}]]
+    foreach {name layers} $groups {
+        select top cell
+        select area $layers
+        dict set info $name [lmap v [select bbox] {reach::nm $v}]
+        select clear
+    }
+    load $parent
+    select top cell
+    select clear
+    return $info
+}
 
 # One finger of sg13_lv_nmos or sg13_lv_pmos from the kit generator, with
 # the gate contact above (top) or below (bottom) the channel.  Two contact
@@ -104,36 +148,14 @@ proc reach::device {type width length contact} {
         return [dict get $devices $key]
     }
 
-    set parent [cellname list self]
     set generator sg13_lv_$type
     set parameters [dict merge [sg13g2::${generator}_defaults] [list \
         w $width l $length nf 1 m 1 guard 0 full_metal 1 ccols 2 \
         viasrc 0 viadrn 0 viagate 0 doports 0 \
         topc [expr {$contact eq "top"}] botc [expr {$contact eq "bottom"}]]]
-    box values 0 0 0 0
-    set probe reach_probe_[dict size $devices]
-    magic::gencell sg13g2::$generator $probe {*}$parameters
-    set def [instance list celldef $probe]
-    select cell $probe
-    delete
-    select clear
-
-    # measure the drawn finger in its own coordinates
-    load $def
-    select top cell
-    set cell [lmap v [box values] {reach::nm $v}]
-    set info [dict create def $def cell $cell]
     set d [string index $type 0]
-    foreach {name layers} [list gate $type diffusion "${d}diff,${d}diffc" \
-            contacts ${d}diffc polycont polycont] {
-        select top cell
-        select area $layers
-        dict set info $name [lmap v [select bbox] {reach::nm $v}]
-        select clear
-    }
-    load $parent
-    select top cell
-    select clear
+    set info [reach::kit_cell $generator reach_probe_[dict size $devices] $parameters \
+        [list gate $type diffusion "${d}diff,${d}diffc" contacts ${d}diffc polycont polycont]]
 
     lassign [dict get $info gate] gx1 gy1 gx2 gy2
     lassign [dict get $info diffusion] dx1 dy1 dx2 dy2

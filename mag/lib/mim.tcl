@@ -25,24 +25,9 @@ proc reach::mim_unit {unit} {
     if {[dict exists $mim_units $unit]} {
         return [dict get $mim_units $unit]
     }
-    set parent [cellname list self]
     set parameters [dict merge [sg13g2::cap_cmim_defaults] [list \
         w $unit l $unit wmin 1.14 lmin 1.14 cap_surround 0 guard 0 doports 0]]
-    box values 0 0 0 0
-    set probe reach_mim_[dict size $mim_units]
-    magic::gencell sg13g2::cap_cmim $probe {*}$parameters
-    set def [instance list celldef $probe]
-    select cell $probe
-    delete
-    select clear
-
-    load $def
-    select top cell
-    set cell [lmap v [box values] {reach::nm $v}]
-    load $parent
-    select top cell
-    select clear
-    set info [dict create def $def cell $cell]
+    set info [reach::kit_cell cap_cmim reach_mim_[dict size $mim_units] $parameters]
     dict set mim_units $unit $info
     return $info
 }

@@ -88,23 +88,11 @@ proc reach::mirror_fingers {row dummies} {
 
 proc reach::mirror_check {p} {
     set who reach::mirror
-    reach::choice  $who type    [dict get $p type]   {nmos pmos}
-    reach::number  $who width   [dict get $p width]  0.15 20.0 "the kit minimum"
-    if {[dict get $p width] < 0.3 - 1e-9} {
-        reach::fail $who "width [dict get $p width] um is under 0.3 um, the narrowest finger drawn here without a dogbone contact"
-    }
-    reach::number  $who length  [dict get $p length] 0.13 10.0 "the kit minimum"
-    reach::integer $who ratio   [dict get $p ratio]   1 8
-    reach::integer $who units   [dict get $p units]   1 4
-    reach::integer $who dummies [dict get $p dummies] 1 4
+    reach::mos_check $who $p
+    reach::integer $who ratio [dict get $p ratio] 1 8
+    reach::integer $who units [dict get $p units] 1 4
     if {[dict get $p ratio] % 2 && [dict get $p units] % 2} {
         reach::fail $who "ratio [dict get $p ratio] needs an even number of reference units to share a centroid in one row, not [dict get $p units]"
-    }
-    if {[llength [dict get $p origin]] != 2} {
-        reach::fail $who "origin must be an x y pair in um"
-    }
-    foreach value [dict get $p origin] {
-        reach::number $who origin $value -10000.0 10000.0
     }
 }
 
@@ -310,15 +298,13 @@ proc reach::build_mirror {cell dummies} {
         length [format %.3f [dict get $first params l]] \
         ratio  [expr {[llength $outputs] / $units}] units $units dummies $dummies]
 
-    set outline [dict get $mirror outline]
     set labels [list $in [lindex [dict get $mirror in] 0] $out [lindex [dict get $mirror out] 0]]
-    set kind [expr {$type eq "pmos" ? "ntap" : "ptap"}]
-    set bulk_ring [reach::guard_ring type $kind inner [reach::grow $outline 0.3]]
-    lappend labels $bulk [lindex [dict get $bulk_ring metal] 0]
+    set rings [reach::surround $type $bulk [dict get $mirror outline]]
+    lappend labels {*}[dict get $rings labels]
 
     # a source on the bulk net is tied to the ring at both ends of both buses
     if {$source eq $bulk} {
-        foreach side [lrange [dict get $bulk_ring metal] 2 3] {
+        foreach side [lrange [dict get $rings bulk metal] 2 3] {
             lassign $side -> sx1 -> sx2
             foreach bus [dict get $mirror s] {
                 reach::mirror_tie $bus [expr {($sx1 + $sx2) / 2.0}]
@@ -326,10 +312,6 @@ proc reach::build_mirror {cell dummies} {
         }
     } else {
         lappend labels $source [lindex [dict get $mirror s] 0]
-    }
-    if {$type eq "pmos"} {
-        set substrate [reach::guard_ring type ptap inner [reach::grow [dict get $bulk_ring outline] 0.4]]
-        lappend labels VSS [lindex [dict get $substrate metal] 0]
     }
     reach::finish $cell $draft $labels
 }

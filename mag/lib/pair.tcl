@@ -72,23 +72,11 @@ proc reach::pair_fingers {row dummies {edges 0}} {
 
 proc reach::pair_check {p} {
     set who pair
-    reach::choice  $who type     [dict get $p type]    {nmos pmos}
-    reach::choice  $who pattern  [dict get $p pattern] {interdigitated commoncentroid}
-    reach::number  $who width    [dict get $p width]   0.15 20.0 "the kit minimum"
-    if {[dict get $p width] < 0.3 - 1e-9} {
-        reach::fail $who "width [dict get $p width] um is under 0.3 um, the narrowest finger drawn here without a dogbone contact"
-    }
-    reach::number  $who length   [dict get $p length]  0.13 10.0 "the kit minimum"
-    reach::integer $who fingers  [dict get $p fingers] 1 32
-    reach::integer $who dummies  [dict get $p dummies] 1 4
+    reach::mos_check $who $p
+    reach::choice  $who pattern [dict get $p pattern] {interdigitated commoncentroid}
+    reach::integer $who fingers [dict get $p fingers] 1 32
     if {[dict get $p pattern] eq "interdigitated" && [dict get $p fingers] % 2} {
         reach::fail $who "the interdigitated pattern needs an even number of fingers per half, not [dict get $p fingers]"
-    }
-    if {[llength [dict get $p origin]] != 2} {
-        reach::fail $who "origin must be an x y pair in um"
-    }
-    foreach value [dict get $p origin] {
-        reach::number $who origin $value -10000.0 10000.0
     }
 }
 

@@ -2,10 +2,10 @@
 # comparator.tcl: comparator benches on a behavioural stand-in
 #------------------------------------------------------------------------------
 
-set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join [file dirname [info script]] deck.tcl]
+
 set work [file join $root build tests comparator]
 file mkdir $work
-source [file join $root tests generators verdict.tcl]
 
 # Bench conditions
 set vdd    1.2
@@ -30,13 +30,6 @@ set defaults {
     active   0
     per_code 0
     switched 0
-}
-
-proc read_file {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 #------------------------------------------------------------------------------
@@ -106,28 +99,15 @@ proc stand_in {values garble} {
     return "$text.ends\n"
 }
 
-# Deck: stand-in, the parameters signoff would give, then the bench
+# Deck: the parameters signoff would give and the stand-in.  Every value
+# is read as a figure, so a garbled one shows in the verdict.
 proc run_deck {name bench values {omit 0} {garble 0}} {
-    global root work vdd vcm defaults
+    global vdd vcm defaults
     set deck "* comparator test $name\n.param vdd=$vdd vcm=$vcm\n"
     if {!$omit} {
         append deck [stand_in [dict merge $defaults $values] $garble]
     }
-    set text [read_file [file join $root benches $bench.sp]]
-    append deck [join [lrange [split $text \n] 1 end] \n]
-    set path [file join $work $name.sp]
-    set handle [open $path w]
-    puts $handle $deck
-    close $handle
-
-    set status [catch {exec ngspice -b $path </dev/null 2>@1} output]
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^([-\w]+) = (\S+)\s*$} $line -> key value]} {
-            dict set figures $key $value
-        }
-    }
-    return [list $status $figures]
+    return [run_bench $name $deck $bench {^([-\w]+) = (\S+)\s*$}]
 }
 
 # One figure against its hand value, within an absolute plus a relative
@@ -168,8 +148,7 @@ foreach {name offset} $offset_cases {
     lassign [run_deck $name offset [dict create offset $offset step 5]] status figures
     set problems {}
     check $figures vos_mv $offset 0.0626 0
-    if {$status} { lappend problems "ngspice failed" }
-    verdict $name [join $problems "; "]
+    bench_verdict $name $status $problems
 }
 
 # A trip point past the search range must not come back as a figure.
@@ -212,8 +191,7 @@ foreach {name offset step rise fall} $decision_cases {
     }
     check $figures hold_errors 0 0 0
     check $figures t_decision_ns [max_of [concat $rise $fall]] 0.01 0.01
-    if {$status} { lappend problems "ngspice failed" }
-    verdict $name [join $problems "; "]
+    bench_verdict $name $status $problems
 }
 
 # OUT reset with CLK, and a trip point past the +-64 mV search at code -15
@@ -224,11 +202,7 @@ set refused_cases {
 }
 foreach {name values} $refused_cases {
     lassign [run_deck $name decision $values] status figures
-    set problem ""
-    if {[dict exists $figures t_decision_ns]} {
-        set problem "printed t_decision_ns = [dict get $figures t_decision_ns]"
-    }
-    verdict $name $problem
+    no_figure $name $figures {^t_decision_ns$}
 }
 
 #------------------------------------------------------------------------------
@@ -259,8 +233,7 @@ foreach {name kick} $kick_cases {
     check $figures kick_rise_mv $rise 0.01 0.01
     check $figures kick_fall_mv $fall 0.01 0.01
     check $figures kick_peak_mv [expr {max($rise, $fall)}] 0.01 0.01
-    if {$status} { lappend problems "ngspice failed" }
-    verdict $name [join $problems "; "]
+    bench_verdict $name $status $problems
 }
 
 #------------------------------------------------------------------------------
@@ -286,8 +259,7 @@ foreach {name values} $current_cases {
         + 15 * [dict get $all per_code] + 1e-9 * [dict get $all switched] * $vdd * $clock}]
     set problems {}
     check $figures idd_avg_ua $expected 0.001 0.001
-    if {$status} { lappend problems "ngspice failed" }
-    verdict $name [join $problems "; "]
+    bench_verdict $name $status $problems
 }
 
 #------------------------------------------------------------------------------
@@ -297,8 +269,7 @@ foreach {name values} $current_cases {
 foreach bench {offset decision kickback current} {
     foreach {name omit garble} [list missing_$bench 1 0 garbled_$bench 0 1] {
         lassign [run_deck $name $bench {} $omit $garble] status figures
-        set printed [lmap figure [dict keys $figures] {expr {"$figure = [dict get $figures $figure]"}}]
-        verdict $name [expr {[llength $printed] ? "printed [join $printed {, }]" : ""}]
+        no_figure $name $figures
     }
 }
 exit 0

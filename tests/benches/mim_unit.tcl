@@ -2,7 +2,8 @@
 # mim_unit.tcl: MIM ratio bench on stand-ins, unit capacitance by hand
 #------------------------------------------------------------------------------
 
-set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join [file dirname [info script]] deck.tcl]
+
 set work [file join $root build tests mim_unit]
 file mkdir $work
 set config [expr {$argc ? [lindex $argv 0] : "signoff/primitives.toml"}]
@@ -11,27 +12,6 @@ set defaults {
     c0 2  c1 2  c2 4  c3 8  c4 16
     p1 2  p2 4  p3 8  pa 2  pb 2
     q1 2  q2 4  q3 8  qa 2  qb 2
-}
-
-proc read_file {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc near {a b} {
-    return [expr {abs($a - $b) <= 1e-4 + 1e-4 * abs($b)}]
-}
-
-proc figures_of {output} {
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = ([-+0-9.eE]+)\s*$} $line -> key value]} {
-            dict set figures $key $value
-        }
-    }
-    return $figures
 }
 
 #------------------------------------------------------------------------------
@@ -69,18 +49,8 @@ proc stand_ins {values omit garble} {
     return $text
 }
 
-# Deck: stand-ins, then the bench without its title line
 proc run_deck {name values {omit ""} {garble 0}} {
-    global root work
-    set deck "* mim ratio test $name\n[stand_ins $values $omit $garble]"
-    set bench [read_file [file join $root benches mim_ratio.sp]]
-    append deck [join [lrange [split $bench \n] 1 end] \n]
-    set path [file join $work $name.sp]
-    set handle [open $path w]
-    puts $handle $deck
-    close $handle
-    set status [catch {exec ngspice -b $path </dev/null 2>@1} output]
-    return [list $status [figures_of $output]]
+    return [run_bench $name "* mim ratio test $name\n[stand_ins $values $omit $garble]" mim_ratio]
 }
 
 # The figures the bench must print for given stand-in values
@@ -120,29 +90,15 @@ foreach line [split [read_file [file join $root tests cases mim_unit.txt]] \n] {
     lassign [run_deck $name $values] status figures
     set problems {}
     dict for {key value} [expected $values] {
-        if {![dict exists $figures $key]} {
-            lappend problems "no $key"
-        } elseif {![near [dict get $figures $key] $value]} {
-            lappend problems "$key [dict get $figures $key], expected $value"
-        }
+        compare $figures $key $value
     }
-    if {$status} { lappend problems "ngspice failed" }
-    if {[llength $problems]} {
-        puts "fail: $name: [join $problems {; }]"
-    } else {
-        puts "pass: $name"
-    }
+    bench_verdict $name $status $problems
 }
 
 # inputs that must give no figure
 foreach {name omit garble} {missing_4x4 mim_4x4 0 missing_trim mim_trim 0 garbled_value "" 1} {
     lassign [run_deck $name $defaults $omit $garble] status figures
-    set printed [lsearch -inline -all -regexp [dict keys $figures] {_pct$}]
-    if {[llength $printed]} {
-        puts "fail: $name: printed [join [lmap key $printed {expr {"$key = [dict get $figures $key]"}}] {, }]"
-    } else {
-        puts "pass: $name"
-    }
+    no_figure $name $figures {_pct$}
 }
 
 #------------------------------------------------------------------------------

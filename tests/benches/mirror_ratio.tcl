@@ -2,7 +2,8 @@
 # mirror_ratio.tcl: mirror ratio bench on ideal stand-in cells
 #------------------------------------------------------------------------------
 
-set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join [file dirname [info script]] deck.tcl]
+
 set work [file join $root build tests mirror_ratio]
 file mkdir $work
 
@@ -18,13 +19,6 @@ set sweep {0.3 0.9}
 
 # Every cell not named in a case keeps a gain of 1.001 and no resistor.
 set plain {1.001 0 0}
-
-proc read_file {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
 
 # Stand-in mirror: a resistor takes the reference current, a CCCS of gain
 # times the ratio gives the output, and an optional resistor from OUT to a
@@ -48,9 +42,9 @@ proc stand_in {cell type ratio values {garble 0}} {
     return "$text.ends\n"
 }
 
-# Deck: stand-ins, the supply parameter signoff would give, then the bench
+# Deck: stand-ins and the supply parameter signoff would give
 proc run_deck {name overrides {omit ""} {garble 0}} {
-    global cells root work plain
+    global cells plain
     set deck "* mirror ratio test $name\n.param vdd=1.2\n"
     foreach {cell type units ratio} $cells {
         if {$cell eq $omit} continue
@@ -58,21 +52,7 @@ proc run_deck {name overrides {omit ""} {garble 0}} {
         if {[dict exists $overrides $cell]} { set values [dict get $overrides $cell] }
         append deck [stand_in $cell $type $ratio $values $garble]
     }
-    set bench [read_file [file join $root benches mirror_ratio.sp]]
-    append deck [join [lrange [split $bench \n] 1 end] \n]
-    set path [file join $work $name.sp]
-    set handle [open $path w]
-    puts $handle $deck
-    close $handle
-
-    set status [catch {exec ngspice -b $path </dev/null 2>@1} output]
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = ([-+0-9.eE]+)\s*$} $line -> key value]} {
-            dict set figures $key $value
-        }
-    }
-    return [list $status $figures]
+    return [run_bench $name $deck mirror_ratio]
 }
 
 # Hand value: the error is linear in |Vds|, so the worst lies at an end.
@@ -88,10 +68,6 @@ proc expected_pct {values units ratio} {
         set worst [expr {max($worst, 100.0 * abs($error))}]
     }
     return $worst
-}
-
-proc near {a b} {
-    return [expr {abs($a - $b) <= 1e-4 + 1e-4 * abs($b)}]
 }
 
 #------------------------------------------------------------------------------
@@ -125,25 +101,11 @@ foreach {name overrides} $cases {
         set values $plain
         if {[dict exists $overrides $cell]} { set values [dict get $overrides $cell] }
         set expected [expected_pct $values $units $ratio]
-        set key error_[string range $cell 7 end]_pct
-        if {![dict exists $figures $key]} {
-            lappend problems "no $key"
-        } elseif {![near [dict get $figures $key] $expected]} {
-            lappend problems "$key [dict get $figures $key], expected $expected"
-        }
+        compare $figures error_[string range $cell 7 end]_pct $expected
         set worst [expr {max($worst, $expected)}]
     }
-    if {![dict exists $figures ratio_error_pct]} {
-        lappend problems "no ratio_error_pct"
-    } elseif {![near [dict get $figures ratio_error_pct] $worst]} {
-        lappend problems "ratio_error_pct [dict get $figures ratio_error_pct], expected $worst"
-    }
-    if {$status} { lappend problems "ngspice failed" }
-    if {[llength $problems]} {
-        puts "fail: $name: [join $problems {; }]"
-    } else {
-        puts "pass: $name"
-    }
+    compare $figures ratio_error_pct $worst
+    bench_verdict $name $status $problems
 }
 
 #------------------------------------------------------------------------------
@@ -152,10 +114,6 @@ foreach {name overrides} $cases {
 
 foreach {name omit garble} {missing_cell mirror_pmos_1x4 0 garbled_value "" 1} {
     lassign [run_deck $name {} $omit $garble] status figures
-    if {[dict exists $figures ratio_error_pct]} {
-        puts "fail: $name: printed ratio_error_pct = [dict get $figures ratio_error_pct]"
-    } else {
-        puts "pass: $name"
-    }
+    no_figure $name $figures {^ratio_error_pct$}
 }
 exit 0

@@ -2,30 +2,17 @@
 # mismatch.tcl: input pair offset sigma against a hand calculation
 #------------------------------------------------------------------------------
 
-set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join [file dirname [info script]] deck.tcl]
+
 set work [file join $root build tests mismatch]
 cd $root
 file mkdir $work
 source [file join $root mag lib common.tcl]
-source [file join $root tests generators verdict.tcl]
 
 set cell      pair_pmos_input
 set corners   {tt ff_hot}
 set tolerance 0.25
 set models    [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-
-proc read_file {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_file {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
 
 #------------------------------------------------------------------------------
 # Inputs

@@ -2,10 +2,10 @@
 # trim_post.tcl: trim step post script on written trip points
 #------------------------------------------------------------------------------
 
-set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join [file dirname [info script]] deck.tcl]
+
 set work [file join $root build tests trim_post]
 file mkdir $work
-source [file join $root tests generators verdict.tcl]
 
 # Trip points of an ideal trim with lsb in mV and the trip of code zero at
 # base; changes maps a signed code to its own trip point.
@@ -34,17 +34,7 @@ proc write_log {name values {extra ""}} {
 proc run_post {path} {
     global root
     set status [catch {exec python3 [file join $root benches trim_post.py] $path 2>@1} output]
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> key value]} {
-            dict set figures $key $value
-        }
-    }
-    return [list $status $figures $output]
-}
-
-proc near {a b} {
-    return [expr {abs($a - $b) <= 1e-4 + 1e-4 * abs($b)}]
+    return [list $status [figures_of $output {^(\w+) = (\S+)$}] $output]
 }
 
 # Each case: name, trip points, expected figures
@@ -55,11 +45,7 @@ proc expect {name values wanted} {
         lappend problems "post failed: [string trim $output]"
     }
     dict for {key value} $wanted {
-        if {![dict exists $figures $key]} {
-            lappend problems "no $key"
-        } elseif {![near [dict get $figures $key] $value]} {
-            lappend problems "$key [dict get $figures $key], not $value"
-        }
+        compare $figures $key $value
     }
     verdict $name [join $problems {; }]
 }

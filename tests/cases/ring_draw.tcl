@@ -5,25 +5,9 @@
 set case_root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $case_root mag lib cells.tcl]
 
-proc case_output {name} {
-    global case_root
-    set folder [file join $case_root build tests checks]
-    file mkdir $folder
-    return [file join $folder $name.gds]
-}
-
 # Flatten the draft into the case cell, label it and write its GDS.
 proc case_finish {name labels} {
-    load ${name}_draft
-    select top cell
-    flatten $name
-    load $name
-    foreach {net shape} $labels {
-        reach::label_shape $net $shape
-    }
-    select top cell
-    select clear
-    gds write [case_output $name]
+    reach::finish $name ${name}_draft $labels {build tests checks}
 }
 
 # Box of a finger placed with its gate centre at x y, in nm

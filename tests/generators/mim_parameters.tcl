@@ -2,31 +2,11 @@
 # mim_parameters.tcl: parameter checks of the MIM array generator
 #------------------------------------------------------------------------------
 
-source [file join [file dirname [info script]] verdict.tcl]
+source [file join [file dirname [info script]] setup.tcl]
 
 #------------------------------------------------------------------------------
 # Returned ports
 #------------------------------------------------------------------------------
-
-proc shape_problem {net shape outline} {
-    if {[llength $shape] != 5} {
-        return "$net shape {$shape} is not layer x1 y1 x2 y2"
-    }
-    lassign $shape layer x1 y1 x2 y2
-    foreach value [list $x1 $y1 $x2 $y2] {
-        if {![string is double -strict $value]} {
-            return "$net shape {$shape} holds '$value'"
-        }
-    }
-    if {$x2 <= $x1 || $y2 <= $y1} {
-        return "$net shape {$shape} is empty"
-    }
-    lassign $outline ox1 oy1 ox2 oy2
-    if {$x1 < $ox1 - 1e-6 || $y1 < $oy1 - 1e-6 || $x2 > $ox2 + 1e-6 || $y2 > $oy2 + 1e-6} {
-        return "$net shape {$shape} leaves the outline {$outline}"
-    }
-    return ""
-}
 
 # Top nets come back on TopMetal1, bottom nets and the dummy net on Metal5.
 proc array_problem {result tops bottoms} {
@@ -86,10 +66,7 @@ proc accepted {name parameters tops bottoms} {
 # Cases
 #------------------------------------------------------------------------------
 
-set status [catch {
-    source [file join [file dirname [info script]] .. .. mag lib cells.tcl]
-    load scratch_mim -silent
-
+run_cases scratch_mim {
     foreach {name words changes} {
         unknown_parameter   "unknown parameter 'colour'"                       {colour red}
         unit_under_minimum  "unit 1.13 um is under the MIM.a minimum of 1.14 um" {unit 1.13}
@@ -134,9 +111,4 @@ set status [catch {
     } {
         accepted $name $parameters $tops $bottoms
     }
-} message]
-if {$status} {
-    puts stderr "error: $message"
-    exit 1
 }
-exit 0

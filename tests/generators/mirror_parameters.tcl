@@ -2,35 +2,14 @@
 # mirror_parameters.tcl: parameter checks and centroids of the mirror
 #------------------------------------------------------------------------------
 
-source [file join [file dirname [info script]] verdict.tcl]
+source [file join [file dirname [info script]] setup.tcl]
 
-set root [file normalize [file join [file dirname [info script]] .. ..]]
 set work [file join $root build tests mirror_parameters]
 file mkdir $work
 
 #------------------------------------------------------------------------------
 # Returned terminals
 #------------------------------------------------------------------------------
-
-proc shape_problem {net shape outline} {
-    if {[llength $shape] != 5} {
-        return "$net shape {$shape} is not layer x1 y1 x2 y2"
-    }
-    lassign $shape layer x1 y1 x2 y2
-    foreach value [list $x1 $y1 $x2 $y2] {
-        if {![string is double -strict $value]} {
-            return "$net shape {$shape} holds '$value'"
-        }
-    }
-    if {$x2 <= $x1 || $y2 <= $y1} {
-        return "$net shape {$shape} is empty"
-    }
-    lassign $outline ox1 oy1 ox2 oy2
-    if {$x1 < $ox1 - 1e-6 || $y1 < $oy1 - 1e-6 || $x2 > $ox2 + 1e-6 || $y2 > $oy2 + 1e-6} {
-        return "$net shape {$shape} leaves the outline {$outline}"
-    }
-    return ""
-}
 
 proc mirror_problem {result} {
     if {[catch {dict size $result}]} {
@@ -171,10 +150,7 @@ proc accepted {name parameters} {
 # Cases
 #------------------------------------------------------------------------------
 
-set status [catch {
-    source [file join $root mag lib cells.tcl]
-    load scratch_mirror -silent
-
+run_cases scratch_mirror {
     foreach {name words parameters} {
         unknown_parameter      "unknown parameter 'colour'"                        {colour red}
         odd_arguments          "name value pairs"                                  {type nmos width}
@@ -222,9 +198,4 @@ set status [catch {
     } {
         verdict $name [centroid_problem $name $parameters]
     }
-} message]
-if {$status} {
-    puts stderr "error: $message"
-    exit 1
 }
-exit 0

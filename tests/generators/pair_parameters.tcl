@@ -2,31 +2,11 @@
 # pair_parameters.tcl: parameter checks of the matched pair generator
 #------------------------------------------------------------------------------
 
-source [file join [file dirname [info script]] verdict.tcl]
+source [file join [file dirname [info script]] setup.tcl]
 
 #------------------------------------------------------------------------------
 # Returned terminals
 #------------------------------------------------------------------------------
-
-proc shape_problem {net shape outline} {
-    if {[llength $shape] != 5} {
-        return "$net shape {$shape} is not layer x1 y1 x2 y2"
-    }
-    lassign $shape layer x1 y1 x2 y2
-    foreach value [list $x1 $y1 $x2 $y2] {
-        if {![string is double -strict $value]} {
-            return "$net shape {$shape} holds '$value'"
-        }
-    }
-    if {$x2 <= $x1 || $y2 <= $y1} {
-        return "$net shape {$shape} is empty"
-    }
-    lassign $outline ox1 oy1 ox2 oy2
-    if {$x1 < $ox1 - 1e-6 || $y1 < $oy1 - 1e-6 || $x2 > $ox2 + 1e-6 || $y2 > $oy2 + 1e-6} {
-        return "$net shape {$shape} leaves the outline {$outline}"
-    }
-    return ""
-}
 
 proc pair_problem {result} {
     if {[catch {dict size $result}]} {
@@ -99,10 +79,7 @@ proc accepted {name parameters} {
 # Cases
 #------------------------------------------------------------------------------
 
-set status [catch {
-    source [file join [file dirname [info script]] .. .. mag lib cells.tcl]
-    load scratch_pair -silent
-
+run_cases scratch_pair {
     foreach {name words parameters} {
         unknown_parameter           "unknown parameter 'colour'"                     {colour red}
         odd_arguments               "name value pairs"                               {type nmos width}
@@ -126,8 +103,7 @@ set status [catch {
         refused $name $words $parameters
     }
 
-    # The origin is only counted, never read as numbers, so a word in it
-    # reaches reach::nm and fails there without the pair prefix.
+    # origin checked as numbers
     refused origin_not_number "pair: origin 'left' is not a number" {origin {left 0}}
 
     foreach {name parameters} {
@@ -141,9 +117,4 @@ set status [catch {
     } {
         accepted $name $parameters
     }
-} message]
-if {$status} {
-    puts stderr "error: $message"
-    exit 1
 }
-exit 0

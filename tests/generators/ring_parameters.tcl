@@ -2,7 +2,7 @@
 # ring_parameters.tcl: parameter checks and frame of the guard ring
 #------------------------------------------------------------------------------
 
-source [file join [file dirname [info script]] verdict.tcl]
+source [file join [file dirname [info script]] setup.tcl]
 
 proc nanometres {values} {
     return [lmap value $values {expr {round($value * 1000.0)}}]
@@ -128,10 +128,7 @@ proc accepted {name parameters {known ""}} {
 # Cases
 #------------------------------------------------------------------------------
 
-set status [catch {
-    source [file join [file dirname [info script]] .. .. mag lib cells.tcl]
-    load scratch_ring -silent
-
+run_cases scratch_ring {
     foreach {name words parameters} {
         type_nwell                  "type 'nwell' is not one of"                     {type nwell}
         width_under_minimum         "width 0.29 um is under the minimum of 0.3 um"   {width 0.29}
@@ -159,9 +156,4 @@ set status [catch {
     # The side test subtracts microns in floating point with no margin,
     # so a box exactly 0.3 um wide fails at some positions.
     accepted inner_minimum_offset {type ptap inner {1.1 0 1.4 1}}
-} message]
-if {$status} {
-    puts stderr "error: $message"
-    exit 1
 }
-exit 0

@@ -1,0 +1,81 @@
+#------------------------------------------------------------------------------
+# deck.tcl: decks, ngspice runs and figures for bench tests
+#------------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] .. generators verdict.tcl]
+
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+
+proc read_file {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc near {a b} {
+    return [expr {abs($a - $b) <= 1e-4 + 1e-4 * abs($b)}]
+}
+
+#------------------------------------------------------------------------------
+# Figures
+#------------------------------------------------------------------------------
+
+# Lines of the form name = value.  The default reads numbers only, so a
+# garbled value is no figure at all.
+proc figures_of {output {pattern {^(\w+) = ([-+0-9.eE]+)\s*$}}} {
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp $pattern $line -> key value]} {
+            dict set figures $key $value
+        }
+    }
+    return $figures
+}
+
+# Deck in the work folder: the head (title, parameters, stand-ins), then
+# the bench from benches/ without its title line.  Returns the ngspice
+# status and the figures.
+proc run_bench {name head bench args} {
+    global root work
+    set text [read_file [file join $root benches $bench.sp]]
+    set path [file join $work $name.sp]
+    write_file $path "$head[join [lrange [split $text \n] 1 end] \n]\n"
+    set status [catch {exec ngspice -b $path </dev/null 2>@1} output]
+    return [list $status [figures_of $output {*}$args]]
+}
+
+#------------------------------------------------------------------------------
+# Verdicts
+#------------------------------------------------------------------------------
+
+# One figure against its hand value, added to the caller's problems
+proc compare {figures key expected} {
+    upvar problems problems
+    if {![dict exists $figures $key]} {
+        lappend problems "no $key"
+    } elseif {![near [dict get $figures $key] $expected]} {
+        lappend problems "$key [dict get $figures $key], expected $expected"
+    }
+}
+
+proc bench_verdict {name status problems} {
+    if {$status} { lappend problems "ngspice failed" }
+    verdict $name [join $problems "; "]
+}
+
+# A deck with a cell missing or garbled must print no figure whose name
+# matches the pattern, or no figure at all without one.
+proc no_figure {name figures {pattern {}}} {
+    set printed [lmap key [dict keys $figures] {
+        if {![regexp $pattern $key]} continue
+        expr {"$key = [dict get $figures $key]"}
+    }]
+    verdict $name [expr {[llength $printed] ? "printed [join $printed {, }]" : ""}]
+}
