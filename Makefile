@@ -12,6 +12,7 @@ MIRRORS = mirror_nmos_1x1 mirror_nmos_1x4 mirror_pmos_1x1 mirror_pmos_1x4
 ARRAYS  = mim_4x4 mim_trim
 CELLS   = $(PAIRS) $(RINGS) $(MIRRORS) $(ARRAYS)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
+COSIM   = build/cosim/trim_search.so build/cosim/trip_search.so
 CONFIGS = signoff/primitives.toml signoff/comparator.toml
 
 # Every cell that carries a ring, with the nets its rings must be on
@@ -32,13 +33,29 @@ RINGED  = pair_pmos_input:--ground=VSS,--supply=VDD \
 
 all: views signoff
 
-views: $(LAYOUTS)
+views: $(LAYOUTS) $(COSIM)
 
 build/gds/%.gds: mag/%.tcl spice/%.spice $(LIBRARY)
 	@mkdir -p build/gds build/logs
 	@echo "magic  $*"
 	@$(MAGIC) $< </dev/null >build/logs/$*.magic.txt 2>&1 || \
 	    { grep -i error build/logs/$*.magic.txt; exit 1; }
+
+# Co-simulation libraries.  The bench sequencer carries the state machine
+# inside it, because ngspice takes one d_cosim library a deck.
+build/cosim/trim_search.so: rtl/trim_search.v
+	@mkdir -p build/cosim/trim_search
+	@echo "vlnggen trim_search"
+	@cd build/cosim/trim_search && ngspice vlnggen ../../../rtl/trim_search.v >vlnggen.txt 2>&1 || \
+	    { cat vlnggen.txt; exit 1; }
+	@cp build/cosim/trim_search/trim_search.so $@
+
+build/cosim/trip_search.so: benches/trip_search.v rtl/trim_search.v
+	@mkdir -p build/cosim/trip_search
+	@echo "vlnggen trip_search"
+	@cd build/cosim/trip_search && ngspice vlnggen ../../../benches/trip_search.v ../../../rtl/trim_search.v \
+	    >vlnggen.txt 2>&1 || { cat vlnggen.txt; exit 1; }
+	@cp build/cosim/trip_search/trip_search.so $@
 
 # One line a cell in the form the test runner reads
 check-rings: views

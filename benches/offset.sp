@@ -1,54 +1,74 @@
-* offset.sp: untrimmed input offset of the comparator
+* offset.sp: input offset of the comparator before and after the trim search
 *------------------------------------------------------------------------------
 
-* The trip point at trim code zero is found by bisection over +-32 mV in 9
-* decisions, to 0.125 mV.  Each decision is one transient from the
-* reset state, read on OUT at the end of the evaluation phase, so no
-* decision sees the one before.  vos_mv is the differential input at which
-* OUT turns high.
+* One transient a sample.  The bench sequencer of benches/trip_search.v,
+* co-simulated with the state machine of rtl/trim_search.v in one library,
+* finds the trip point at trim code zero by a 10-bit successive
+* approximation of 0.125 mV steps over +-64 mV, runs the trim search with
+* the input at zero, and finds the trip point again at the code found.  The
+* input is an ideal source set by the sequencer; the trim pins follow the
+* state machine.  vos_mv and vos_trimmed_mv are the trip points, half a
+* step above the last level that OUT called low; trim_code is signed, +c
+* with TRIM[4] high.
 
+.param lsb = 0.125m
 Vsupply  supply 0 {vdd}
-Vcommon  common 0 {vcm}
-Vclock   clock  0 pulse(0 {vdd} 2n 0.1n 0.1n 20n 40n)
-Vplus    inp    0 {vcm}
-Vminus   inn    0 {vcm}
-Xdut     supply 0 clock inp inn 0 0 0 0 0 out outb comparator
+Vclock   clock  0 pulse(0 {vdd} 2n 0.1n 0.1n 5.9n 12n)
+
+* digital side
+Aconvert [clock out] [clock_d out_d] to_digital
+.model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2})
+Asearch  [clock_d out_d] [l9 l8 l7 l6 l5 l4 l3 l2 l1 l0 s4 s3 s2 s1 s0 p1 p0] null sequencer
+.model sequencer d_cosim simulation="$ROOT/build/cosim/trip_search.so"
+Aback    [l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 s0 s1 s2 s3 s4 p0 p1]
++        [a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 t0 t1 t2 t3 t4 phase0 phase1] to_analog
+.model to_analog dac_bridge(out_low=0 out_high=1)
+
+* input and trim pins
+Blevel   level  0 v = v(a0) + 2*v(a1) + 4*v(a2) + 8*v(a3) + 16*v(a4) + 32*v(a5)
++                   + 64*v(a6) + 128*v(a7) + 256*v(a8) + 512*v(a9)
+Bdiff    diff   0 v = (v(level) - 512) * lsb
+Bplus    inp    0 v = vcm + v(diff) / 2
+Bminus   inn    0 v = vcm - v(diff) / 2
+Btrim4   trim4  0 v = v(t4) * vdd
+Btrim3   trim3  0 v = v(t3) * vdd
+Btrim2   trim2  0 v = v(t2) * vdd
+Btrim1   trim1  0 v = v(t1) * vdd
+Btrim0   trim0  0 v = v(t0) * vdd
+Xdut     supply 0 clock inp inn trim4 trim3 trim2 trim1 trim0 out outb comparator
 Cout     out    0 10f
 Coutb    outb   0 10f
 
 .control
 set num_threads=1
-let low = -0.032
-let high = 0.032
-let step = 0
-op
-let level = v(common)
-set common = "$&level"
-let level = v(supply) / 2
-set half = "$&level"
-destroy all
-dowhile step < 9
-  let middle = (low + high) / 2
-  let plus = $common + middle / 2
-  let minus = $common - middle / 2
-  alter vplus dc = $&plus
-  alter vminus dc = $&minus
-  tran 50p 10n
-  let decided = v(out)[length(v(out)) - 1]
-  set decision = "$&decided"
-  destroy all
-  if $decision > $half
-    let high = middle
-  else
-    let low = middle
-  end
-  let step = step + 1
-end
-let vos_mv = 1000 * (low + high) / 2
-if (low > -0.032) & (high < 0.032)
-  echo "vos_mv = $&vos_mv"
+tran 50p 380n
+meas tran searching when v(phase0)=0.5 rise=1
+let before_end = searching + 1n
+meas tran before find v(diff) at=$&before_end
+meas tran phase_high find v(phase1) at=379n
+meas tran phase_low find v(phase0) at=379n
+meas tran after find v(diff) at=379n
+meas tran sign find v(t4) at=379n
+meas tran bit3 find v(t3) at=379n
+meas tran bit2 find v(t2) at=379n
+meas tran bit1 find v(t1) at=379n
+meas tran bit0 find v(t0) at=379n
+let vos_mv = 1000 * before + 0.0625
+let vos_trimmed_mv = 1000 * after + 0.0625
+let magnitude = 8 * bit3 + 4 * bit2 + 2 * bit1 + bit0
+let trim_code = sign gt 0.5 ? magnitude : 0 - magnitude
+* the lowest and highest levels do not bound a trip point
+let inside = (before gt -0.06395) & (before lt 0.0638) & (after gt -0.06395) & (after lt 0.0638)
+if (phase_high < 0.5) | (phase_low < 0.5)
+  echo "error: the search sequence did not finish"
 else
-  echo "error: trip point at or beyond the +-32 mV search"
+  if inside = 0
+    echo "error: a trip point lies at or beyond the +-64 mV search"
+  else
+    echo "vos_mv = $&vos_mv"
+    echo "trim_code = $&trim_code"
+    echo "vos_trimmed_mv = $&vos_trimmed_mv"
+  end
 end
 .endc
 

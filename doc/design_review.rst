@@ -13,7 +13,7 @@ Clocked Comparator: Design Review
 
 The comparator cuts the limited 10.7 MHz IF of the UHF proximity-link receiver to one bit at 3.84 MHz, behind the 330 Ohm termination of the IF filter. It is a StrongARM latch with a PMOS input pair in IHP SG13G2 at 1.2 V. The integration nodes P and Q are reset to VSS while CLK is low, and an SR latch holds each decision for a full clock period. A 5-bit sign-and-magnitude trim switches MIM capacitance onto P or Q, and a Verilog state machine searches the code while the radio mutes the IF. The layout will be drawn from Magic Tcl primitives (matched pair, current mirror, MIM array and guard ring), which the limiting amplifier of the next release will reuse.
 
-The plan of this design is *Clocked Comparator with Offset Trim, IHP SG13G2: Design Plan*, and every section number below refers to it. Findings R1 to R10 are those of *Design review of the comparator plan*, whose failing cases were worked out by hand calculation and small schematic-level ngspice probes, and their fixes are part of the plan. Cases S1 to S4 come from a second review of the plan, and the rule of each goes into the description of the part that it concerns. Findings P1 to P7 were found here while the primitives and the comparator schematic were built and characterised. No limit was eased for any of them.
+The plan of this design is *Clocked Comparator with Offset Trim, IHP SG13G2: Design Plan*, and every section number below refers to it. Findings R1 to R10 are those of *Design review of the comparator plan*, whose failing cases were worked out by hand calculation and small schematic-level ngspice probes, and their fixes are part of the plan. Cases S1 to S4 come from a second review of the plan, and the rule of each goes into the description of the part that it concerns. Findings P1 to P8 were found here while the primitives, the comparator schematic and its benches were built and characterised. No limit was eased for any of them.
 
 ----------
 2 Findings
@@ -34,7 +34,7 @@ The findings, their severity, their fixes and the bench or row that will cover e
      - Every ``tran`` starts the Verilator model from reset, so the code found by the search is lost before the next transient measures what is left. A sample at +8 mV with a 2 mV LSB then reads 8 mV after trim.
      - blocks offset_trimmed
      - Search and residual measurement share one transient. The trip-point searches are made by a co-simulated module that stays in the benches (Section 7.1).
-     - not built yet: the offset bench and the trim bench row search_error_lsb of the trim search work
+     - The offset bench runs the trip-point search at code zero, the co-simulated trim search and the second trip-point search in one transient a sample (``benches/offset.sp`` with ``benches/trip_search.v``), at schematic level: every sample of the 7 corners ends within the offset_trimmed limit (``doc/sizing.md`` Section 6). Not built yet: search_error_lsb of the trim bench
    * - R2
      - The trim step scales with I/gm of the pair, which grows 2.1 times from ss -40 C to ff 125 C (1.75 mV to 3.66 mV for one capacitor). The 1.5 mV to 2.5 mV step window and the 30 mV range row could never pass together, and an LSB sized at tt leaves more than 3 mV after trim at the hot corners.
      - blocks offset_trimmed and the own trim rows
@@ -54,7 +54,7 @@ The findings, their severity, their fixes and the bench or row that will cover e
      - A code applied on the rising edge reaches the switches 1 ns to 2 ns later, after the decision, so each decision reflects the previous code. From +9 mV with a 2 mV LSB the search stops at code 8 with -7 mV remaining.
      - blocks offset_trimmed
      - The state machine reads the decision and applies the next code on the falling edge, while P and Q are in reset (Section 3.4).
-     - not built yet: an Icarus test with a comparator model that sees only the code present at the rising edge, and search_error_lsb of the trim bench, both in the trim search work
+     - ``rtl/trim_search.v`` reads the decision and applies the next code on the falling edge. ``tests/rtl/run.tcl`` checks that no code changes while CLK is high, and a comparator model built with the code arriving 1 ns after the rising edge (a define in the test only) ends +9 mV at code 8 with -7 mV left, which the checks reject
    * - R6
      - The kit adds a 2 nm length and a 4 nm width error to every device regardless of area. For a 4 um by 0.13 um PMOS pair this term alone is about 7 mV sigma at ff 125 C, and 200 seeds of the pair alone gave 11.35 mV at that corner.
      - blocks offset_sigma at ff_hot
@@ -74,7 +74,7 @@ The findings, their severity, their fixes and the bench or row that will cover e
      - A systematic-offset row on the mean of 40 samples has a standard error near 1 mV, so a design with no asymmetry exceeds 1 mV with a probability of 0.29, and the seed fixes the outcome.
      - fails CI by chance
      - Systematic offset taken from the nominal extracted netlist without mismatch (Section 7.1).
-     - not built yet: the row systematic_offset at 7 corners from the offset bench of the trim search work
+     - Row systematic_offset on the nominal run without mismatch, within +-1 mV at every corner, at schematic level (``doc/sizing.md`` Section 6)
    * - R10
      - An off trim switch leaks about 1.3 nA at ff 125 C, which moves its floating plate within one clock period. Off units are then partly on and the step depends on leakage.
      - blocks offset_trimmed at ff_hot
@@ -135,6 +135,11 @@ The findings, their severity, their fixes and the bench or row that will cover e
      - risk to decision_time after extraction
      - None yet. Extraction also adds wiring capacitance to P and Q, which lowers the trim step, so the fixed count of the trim array can then come down to win back speed.
      - not built yet: decision_time after extraction in the comparator layout work
+   * - P8
+     - ngspice 45 stops with a segmentation fault when a deck holds two d_cosim instances, even two of the same library. Separate vector ports of a d_cosim model also did not keep their declared order, so the bench read the trim code on the level pins.
+     - blocks the co-simulated offset and trim benches
+     - One library: the bench sequencer ``benches/trip_search.v`` instantiates the state machine of ``rtl/trim_search.v`` unchanged, and its outputs leave as one vector. The state machine alone is still built as ``build/cosim/trim_search.so``.
+     - offset bench at 7 corners with 40 samples; ``tests/benches/comparator.tcl`` runs the same deck on a behavioural comparator
 
 ------------
 3 Work items

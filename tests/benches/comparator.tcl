@@ -134,36 +134,46 @@ proc max_of {values} {
 # Offset
 #------------------------------------------------------------------------------
 
-# Nine halvings of 64 mV leave 0.125 mV, so the midpoint lies within
-# 0.0625 mV of the trip point.  The trim step of 5 mV would move the trip
-# point far if the bench left any trim pin high.
-set offset_cases {
-    offset_zero          0
-    offset_positive      12.3
-    offset_negative      -7.7
-    offset_inside_high   31.8
-    offset_inside_low    -31.8
+# The 10-bit search of +-64 mV ends within 0.0625 mV of the trip point.
+# The trim search then takes the largest magnitude that keeps the sign of
+# the offset (the trim step is 5 mV), and the second search finds what is
+# left.
+proc search_code {offset step} {
+    if {$offset == 0} { return 0 }
+    set magnitude [expr {min(15, int(ceil(abs($offset) / $step)) - 1)}]
+    if {abs($offset) - $step * $magnitude <= 0} { incr magnitude -1 }
+    return [expr {$offset > 0 ? $magnitude : -$magnitude}]
 }
-foreach {name offset} $offset_cases {
-    lassign [run_deck $name offset [dict create offset $offset step 5]] status figures
+
+set offset_cases {
+    offset_zero          0      5
+    offset_positive      12.3   5
+    offset_negative      -7.7   5
+    offset_one_step      5.2    5
+    offset_range_edge    -63.7  4.3
+    offset_inside_high   63.7   5
+    offset_inside_low    -63.7  5
+}
+foreach {name offset step} $offset_cases {
+    lassign [run_deck $name offset [dict create offset $offset step $step]] status figures
     set problems {}
+    set code [search_code $offset $step]
     check $figures vos_mv $offset 0.0626 0
+    check $figures trim_code $code 0 0
+    check $figures vos_trimmed_mv [expr {$offset - $step * $code}] 0.0626 0
     bench_verdict $name $status $problems
 }
 
 # A trip point past the search range must not come back as a figure.
-foreach {name offset} {offset_outside_high 32.2 offset_outside_low -32.2} {
+foreach {name offset} {offset_outside_high 64.2 offset_outside_low -64.2} {
     lassign [run_deck $name offset [dict create offset $offset]] status figures
     set problem ""
-    set known ""
-    if {[dict exists $figures vos_mv]} {
-        set value [dict get $figures vos_mv]
-        set problem "printed vos_mv = $value for a trip point at $offset mV"
-        if {[string is double -strict $value] && abs(abs($value) - 32.0) < 0.125} {
-            set known "prints the end of its +-32 mV search (vos_mv = $value) for a trip point at $offset mV"
+    foreach key {vos_mv trim_code vos_trimmed_mv} {
+        if {[dict exists $figures $key]} {
+            lappend problem "printed $key = [dict get $figures $key] for a trip point at $offset mV"
         }
     }
-    verdict $name $problem $known
+    verdict $name [join $problem "; "]
 }
 
 #------------------------------------------------------------------------------

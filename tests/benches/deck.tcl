@@ -44,7 +44,7 @@ proc figures_of {output {pattern {^(\w+) = ([-+0-9.eE]+)\s*$}}} {
 # status and the figures.
 proc run_bench {name head bench args} {
     global root work
-    set text [read_file [file join $root benches $bench.sp]]
+    set text [string map [list {$ROOT} $root] [read_file [file join $root benches $bench.sp]]]
     set path [file join $work $name.sp]
     write_file $path "$head[join [lrange [split $text \n] 1 end] \n]\n"
     set status [catch {exec ngspice -b $path </dev/null 2>@1} output]
