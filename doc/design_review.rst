@@ -69,7 +69,7 @@ The findings, their severity, their fixes and the bench or row that will cover e
      - The CI budget took 6 s per mismatch run, but one schematic decision costs 0.5 s. At 33 decisions a run the 280 runs take 82 CPU minutes, the all-code trim bench 22 and faults aimed at the mismatch rows 44, more than 160 in all.
      - CI over 60 minutes on 2 cores
      - Budget set per decision (0.3 CPU s on the extracted netlist, 30 decisions a sample), trim bench on single-bit codes, faults aimed at the trim rows, capacitance-only extraction as fallback (Section 8).
-     - CPU time of the primitives sign-off in the primitive guide (Section 12), and 0.45 CPU seconds a schematic decision in ``doc/sizing.md`` Section 6, already over the 0.3 s that the budget allows on the extracted netlist. Not built yet: the cost inside the co-simulated offset bench and one whole CI run on 2 cores, in the trim search work
+     - CPU time of the primitives sign-off in the primitive guide (Section 12), and 0.43 CPU seconds a decision inside the co-simulated offset bench at schematic level, with 27 decisions a sample (``doc/sizing.md`` Section 7): over the 0.3 s of the budget, so the 280 samples take about 55 CPU minutes against 43, as ``signoff/pending`` says. Not built yet: one whole CI run on 2 cores
    * - R9
      - A systematic-offset row on the mean of 40 samples has a standard error near 1 mV, so a design with no asymmetry exceeds 1 mV with a probability of 0.29, and the seed fixes the outcome.
      - fails CI by chance
@@ -145,7 +145,7 @@ The findings, their severity, their fixes and the bench or row that will cover e
 3 Work items
 ------------
 
-The foundation, the mirror and MIM array work and the comparator schematic are built. They contain the repository, the Makefile and CI, the matched-pair, current-mirror, MIM-array and guard-ring Magic Tcl generators, their cells signed off alone in signoff/primitives.toml, the guard-ring check, the primitive benches, and the comparator schematic with its decision, offset, current, kickback and trim benches at schematic level. No trim state machine, co-simulation or comparator layout exists yet, so the findings that need them are still open, and every comparator figure above is a schematic-level one. The work items are built in the following order.
+The foundation, the mirror and MIM array work and the comparator schematic are built, and the trim search work in part. They contain the repository, the Makefile and CI, the matched-pair, current-mirror, MIM-array and guard-ring Magic Tcl generators, their cells signed off alone in signoff/primitives.toml, the guard-ring check, the primitive benches, the comparator schematic with its decision, offset, current, kickback and trim benches, the trim state machine with its Icarus tests, and the co-simulated offset bench. The co-simulated trim search of the trim bench, its search-error row and the LSB fault are not built, nor is the comparator layout, so every comparator figure above is a schematic-level one. The work items are built in the following order.
 
 ======================  ========================================================================================
 Work item               Contents

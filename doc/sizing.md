@@ -120,12 +120,36 @@ The wider tail switch loads CLKB more, which slows its edges to 1.1 ns to 2.4 ns
 
 The offset samples draw every mismatch term of the PDK's model: threshold and mobility for each device by its area, and the 2 nm length and 4 nm width errors for every drawn device regardless of area (R6). At ff and 125 C the sigma is 6.82 mV, inside the 10 mV limit but 0.82 mV above the 6 mV design target. The input pair alone gives 4.27 mV there (40 samples of the pair bench of the primitive guide), so about 5.3 mV comes from the rest, mainly the latch devices (two NMOS fingers of 0.3 um by 0.13 um and one PMOS of 0.5 um by 0.13 um a side), whose own mismatch is divided by the small gain of the integration phase at that corner. Larger latch devices would lower it at some cost in decision time, and this is left open for the layout work, where the decision time after extraction decides how much can be spent.
 
-## 6 CPU cost of a decision
+## 6 Trim search in the offset bench
+
+The offset bench (`benches/offset.sp`) now holds the whole calibration of one sample in one transient (R1). A bench sequencer (`benches/trip_search.v`), co-simulated through d_cosim with the state machine of `rtl/trim_search.v` inside it, first finds the trip point at code zero by a 10-bit successive approximation of 0.125 mV steps over +-64 mV, then releases the state machine with the input at zero, and after DONE finds the trip point again at the code found. The input is an ideal source that the sequencer sets; the sequencer and the ideal source stay in `benches/`. The clock runs at 12 ns, which leaves 6 ns for a decision and 6 ns for reset, and the state machine takes one decision a step. The library is built by `make` into `build/cosim/` with `ngspice vlnggen`.
+
+ngspice 45 stops with a segmentation fault when a deck holds two d_cosim instances, even two of the same library, so the state machine is instantiated inside the sequencer and both are one library. Separate vector ports of the model also did not keep their declared order, so the sequencer's outputs leave as one vector. The state machine alone is built as well, as `build/cosim/trim_search.so`.
+
+The results of `signoff run signoff/comparator.toml` at commit d0a1ada are given below in mV, 40 samples a corner. Every sample ends inside the +-3 mV of the offset_trimmed row. The nominal run without mismatch gives the systematic offset, -0.06 mV at every corner, within the +-1 mV of the systematic_offset row (R9).
+
+| Corner  | Untrimmed sigma | Largest untrimmed | Trimmed, least | Trimmed, greatest | Largest magnitude used |
+|---------|------|-------|-------|------|---|
+| tt      | 4.58 | 10.56 | -1.81 | 1.94 | 5 |
+| tt_cold | 4.34 | 10.56 | -1.56 | 1.56 | 6 |
+| tt_hot  | 5.55 | 12.31 | -2.06 | 2.31 | 5 |
+| ss_cold | 4.07 | 10.19 | -1.19 | 1.31 | 8 |
+| ss_hot  | 4.58 | 10.31 | -1.94 | 1.94 | 5 |
+| ff_cold | 4.73 | 10.94 | -1.81 | 1.56 | 5 |
+| ff_hot  | 6.82 | 14.69 | -2.06 | 2.19 | 7 |
+
+The untrimmed figures agree with those of the bisection bench of Section 3 to 0.01 mV in sigma. The residual after a search lies between zero and one local step on the side of the original offset, because each bit is kept while the sign is unchanged; the largest, 2.31 mV at tt_hot, is one step there.
+
+The time step of this bench is held at 50 ps. With 100 ps and the earlier 20 ns clock, of five samples tried one at ff_hot found its trip point 0.5 mV away from that of the bisection bench and of a 20 ps run, and another at ff_hot stopped with "timestep too small"; at 50 ps both agreed with the bisection bench.
+
+## 7 CPU cost of a decision
 
 The CPU cost of a decision was taken from the offset bench, whose 280 runs make 2,520 decisions of one 10 ns transient each (9 a sample, each from its own operating point). `/usr/bin/time -v signoff sim signoff/comparator.toml offset --schematic` at commit a6f3dea took 1,124 CPU seconds of user time and 10 of system time on this machine's 8 cores, which is 0.45 CPU seconds a decision, or 4.0 CPU seconds a sample. The decision bench, with three decisions of 40 ns clock periods in each measuring transient, came to 0.61 CPU seconds a decision (167 CPU seconds for 273 decisions).
 
 Section 8 of the Design Plan budgets 0.3 CPU seconds a decision on the extracted netlist and 30 decisions a sample. The schematic already takes 0.45 CPU seconds, so a co-simulated offset bench of 30 decisions a sample would cost about 13.5 CPU seconds a sample and 63 CPU minutes for the 280 samples before extraction, against the 43 CPU minutes of the plan. About 0.3 CPU seconds of each transient are its operating point and set-up, which a search held in one transient (as the co-simulated bench will be) does not repeat. The whole of `make test` at commit a6f3dea took 54 CPU minutes (8 minutes 52 seconds of wall time on 8 cores). The views, own tests and primitives sign-off took 4 CPU minutes in the run recorded in the primitive guide, so about 50 fall to the comparator's `signoff run`. It was not run on a 2-core machine.
 
-## 7 Open points
+Inside the co-simulated offset bench a sample takes 27 decisions (10, the start of the search and 5 steps, then 10), under the 30 of Section 8. Four samples (at tt, ss_cold and twice at ff_hot), run alone under `/usr/bin/time` with the settings of this deck, took 11.4 to 12.4 CPU seconds each, about 0.43 CPU seconds a decision, so the 280 samples cost about 55 CPU minutes against the 43 of the plan. The budget does not close at schematic level, and it is listed on `signoff/pending`. The whole of `make test` at commit d0a1ada took 87 CPU minutes (12 minutes of wall time on 8 cores).
+
+## 8 Open points
 
 The decision time has 7 % margin at schematic level, against the 30 % that the design target of 3.5 ns was to leave for extraction. Wiring on P, Q, XA and XB will slow it. After extraction the same wiring on P and Q also lowers the trim step, so the fixed count of the trim array can then come down to win back speed; the step at ff_hot has 8 % margin now. The offset sigma at ff_hot misses its design target by 0.82 mV (Section 5). The edges of CLKB exceed 2 ns at the hot corners (Section 4).
