@@ -172,31 +172,15 @@ proc reach::mirror {args} {
     # diffusion strips to their buses
     foreach strip $verticals {
         lassign $strip net x
-        reach::draw metal1 [expr {$x - 300}] [expr {$y - 105}] [expr {$x + 300}] [expr {$y + 105}]
-        reach::via via1 $x $y
         switch $net {
-            s  { set span [list -$bus2 $bus2] }
-            dr { set span [list 0 $bus1] }
-            do { set span [list -$bus1 0] }
-        }
-        lassign $span low high
-        reach::draw metal2 [expr {$x - 100}] [expr {$y + $low - 145}] \
-            [expr {$x + 100}] [expr {$y + $high + 145}]
-        foreach level_y $span {
-            if {$level_y != 0} { reach::via via2 $x [expr {$y + $level_y}] }
+            s  { reach::riser $x $y -$bus2 $bus2 }
+            dr { reach::riser $x $y 0 $bus1 }
+            do { reach::riser $x $y -$bus1 0 }
         }
     }
 
     if {$type eq "pmos"} {
-        set low 0
-        set high 0
-        foreach info [list $top $bottom] {
-            lassign [dict get $info cell] -> cy1 -> cy2
-            set low  [expr {min($low, $cy1 - [dict get $info centre_y])}]
-            set high [expr {max($high, $cy2 - [dict get $info centre_y])}]
-        }
-        reach::draw nwell [expr {[lindex $gates 0] - $halfwidth - 310}] [expr {$y + $low}] \
-            [expr {[lindex $gates end] + $halfwidth + 310}] [expr {$y + $high}]
+        reach::row_well [list $top $bottom] [lindex $gates 0] [lindex $gates end] $y $halfwidth
     }
 
     # buses

@@ -88,6 +88,32 @@ proc reach::pair_check {p} {
 # its drain bus above, half b the mirror image below, and the source bus
 # runs on both sides, so the two halves see the same wiring.  Returns the
 # outline and the metal of every terminal in um.
+# Metal1 pad and Metal2 riser of a diffusion strip at x on the row at y,
+# reaching the bus levels low and high (nm from y, 0 for none).
+proc reach::riser {x y low high} {
+    reach::draw metal1 [expr {$x - 300}] [expr {$y - 105}] [expr {$x + 300}] [expr {$y + 105}]
+    reach::via via1 $x $y
+    reach::draw metal2 [expr {$x - 100}] [expr {$y + $low - 145}] \
+        [expr {$x + 100}] [expr {$y + $high + 145}]
+    foreach level_y [list $low $high] {
+        if {$level_y != 0} { reach::via via2 $x [expr {$y + $level_y}] }
+    }
+}
+
+# NWell over a PMOS row from gate x1 to gate x2, as high as the tallest of
+# the finger variants placed in it.
+proc reach::row_well {variants x1 x2 y halfwidth} {
+    set low 0
+    set high 0
+    foreach info $variants {
+        lassign [dict get $info cell] -> cy1 -> cy2
+        set low  [expr {min($low, $cy1 - [dict get $info centre_y])}]
+        set high [expr {max($high, $cy2 - [dict get $info centre_y])}]
+    }
+    reach::draw nwell [expr {$x1 - $halfwidth - 310}] [expr {$y + $low}] \
+        [expr {$x2 + $halfwidth + 310}] [expr {$y + $high}]
+}
+
 proc reach::pair {args} {
     set p [reach::options pair {type nmos width 1.0 length 0.13 fingers 2 \
         pattern interdigitated dummies 1 origin {0 0}} $args]
@@ -185,31 +211,15 @@ proc reach::pair {args} {
         foreach strip $verticals {
             lassign $strip net x sy
             if {$sy != $y} continue
-            reach::draw metal1 [expr {$x - 300}] [expr {$y - 105}] [expr {$x + 300}] [expr {$y + 105}]
-            reach::via via1 $x $y
             switch $net {
-                s  { set span [list -$bus3 $bus3] }
-                da { set span [list 0 $bus2] }
-                db { set span [list -$bus2 0] }
-            }
-            lassign $span low high
-            reach::draw metal2 [expr {$x - 100}] [expr {$y + $low - 145}] \
-                [expr {$x + 100}] [expr {$y + $high + 145}]
-            foreach level_y $span {
-                if {$level_y != 0} { reach::via via2 $x [expr {$y + $level_y}] }
+                s  { reach::riser $x $y -$bus3 $bus3 }
+                da { reach::riser $x $y 0 $bus2 }
+                db { reach::riser $x $y -$bus2 0 }
             }
         }
 
         if {$type eq "pmos"} {
-            set low 0
-            set high 0
-            dict for {contact info} $variants {
-                lassign [dict get $info cell] -> cy1 -> cy2
-                set low  [expr {min($low, $cy1 - [dict get $info centre_y])}]
-                set high [expr {max($high, $cy2 - [dict get $info centre_y])}]
-            }
-            reach::draw nwell [expr {[lindex $xs 0] - $halfwidth - 310}] [expr {$y + $low}] \
-                [expr {[lindex $xs end] + $halfwidth + 310}] [expr {$y + $high}]
+            reach::row_well [dict values $variants] [lindex $xs 0] [lindex $xs end] $y $halfwidth
         }
         set xs {}
     }
