@@ -12,7 +12,7 @@ MIRRORS = mirror_nmos_1x1 mirror_nmos_1x4 mirror_pmos_1x1 mirror_pmos_1x4
 ARRAYS  = mim_4x4 mim_trim
 CELLS   = $(PAIRS) $(RINGS) $(MIRRORS) $(ARRAYS)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
-COSIM   = build/cosim/trim_search.so build/cosim/trip_search.so
+COSIM   = build/cosim/trim_search.so build/cosim/trip_search.so build/cosim/trim_steps.so
 CONFIGS = signoff/primitives.toml signoff/comparator.toml
 
 # Every cell that carries a ring, with the nets its rings must be on
@@ -44,18 +44,28 @@ build/gds/%.gds: mag/%.tcl spice/%.spice $(LIBRARY)
 # Co-simulation libraries.  The bench sequencer carries the state machine
 # inside it, because ngspice takes one d_cosim library a deck.
 build/cosim/trim_search.so: rtl/trim_search.v
+	@rm -rf build/cosim/trim_search $@
 	@mkdir -p build/cosim/trim_search
 	@echo "vlnggen trim_search"
 	@cd build/cosim/trim_search && ngspice vlnggen ../../../rtl/trim_search.v >vlnggen.txt 2>&1 || \
 	    { cat vlnggen.txt; exit 1; }
 	@cp build/cosim/trim_search/trim_search.so $@
 
-build/cosim/trip_search.so: benches/trip_search.v rtl/trim_search.v
+build/cosim/trip_search.so: benches/trip_search.v benches/trip_sar.v rtl/trim_search.v
+	@rm -rf build/cosim/trip_search $@
 	@mkdir -p build/cosim/trip_search
 	@echo "vlnggen trip_search"
-	@cd build/cosim/trip_search && ngspice vlnggen ../../../benches/trip_search.v ../../../rtl/trim_search.v \
-	    >vlnggen.txt 2>&1 || { cat vlnggen.txt; exit 1; }
+	@cd build/cosim/trip_search && ngspice vlnggen ../../../benches/trip_search.v ../../../benches/trip_sar.v \
+	    ../../../rtl/trim_search.v >vlnggen.txt 2>&1 || { cat vlnggen.txt; exit 1; }
 	@cp build/cosim/trip_search/trip_search.so $@
+
+build/cosim/trim_steps.so: benches/trim_steps.v benches/trip_sar.v rtl/trim_search.v
+	@rm -rf build/cosim/trim_steps $@
+	@mkdir -p build/cosim/trim_steps
+	@echo "vlnggen trim_steps"
+	@cd build/cosim/trim_steps && ngspice vlnggen ../../../benches/trim_steps.v ../../../benches/trip_sar.v \
+	    ../../../rtl/trim_search.v >vlnggen.txt 2>&1 || { cat vlnggen.txt; exit 1; }
+	@cp build/cosim/trim_steps/trim_steps.so $@
 
 # One line a cell in the form the test runner reads
 check-rings: views

@@ -1,27 +1,51 @@
-* trim.sp: trip points of the comparator over the trim codes
+* trim.sp: trip points over the trim codes and two trim searches
 *------------------------------------------------------------------------------
 
-* The trip point is found by bisection over +-64 mV in 11 decisions at code
-* zero, at each single-bit code, at codes 3, 7 and 15, all of both signs.
-* Each decision is the second of its transient, so it follows a whole hold
-* and reset phase in which the switches leak.  The clock period is 12 ns
-* here; a run with clock_period set to that of 3.84 MHz shows the leakage
-* of the full phases.  Codes
-* are printed signed: +c sets TRIM[4] and puts magnitude c on P.  The post
-* script turns the trip points into steps.
+* One transient.  The bench sequencer of benches/trim_steps.v, co-simulated
+* with the state machine of rtl/trim_search.v in one library, finds the trip
+* point in steps of 0.0625 mV at code zero, at each single-bit code and at
+* codes 3, 7 and 15, all of both signs, and at code -9.  It then runs the
+* trim search twice with the input held at an injected offset, half-way
+* between the trip points of codes +7 and +8 and of codes -8 and -9.  The
+* code of a step is read before the edge that ends it, and its trip point
+* after.  sweep = 1 selects every code and no search.  The trip point is
+* half a step above the last level that OUT called low.  Codes are printed
+* signed: +c sets TRIM[4] and puts magnitude c on P.  The clock period is
+* 12 ns here; a run with clock_period set to that of 3.84 MHz shows the
+* leakage of the full phases.  The post script turns the lines into
+* figures.
 
 .param clock_period = 12n
+.param sweep        = 0
+.param lsb          = 0.0625m
+.param periods      = {sweep > 0.5 ? 285 : 165}
 Vsupply  supply 0 {vdd}
-Vcommon  common 0 {vcm}
-Vperiod  period 0 {clock_period}
 Vclock   clock  0 pulse(0 {vdd} 2n 0.1n 0.1n {clock_period/2 - 0.1n} {clock_period})
-Vplus    inp    0 {vcm}
-Vminus   inn    0 {vcm}
-Vtrim4   trim4  0 0
-Vtrim3   trim3  0 0
-Vtrim2   trim2  0 0
-Vtrim1   trim1  0 0
-Vtrim0   trim0  0 0
+Vsweep   sweep  0 {sweep * vdd}
+Vstop    stop   0 {2n + periods * clock_period}
+Vmarks   marks  0 {sweep > 0.5 ? 31 : 16}
+
+* digital side
+Aconvert [clock out sweep] [clock_d out_d sweep_d] to_digital
+.model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2})
+Asteps   [clock_d out_d sweep_d]
++        [l10 l9 l8 l7 l6 l5 l4 l3 l2 l1 l0 s4 s3 s2 s1 s0 m e q f] null sequencer
+.model sequencer d_cosim simulation="$ROOT/build/cosim/trim_steps.so"
+Aback    [l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 s0 s1 s2 s3 s4 m e q f]
++        [a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 t0 t1 t2 t3 t4 mark edge searching finished] to_analog
+.model to_analog dac_bridge(out_low=0 out_high=1)
+
+* input and trim pins
+Blevel   level  0 v = v(a0) + 2*v(a1) + 4*v(a2) + 8*v(a3) + 16*v(a4) + 32*v(a5)
++                   + 64*v(a6) + 128*v(a7) + 256*v(a8) + 512*v(a9) + 1024*v(a10)
+Bdiff    diff   0 v = (v(level) - 1024) * lsb
+Bplus    inp    0 v = vcm + v(diff) / 2
+Bminus   inn    0 v = vcm - v(diff) / 2
+Btrim4   trim4  0 v = v(t4) * vdd
+Btrim3   trim3  0 v = v(t3) * vdd
+Btrim2   trim2  0 v = v(t2) * vdd
+Btrim1   trim1  0 v = v(t1) * vdd
+Btrim0   trim0  0 v = v(t0) * vdd
 Xdut     supply 0 clock inp inn trim4 trim3 trim2 trim1 trim0 out outb comparator
 Cout     out    0 10f
 Coutb    outb   0 10f
@@ -29,51 +53,59 @@ Coutb    outb   0 10f
 .control
 set num_threads=1
 op
-let level = v(common)
-set common = "$&level"
-let level = v(supply)
-set high_level = "$&level"
-let level = v(supply) / 2
-set half = "$&level"
-let level = 2n + v(period) + 10n
-set stop = "$&level"
+let value = v(stop)
+set stop = "$&value"
+let value = v(marks)
+set fixed = "$&value"
 destroy all
 
-foreach code 0 1 2 3 4 7 8 15 -1 -2 -3 -4 -7 -8 -15
-  let magnitude = abs($code)
-  let sign = $code gt 0 ? $high_level : 0
-  let bit3 = floor(magnitude / 8) * $high_level
-  let bit2 = floor(magnitude / 4 - 2 * floor(magnitude / 8)) * $high_level
-  let bit1 = floor(magnitude / 2 - 2 * floor(magnitude / 4)) * $high_level
-  let bit0 = (magnitude - 2 * floor(magnitude / 2)) * $high_level
-  alter vtrim4 dc = $&sign
-  alter vtrim3 dc = $&bit3
-  alter vtrim2 dc = $&bit2
-  alter vtrim1 dc = $&bit1
-  alter vtrim0 dc = $&bit0
-
-  let low = -0.064
-  let high = 0.064
-  let count = 0
-  dowhile count < 11
-    let middle = (low + high) / 2
-    let plus = $common + middle / 2
-    let minus = $common - middle / 2
-    alter vplus dc = $&plus
-    alter vminus dc = $&minus
-    tran 50p $stop
-    let decided = v(out)[length(v(out)) - 1]
-    set decision = "$&decided"
-    destroy all
-    if $decision > $half
-      let high = middle
+tran 50p $stop
+meas tran done find v(finished) at=$stop
+if done < 0.5
+  echo "error: the sequence did not finish"
+else
+  let index = 1
+  dowhile index le $fixed
+    meas tran marked when v(mark)=0.5 rise=$&index
+    let after = marked + 2n
+    meas tran found find v(diff) at=$&after
+    meas tran beyond find v(edge) at=$&after
+    let before = marked - 2n
+    meas tran sign find v(t4) at=$&before
+    meas tran bit3 find v(t3) at=$&before
+    meas tran bit2 find v(t2) at=$&before
+    meas tran bit1 find v(t1) at=$&before
+    meas tran bit0 find v(t0) at=$&before
+    let magnitude = 8 * (bit3 gt 0.5) + 4 * (bit2 gt 0.5) + 2 * (bit1 gt 0.5) + (bit0 gt 0.5)
+    let code = sign gt 0.5 ? magnitude : 0 - magnitude
+    let trip_mv = 1000 * found + 0.03125
+    if beyond gt 0.5
+      echo "trip at code $&code: beyond $&trip_mv mV"
     else
-      let low = middle
+      echo "trip at code $&code: $&trip_mv mV"
     end
-    let count = count + 1
+    let index = index + 1
   end
-  let trip_mv = 1000 * (low + high) / 2
-  echo "trip at code $code: $&trip_mv mV"
+
+  let index = 1
+  dowhile index le 2
+    if $fixed = 31
+      break
+    end
+    meas tran ended when v(searching)=0.5 fall=$&index
+    let before = ended - 2n
+    meas tran injected find v(diff) at=$&before
+    meas tran sign find v(t4) at=$&before
+    meas tran bit3 find v(t3) at=$&before
+    meas tran bit2 find v(t2) at=$&before
+    meas tran bit1 find v(t1) at=$&before
+    meas tran bit0 find v(t0) at=$&before
+    let magnitude = 8 * (bit3 gt 0.5) + 4 * (bit2 gt 0.5) + 2 * (bit1 gt 0.5) + (bit0 gt 0.5)
+    let code = sign gt 0.5 ? magnitude : 0 - magnitude
+    let from_mv = 1000 * injected
+    echo "search from $&from_mv mV: code $&code"
+    let index = index + 1
+  end
 end
 .endc
 

@@ -19,6 +19,7 @@ set tests {
     mim_unit          {tclsh tests/benches/mim_unit.tcl}
     comparator        {tclsh tests/benches/comparator.tcl}
     trim_post         {tclsh tests/benches/trim_post.tcl}
+    dnl_sweep         {tclsh tests/benches/dnl_sweep.tcl}
     trim_search       {tclsh tests/rtl/run.tcl}
     guard_ring        {tclsh tests/checks/guard_ring.tcl}
     rings             {make -s check-rings}

@@ -101,13 +101,13 @@ proc stand_in {values garble} {
 
 # Deck: the parameters signoff would give and the stand-in.  Every value
 # is read as a figure, so a garbled one shows in the verdict.
-proc run_deck {name bench values {omit 0} {garble 0}} {
+proc run_deck {name bench values {omit 0} {garble 0} {pattern {^([-\w]+) = (\S+)\s*$}} {changes {}}} {
     global vdd vcm defaults
     set deck "* comparator test $name\n.param vdd=$vdd vcm=$vcm\n"
     if {!$omit} {
         append deck [stand_in [dict merge $defaults $values] $garble]
     }
-    return [run_bench $name $deck $bench {^([-\w]+) = (\S+)\s*$}]
+    return [run_bench $name $deck $bench $pattern $changes]
 }
 
 # One figure against its hand value, within an absolute plus a relative
@@ -273,6 +273,71 @@ foreach {name values} $current_cases {
 }
 
 #------------------------------------------------------------------------------
+# Trim
+#------------------------------------------------------------------------------
+
+# The trim bench prints lines, read here as figures named by their text up
+# to the last colon.  Every trip point lies within half of the 0.0625 mV
+# step and the six printed digits, and the searches end on +7 and -8 of a
+# linear trim.
+set trim_lines {^(trip at code -?\d+|search from \S+ mV): (.*)$}
+set sweep_on   {{.param sweep        = 0} {.param sweep        = 1}}
+
+proc trim_codes {sweep} {
+    if {!$sweep} {
+        return {0 1 2 3 4 7 8 15 -1 -2 -3 -4 -7 -8 -9 -15}
+    }
+    set codes {}
+    for {set code -15} {$code <= 15} {incr code} {
+        lappend codes $code
+    }
+    return $codes
+}
+
+proc check_trim {figures offset step sweep} {
+    upvar problems problems
+    foreach code [trim_codes $sweep] {
+        set key "trip at code $code"
+        if {![dict exists $figures $key]} {
+            lappend problems "no $key"
+            continue
+        }
+        if {![regexp {^(\S+) mV$} [dict get $figures $key] -> value]} {
+            lappend problems "$key reads '[dict get $figures $key]'"
+            continue
+        }
+        check [dict create $key $value] $key [expr {$offset - $step * $code}] 0.032 0
+    }
+    set searches [lsort [lmap key [dict keys $figures] {
+        if {![string match "search from *" $key]} continue
+        dict get $figures $key
+    }]]
+    set expected [expr {$sweep ? {} : {{code -8} {code 7}}}]
+    if {$searches ne $expected} {
+        lappend problems "searches ended on '[join $searches {, }]', expected '[join $expected {, }]'"
+    }
+}
+
+set trim_cases {
+    trim_positive   1.3    2.0  0
+    trim_negative   -20.7  1.1  0
+    trim_large_step 0.0    4.0  0
+    trim_sweep      3.1    1.7  1
+}
+foreach {name offset step sweep} $trim_cases {
+    set changes [expr {$sweep ? $sweep_on : {}}]
+    lassign [run_deck $name trim [dict create offset $offset step $step] 0 0 $trim_lines $changes] status figures
+    set problems {}
+    check_trim $figures $offset $step $sweep
+    bench_verdict $name $status $problems
+}
+
+# A trip point past the +-64 mV range is written as beyond its window.
+lassign [run_deck trim_beyond_range trim [dict create offset -40 step 2] 0 0 $trim_lines] status figures
+set line [expr {[dict exists $figures "trip at code 15"] ? [dict get $figures "trip at code 15"] : "none"}]
+verdict trim_beyond_range [expr {[string match "beyond *" $line] ? "" : "code 15 reads '$line'"}]
+
+#------------------------------------------------------------------------------
 # Inputs that must give no figure
 #------------------------------------------------------------------------------
 
@@ -281,5 +346,9 @@ foreach bench {offset decision kickback current} {
         lassign [run_deck $name $bench {} $omit $garble] status figures
         no_figure $name $figures
     }
+}
+foreach {name omit garble} {missing_trim 1 0 garbled_trim 0 1} {
+    lassign [run_deck $name trim {} $omit $garble $trim_lines] status figures
+    no_figure $name $figures
 }
 exit 0

@@ -40,15 +40,18 @@ proc figures_of {output {pattern {^(\w+) = ([-+0-9.eE]+)\s*$}}} {
 }
 
 # Deck in the work folder: the head (title, parameters, stand-ins), then
-# the bench from benches/ without its title line.  Returns the ngspice
-# status and the figures.
-proc run_bench {name head bench args} {
+# the bench from benches/ without its title line, with the replacements of
+# changes.  Returns the ngspice status and the figures.
+proc run_bench {name head bench {pattern {}} {changes {}}} {
     global root work
-    set text [string map [list {$ROOT} $root] [read_file [file join $root benches $bench.sp]]]
+    set text [string map [list {$ROOT} $root {*}$changes] [read_file [file join $root benches $bench.sp]]]
     set path [file join $work $name.sp]
     write_file $path "$head[join [lrange [split $text \n] 1 end] \n]\n"
     set status [catch {exec ngspice -b $path </dev/null 2>@1} output]
-    return [list $status [figures_of $output {*}$args]]
+    if {$pattern eq ""} {
+        return [list $status [figures_of $output]]
+    }
+    return [list $status [figures_of $output $pattern]]
 }
 
 #------------------------------------------------------------------------------
