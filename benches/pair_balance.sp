@@ -1,4 +1,4 @@
-* pair_balance.sp: gate and drain capacitance balance of the pair cells
+* pair_balance.sp: capacitance balance and gate-drain coupling of the pairs
 *------------------------------------------------------------------------------
 
 * Each copy of a cell has one terminal driven with 1 V of AC and every other
@@ -66,6 +66,84 @@ Xga_nmos_centroid ga_nmos_centroid middle middle middle 0 0 pair_nmos_centroid
 Xgb_nmos_centroid middle gb_nmos_centroid middle middle 0 0 pair_nmos_centroid
 Xda_nmos_centroid middle middle da_nmos_centroid middle 0 0 pair_nmos_centroid
 Xdb_nmos_centroid middle middle middle db_nmos_centroid 0 0 pair_nmos_centroid
+* Gate-drain coupling: 1 V of AC on one drain, the other drain at its DC
+* bias, and each gate held by a source of its own, whose AC current gives
+* the capacitance from that drain to that gate.  The same fingers alone,
+* from the kit's models with pre_layout=0 as in the extracted netlists,
+* give the device part, and the rest is wiring.  pre_layout=1, the models'
+* default, adds an estimate of the layout's own overlap to a schematic.
+
+Vgate_a_da_pmos_input        gate_a_da_pmos_input 0 dc {vdd/2}
+Vgate_b_da_pmos_input        gate_b_da_pmos_input 0 dc {vdd/2}
+Vdrain_da_pmos_input         drain_da_pmos_input 0 dc {vdd/4} ac 1
+Xdrain_da_pmos_input         gate_a_da_pmos_input gate_b_da_pmos_input drain_da_pmos_input low supply supply 0 pair_pmos_input
+Vgate_a_db_pmos_input        gate_a_db_pmos_input 0 dc {vdd/2}
+Vgate_b_db_pmos_input        gate_b_db_pmos_input 0 dc {vdd/2}
+Vdrain_db_pmos_input         drain_db_pmos_input 0 dc {vdd/4} ac 1
+Xdrain_db_pmos_input         gate_a_db_pmos_input gate_b_db_pmos_input low drain_db_pmos_input supply supply 0 pair_pmos_input
+Vgate_device_pmos_input      gate_device_pmos_input 0 dc {vdd/2}
+Vdrain_device_pmos_input     drain_device_pmos_input 0 dc {vdd/4} ac 1
+Xdevice_pmos_input           drain_device_pmos_input gate_device_pmos_input supply supply sg13_lv_pmos w=0.5u l=0.15u ng=1 m=8 pre_layout=0
+
+Vgate_a_da_pmos_odd          gate_a_da_pmos_odd 0 dc {vdd/2}
+Vgate_b_da_pmos_odd          gate_b_da_pmos_odd 0 dc {vdd/2}
+Vdrain_da_pmos_odd           drain_da_pmos_odd 0 dc {vdd/4} ac 1
+Xdrain_da_pmos_odd           gate_a_da_pmos_odd gate_b_da_pmos_odd drain_da_pmos_odd low supply supply 0 pair_pmos_odd
+Vgate_a_db_pmos_odd          gate_a_db_pmos_odd 0 dc {vdd/2}
+Vgate_b_db_pmos_odd          gate_b_db_pmos_odd 0 dc {vdd/2}
+Vdrain_db_pmos_odd           drain_db_pmos_odd 0 dc {vdd/4} ac 1
+Xdrain_db_pmos_odd           gate_a_db_pmos_odd gate_b_db_pmos_odd low drain_db_pmos_odd supply supply 0 pair_pmos_odd
+Vgate_device_pmos_odd        gate_device_pmos_odd 0 dc {vdd/2}
+Vdrain_device_pmos_odd       drain_device_pmos_odd 0 dc {vdd/4} ac 1
+Xdevice_pmos_odd             drain_device_pmos_odd gate_device_pmos_odd supply supply sg13_lv_pmos w=0.5u l=0.13u ng=1 m=6 pre_layout=0
+
+Vgate_a_da_pmos_long         gate_a_da_pmos_long 0 dc {vdd/2}
+Vgate_b_da_pmos_long         gate_b_da_pmos_long 0 dc {vdd/2}
+Vdrain_da_pmos_long          drain_da_pmos_long 0 dc {vdd/4} ac 1
+Xdrain_da_pmos_long          gate_a_da_pmos_long gate_b_da_pmos_long drain_da_pmos_long low supply supply 0 pair_pmos_long
+Vgate_a_db_pmos_long         gate_a_db_pmos_long 0 dc {vdd/2}
+Vgate_b_db_pmos_long         gate_b_db_pmos_long 0 dc {vdd/2}
+Vdrain_db_pmos_long          drain_db_pmos_long 0 dc {vdd/4} ac 1
+Xdrain_db_pmos_long          gate_a_db_pmos_long gate_b_db_pmos_long low drain_db_pmos_long supply supply 0 pair_pmos_long
+Vgate_device_pmos_long       gate_device_pmos_long 0 dc {vdd/2}
+Vdrain_device_pmos_long      drain_device_pmos_long 0 dc {vdd/4} ac 1
+Xdevice_pmos_long            drain_device_pmos_long gate_device_pmos_long supply supply sg13_lv_pmos w=0.5u l=1u ng=1 m=4 pre_layout=0
+
+Vgate_a_da_nmos_latch        gate_a_da_nmos_latch 0 dc {vdd/2}
+Vgate_b_da_nmos_latch        gate_b_da_nmos_latch 0 dc {vdd/2}
+Vdrain_da_nmos_latch         drain_da_nmos_latch 0 dc {vdd/2} ac 1
+Xdrain_da_nmos_latch         gate_a_da_nmos_latch gate_b_da_nmos_latch drain_da_nmos_latch middle 0 0 pair_nmos_latch
+Vgate_a_db_nmos_latch        gate_a_db_nmos_latch 0 dc {vdd/2}
+Vgate_b_db_nmos_latch        gate_b_db_nmos_latch 0 dc {vdd/2}
+Vdrain_db_nmos_latch         drain_db_nmos_latch 0 dc {vdd/2} ac 1
+Xdrain_db_nmos_latch         gate_a_db_nmos_latch gate_b_db_nmos_latch middle drain_db_nmos_latch 0 0 pair_nmos_latch
+Vgate_device_nmos_latch      gate_device_nmos_latch 0 dc {vdd/2}
+Vdrain_device_nmos_latch     drain_device_nmos_latch 0 dc {vdd/2} ac 1
+Xdevice_nmos_latch           drain_device_nmos_latch gate_device_nmos_latch 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=4 pre_layout=0
+
+Vgate_a_da_nmos_min          gate_a_da_nmos_min 0 dc {vdd/2}
+Vgate_b_da_nmos_min          gate_b_da_nmos_min 0 dc {vdd/2}
+Vdrain_da_nmos_min           drain_da_nmos_min 0 dc {vdd/2} ac 1
+Xdrain_da_nmos_min           gate_a_da_nmos_min gate_b_da_nmos_min drain_da_nmos_min middle 0 0 pair_nmos_min
+Vgate_a_db_nmos_min          gate_a_db_nmos_min 0 dc {vdd/2}
+Vgate_b_db_nmos_min          gate_b_db_nmos_min 0 dc {vdd/2}
+Vdrain_db_nmos_min           drain_db_nmos_min 0 dc {vdd/2} ac 1
+Xdrain_db_nmos_min           gate_a_db_nmos_min gate_b_db_nmos_min middle drain_db_nmos_min 0 0 pair_nmos_min
+Vgate_device_nmos_min        gate_device_nmos_min 0 dc {vdd/2}
+Vdrain_device_nmos_min       drain_device_nmos_min 0 dc {vdd/2} ac 1
+Xdevice_nmos_min             drain_device_nmos_min gate_device_nmos_min 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=2 pre_layout=0
+
+Vgate_a_da_nmos_centroid     gate_a_da_nmos_centroid 0 dc {vdd/2}
+Vgate_b_da_nmos_centroid     gate_b_da_nmos_centroid 0 dc {vdd/2}
+Vdrain_da_nmos_centroid      drain_da_nmos_centroid 0 dc {vdd/2} ac 1
+Xdrain_da_nmos_centroid      gate_a_da_nmos_centroid gate_b_da_nmos_centroid drain_da_nmos_centroid middle 0 0 pair_nmos_centroid
+Vgate_a_db_nmos_centroid     gate_a_db_nmos_centroid 0 dc {vdd/2}
+Vgate_b_db_nmos_centroid     gate_b_db_nmos_centroid 0 dc {vdd/2}
+Vdrain_db_nmos_centroid      drain_db_nmos_centroid 0 dc {vdd/2} ac 1
+Xdrain_db_nmos_centroid      gate_a_db_nmos_centroid gate_b_db_nmos_centroid middle drain_db_nmos_centroid 0 0 pair_nmos_centroid
+Vgate_device_nmos_centroid   gate_device_nmos_centroid 0 dc {vdd/2}
+Vdrain_device_nmos_centroid  drain_device_nmos_centroid 0 dc {vdd/2} ac 1
+Xdevice_nmos_centroid        drain_device_nmos_centroid gate_device_nmos_centroid 0 0 sg13_lv_nmos w=1u l=0.5u ng=1 m=4 pre_layout=0
 
 .control
 set num_threads=1
@@ -95,6 +173,27 @@ foreach cell pmos_input pmos_odd pmos_long nmos_latch nmos_min nmos_centroid
 end
 
 echo "imbalance_pct = $&worst"
+
+let widest = -1
+foreach cell pmos_input pmos_odd pmos_long nmos_latch nmos_min nmos_centroid
+  let gd_a = 1e15*abs(imag(i(vgate_a_da_$cell)))/omega
+  let gd_b = 1e15*abs(imag(i(vgate_b_db_$cell)))/omega
+  let gd_ab = 1e15*abs(imag(i(vgate_a_db_$cell)))/omega
+  let gd_ba = 1e15*abs(imag(i(vgate_b_da_$cell)))/omega
+  let device = 1e15*abs(imag(i(vgate_device_$cell)))/omega
+  let wiring = (gd_a gt gd_b ? gd_a : gd_b) - device
+  echo "gd_a_{$cell}_ff = $&gd_a"
+  echo "gd_b_{$cell}_ff = $&gd_b"
+  echo "gd_ab_{$cell}_ff = $&gd_ab"
+  echo "gd_ba_{$cell}_ff = $&gd_ba"
+  echo "gd_device_{$cell}_ff = $&device"
+  echo "wiring_{$cell}_ff = $&wiring"
+  if wiring > widest
+    let widest = wiring
+  end
+end
+
+echo "wiring_worst_ff = $&widest"
 .endc
 
 .end

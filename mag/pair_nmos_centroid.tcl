@@ -3,4 +3,4 @@
 #------------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] lib cells.tcl]
-reach::run {reach::build_pair pair_nmos_centroid commoncentroid 2}
+reach::run {reach::build_pair pair_nmos_centroid commoncentroid 2 far}

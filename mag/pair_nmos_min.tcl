@@ -3,4 +3,4 @@
 #------------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] lib cells.tcl]
-reach::run {reach::build_pair pair_nmos_min interdigitated 4}
+reach::run {reach::build_pair pair_nmos_min interdigitated 4 near}

@@ -3,4 +3,4 @@
 #------------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] lib cells.tcl]
-reach::run {reach::build_pair pair_pmos_odd commoncentroid 1}
+reach::run {reach::build_pair pair_pmos_odd commoncentroid 1 far}

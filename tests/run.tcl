@@ -12,6 +12,7 @@ set tests {
     pair_fingers      {tclsh tests/generators/pair_fingers.tcl}
     schematic         {tclsh tests/generators/schematic.tcl}
     balance           {tclsh tests/benches/balance.tcl}
+    gate_drain        {tclsh tests/benches/gate_drain.tcl}
     mirror_parameters {magic tests/generators/mirror_parameters.tcl}
     mirror_ratio      {tclsh tests/benches/mirror_ratio.tcl}
     mismatch          {tclsh tests/benches/mismatch.tcl}

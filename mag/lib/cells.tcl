@@ -61,7 +61,7 @@ proc reach::surround {type bulk outline} {
 
 # Sizes and nets come from the cell's schematic: devices XMA* form half a
 # and XMB* half b, one device per finger.
-proc reach::build_pair {cell pattern dummies} {
+proc reach::build_pair {cell pattern dummies drains} {
     global reach_root
     set devices [reach::schematic [file join $reach_root spice $cell.spice] $cell]
     set halves [dict create a {} b {}]
@@ -104,7 +104,7 @@ proc reach::build_pair {cell pattern dummies} {
     set pair [reach::pair type $type \
         width  [format %.3f [dict get $first params w]] \
         length [format %.3f [dict get $first params l]] \
-        fingers [expr {$count / $rows}] pattern $pattern dummies $dummies]
+        fingers [expr {$count / $rows}] pattern $pattern dummies $dummies drains $drains]
 
     set labels [list $gate_a [lindex [dict get $pair ga] 0] $gate_b [lindex [dict get $pair gb] 0] \
         $drain_a [lindex [dict get $pair da] 0] $drain_b [lindex [dict get $pair db] 0] \

@@ -25,10 +25,47 @@ proc reach::draw {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+#------------------------------------------------------------------------------
+# Layout rules
+#------------------------------------------------------------------------------
+
+# Spacings of the MOS generators in nm, each with the rule of the SG13G2
+# layout rules that sets it.  Magic draws a via as a 0.2 um square that
+# holds the cut and its side enclosure.
+namespace eval reach {
+    variable rules {
+        via_half           100  "Via1 and Via2 width 0.19 um (V1.a, V2.a) with side enclosure, halved"
+        via_end            145  "half the 0.19 um cut plus the 0.05 um endcap enclosure (V1.c1, M2.c1, M3.c1)"
+        wire_half          100  "Metal2 and Metal3 width 0.2 um (M2.a, M3.a), halved"
+        pad_height         320  "Metal1 gate pad that holds a Via1 with endcaps and meets the Metal1 area (M1.d)"
+        pad_to_bus         350  "first bus centre past a gate pad, Metal3 half width and space (M3.a, M3.b) rounded up"
+        bus_pitch          510  "Metal3 width and space (M3.a, M3.b), 0.1 um wider"
+        strip_half_x       300  "Metal1 pad of a diffusion strip under its Via1, half width"
+        strip_half_y       105  "the same pad, half height: Via1 with its Metal1 enclosure (V1.c)"
+        landing_half_x     115  "Metal2 landing of a stacked Via1 and Via2, half width: Metal2 space (M2.b) to the gate risers beside it"
+        landing_half_y     320  "the same landing, half height: Metal2 area (M2.d) with that width"
+        tie_landing_half   200  "a lone Metal2 landing, 0.4 um square for the Metal2 area (M2.d)"
+        cont_end            50  "Metal1 endcap enclosure of Cont (M1.c1)"
+        strap_clear        600  "first Metal4 strap centre past the outermost strip, clear of its Metal2 riser"
+        strap_pitch        420  "Metal4 width and space (M4.a, M4.b), 10 nm wider"
+        break              210  "Activ space at a diffusion break (Act.b)"
+        well_over          310  "NWell enclosure of P+ Activ (NW.c)"
+    }
+}
+
+proc reach::rule {name} {
+    variable rules
+    foreach {key value about} $rules {
+        if {$key eq $name} { return $value }
+    }
+    error "reach: no layout rule named '$name'"
+}
+
 # Via footprints of 0.2 um square, as Magic draws a single cut
 proc reach::via {layer cx cy} {
-    reach::draw $layer [expr {$cx - 100}] [expr {$cy - 100}] \
-        [expr {$cx + 100}] [expr {$cy + 100}]
+    set half [reach::rule via_half]
+    reach::draw $layer [expr {$cx - $half}] [expr {$cy - $half}] \
+        [expr {$cx + $half}] [expr {$cy + $half}]
 }
 
 proc reach::pin {name layer x1 y1 x2 y2} {

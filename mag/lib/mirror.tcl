@@ -123,13 +123,16 @@ proc reach::mirror {args} {
     set above [expr {[lindex [dict get $top polycont] 1] - [dict get $top centre_y]}]
     set below [expr {[dict get $bottom centre_y] - [lindex [dict get $bottom polycont] 3]}]
     set pad   [expr {max($above, $below)}]
-    set bus1  [expr {$pad + 320 + 350}]
-    set bus2  [expr {$bus1 + 510}]
+    set height [reach::rule pad_height]
+    set wire   [reach::rule wire_half]
+    set end    [reach::rule via_end]
+    set bus1  [expr {$pad + $height + [reach::rule pad_to_bus]}]
+    set bus2  [expr {$bus1 + [reach::rule bus_pitch]}]
     set level [dict create in $bus1 out -$bus1 s $bus2]
 
     # half width of the Metal1 over a gate contact
     lassign [dict get $top polycont] px1 -> px2
-    set padhalf [expr {max(145, ($px2 - $px1) / 2 + 50)}]
+    set padhalf [expr {max($end, ($px2 - $px1) / 2 + [reach::rule cont_end])}]
 
     set row [reach::mirror_row $ratio $units]
     set verticals {}
@@ -142,7 +145,7 @@ proc reach::mirror {args} {
             set x [expr {$x + $pitch}]
             lappend verticals [list $left [expr {$x - $pitch / 2}]]
         } elseif {$break} {
-            set x [expr {$x + 2 * $halfwidth + 210}]
+            set x [expr {$x + 2 * $halfwidth + [reach::rule break]}]
             lappend verticals [list $left [expr {$x - $pitch / 2}]]
         } else {
             set x [expr {$x + $pitch}]
@@ -155,15 +158,15 @@ proc reach::mirror {args} {
         if {$half eq "dummy"} {
             reach::place $bottom $x $y
             set base [expr {$y - $below}]
-            reach::draw metal1 [expr {$x - $pitch / 2}] [expr {$base - 320}] [expr {$x + $pitch / 2}] $y
+            reach::draw metal1 [expr {$x - $pitch / 2}] [expr {$base - $height}] [expr {$x + $pitch / 2}] $y
         } else {
             reach::place $top $x $y
             set base [expr {$y + $above}]
-            reach::draw metal1 [expr {$x - $padhalf}] $base [expr {$x + $padhalf}] [expr {$base + 320}]
-            set from [expr {$base + 160}]
+            reach::draw metal1 [expr {$x - $padhalf}] $base [expr {$x + $padhalf}] [expr {$base + $height}]
+            set from [expr {$base + $height / 2}]
             reach::via via1 $x $from
-            reach::draw metal2 [expr {$x - 100}] [expr {$from - 145}] \
-                [expr {$x + 100}] [expr {$y + $bus1 + 145}]
+            reach::draw metal2 [expr {$x - $wire}] [expr {$from - $end}] \
+                [expr {$x + $wire}] [expr {$y + $bus1 + $end}]
             reach::via via2 $x [expr {$y + $bus1}]
         }
         set previous $half
@@ -184,23 +187,23 @@ proc reach::mirror {args} {
     }
 
     # buses
-    set x1 [expr {[tcl::mathfunc::min {*}[lmap v $verticals {lindex $v 1}]] - 145}]
-    set x2 [expr {[tcl::mathfunc::max {*}[lmap v $verticals {lindex $v 1}]] + 145}]
+    set x1 [expr {[tcl::mathfunc::min {*}[lmap v $verticals {lindex $v 1}]] - $end}]
+    set x2 [expr {[tcl::mathfunc::max {*}[lmap v $verticals {lindex $v 1}]] + $end}]
     set terminals [dict create in {} out {} s {}]
     dict for {net offset} $level {
         set levels [list [expr {$y + $offset}]]
         if {$net eq "s"} { lappend levels [expr {$y - $offset}] }
         foreach by $levels {
-            set shape [list metal3 $x1 [expr {$by - 100}] $x2 [expr {$by + 100}]]
+            set shape [list metal3 $x1 [expr {$by - $wire}] $x2 [expr {$by + $wire}]]
             reach::draw {*}$shape
             dict lappend terminals $net $shape
         }
     }
 
-    set reach [expr {$halfwidth + ($type eq "pmos" ? 310 : 0)}]
+    set reach [expr {$halfwidth + ($type eq "pmos" ? [reach::rule well_over] : 0)}]
     set outline [list \
-        [expr {min($x1, [lindex $gates 0] - $reach)}] [expr {$y - $bus2 - 145}] \
-        [expr {max($x2, [lindex $gates end] + $reach)}] [expr {$y + $bus2 + 145}]]
+        [expr {min($x1, [lindex $gates 0] - $reach)}] [expr {$y - $bus2 - $end}] \
+        [expr {max($x2, [lindex $gates end] + $reach)}] [expr {$y + $bus2 + $end}]]
     set result [dict create outline [lmap v $outline {reach::um $v}]]
     dict for {net shapes} $terminals {
         dict set result $net [lmap shape $shapes {
@@ -223,11 +226,13 @@ proc reach::mirror_tie {bus ring_x} {
     set bx2 [reach::nm $x2]
     set cy  [expr {([reach::nm $y1] + [reach::nm $y2]) / 2}]
     set cx  [reach::nm $ring_x]
-    reach::draw metal3 [expr {min($bx1, $cx - 145)}] [expr {$cy - 100}] \
-        [expr {max($bx2, $cx + 145)}] [expr {$cy + 100}]
+    set end  [reach::rule via_end]
+    set wire [reach::rule wire_half]
+    set land [reach::rule tie_landing_half]
+    reach::draw metal3 [expr {min($bx1, $cx - $end)}] [expr {$cy - $wire}] \
+        [expr {max($bx2, $cx + $end)}] [expr {$cy + $wire}]
     reach::via via2 $cx $cy
-    # a lone Metal2 landing must still meet the 0.144 um2 minimum area
-    reach::draw metal2 [expr {$cx - 200}] [expr {$cy - 200}] [expr {$cx + 200}] [expr {$cy + 200}]
+    reach::draw metal2 [expr {$cx - $land}] [expr {$cy - $land}] [expr {$cx + $land}] [expr {$cy + $land}]
     reach::via via1 $cx $cy
 }
 

@@ -74,6 +74,7 @@ proc reach::pair_check {p} {
     set who pair
     reach::mos_check $who $p
     reach::choice  $who pattern [dict get $p pattern] {interdigitated commoncentroid}
+    reach::choice  $who drains [dict get $p drains] {far near}
     reach::integer $who fingers [dict get $p fingers] 1 32
     if {[dict get $p pattern] eq "interdigitated" && [dict get $p fingers] % 2} {
         reach::fail $who "the interdigitated pattern needs an even number of fingers per half, not [dict get $p fingers]"
@@ -81,23 +82,43 @@ proc reach::pair_check {p} {
 }
 
 #------------------------------------------------------------------------------
-# Matched pair
+# Shared steps of the MOS rows
 #------------------------------------------------------------------------------
 
-# Draws into the edit cell.  Half a has its gate contacts above the row and
-# its drain bus above, half b the mirror image below, and the source bus
-# runs on both sides, so the two halves see the same wiring.  Returns the
-# outline and the metal of every terminal in um.
 # Metal1 pad and Metal2 riser of a diffusion strip at x on the row at y,
 # reaching the bus levels low and high (nm from y, 0 for none).
 proc reach::riser {x y low high} {
-    reach::draw metal1 [expr {$x - 300}] [expr {$y - 105}] [expr {$x + 300}] [expr {$y + 105}]
+    set hx [reach::rule strip_half_x]
+    set hy [reach::rule strip_half_y]
+    set wire [reach::rule wire_half]
+    set end  [reach::rule via_end]
+    reach::draw metal1 [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
     reach::via via1 $x $y
-    reach::draw metal2 [expr {$x - 100}] [expr {$y + $low - 145}] \
-        [expr {$x + 100}] [expr {$y + $high + 145}]
+    reach::draw metal2 [expr {$x - $wire}] [expr {$y + $low - $end}] \
+        [expr {$x + $wire}] [expr {$y + $high + $end}]
     foreach level_y [list $low $high] {
         if {$level_y != 0} { reach::via via2 $x [expr {$y + $level_y}] }
     }
+}
+
+# Metal1 pad, stacked Via1 and Via2 and a Metal3 riser of a diffusion strip
+# at x on the row at y, reaching the bus at level (nm from y).  Metal3
+# passes the gate pads of the far side two layers up, where it couples far
+# less than a Metal2 riser beside them.
+proc reach::stack {x y level} {
+    set hx [reach::rule strip_half_x]
+    set hy [reach::rule strip_half_y]
+    set lx   [reach::rule landing_half_x]
+    set ly   [reach::rule landing_half_y]
+    set wire [reach::rule wire_half]
+    set end  [reach::rule via_end]
+    set sign [expr {$level > 0 ? 1 : -1}]
+    reach::draw metal1 [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+    reach::via via1 $x $y
+    reach::draw metal2 [expr {$x - $lx}] [expr {$y - $ly}] [expr {$x + $lx}] [expr {$y + $ly}]
+    reach::via via2 $x $y
+    reach::draw metal3 [expr {$x - $wire}] [expr {min($y - $sign * $end, $y + $level)}] \
+        [expr {$x + $wire}] [expr {max($y - $sign * $end, $y + $level)}]
 }
 
 # NWell over a PMOS row from gate x1 to gate x2, as high as the tallest of
@@ -110,67 +131,67 @@ proc reach::row_well {variants x1 x2 y halfwidth} {
         set low  [expr {min($low, $cy1 - [dict get $info centre_y])}]
         set high [expr {max($high, $cy2 - [dict get $info centre_y])}]
     }
-    reach::draw nwell [expr {$x1 - $halfwidth - 310}] [expr {$y + $low}] \
-        [expr {$x2 + $halfwidth + 310}] [expr {$y + $high}]
+    set over [reach::rule well_over]
+    reach::draw nwell [expr {$x1 - $halfwidth - $over}] [expr {$y + $low}] \
+        [expr {$x2 + $halfwidth + $over}] [expr {$y + $high}]
 }
 
-proc reach::pair {args} {
-    set p [reach::options pair {type nmos width 1.0 length 0.13 fingers 2 \
-        pattern interdigitated dummies 1 origin {0 0}} $args]
-    reach::pair_check $p
-    dict with p {}
-    lassign $origin ox oy
-    set ox [reach::nm $ox]
-    set oy [reach::nm $oy]
+#------------------------------------------------------------------------------
+# Matched pair
+#------------------------------------------------------------------------------
 
-    set variants [dict create]
-    foreach contact {top bottom} {
-        dict set variants $contact [reach::device $type $width $length $contact]
-    }
+# Levels of a row in nm from its centre line.  Half a has its gate pads
+# above the row and half b below, and the source bus lies between every
+# gate bus and drain bus.  With drains far, each drain strip crosses the
+# row to the bus of its half on the far side, nearest the row, and the
+# gate bus of the near side's half is outermost.  With drains near, each
+# drain strip rises beside its own gate pads to the outermost bus, and the
+# gate bus is nearest.  Far takes the drain wiring away from the gates,
+# but at the ends of an interdigitated row the outer half then sees other
+# surroundings than the inner one, which unbalances a small pair.
+proc reach::pair_levels {variants drains} {
     set top    [dict get $variants top]
     set bottom [dict get $variants bottom]
-    set pitch  [dict get $top pitch]
-    set halfwidth [dict get $top half_width]
-
-    # channel heights above and below the diffusion
     set above [expr {[lindex [dict get $top polycont] 1] - [dict get $top centre_y]}]
     set below [expr {[dict get $bottom centre_y] - [lindex [dict get $bottom polycont] 3]}]
     set pad   [expr {max($above, $below)}]
-    set bus1  [expr {$pad + 320 + 350}]
-    set bus2  [expr {$bus1 + 510}]
-    set bus3  [expr {$bus2 + 510}]
-    set level [dict create ga $bus1 da $bus2 s $bus3 gb -$bus1 db -$bus2]
+    set bus1  [expr {$pad + [reach::rule pad_height] + [reach::rule pad_to_bus]}]
+    set bus2  [expr {$bus1 + [reach::rule bus_pitch]}]
+    set bus3  [expr {$bus2 + [reach::rule bus_pitch]}]
+    if {$drains eq "far"} {
+        set level [dict create db $bus1 s $bus2 ga $bus3 da -$bus1 gb -$bus3]
+    } else {
+        set level [dict create ga $bus1 s $bus2 da $bus3 gb -$bus1 db -$bus3]
+    }
+    return [dict create above $above below $below outer $bus3 drains $drains level $level]
+}
 
-    # half width of the Metal1 over a gate contact
-    lassign [dict get $top polycont] px1 -> px2
-    set padhalf [expr {max(145, ($px2 - $px1) / 2 + 50)}]
-
-    set rows [reach::pair_rows $pattern $fingers]
-    set edges [expr {$pattern eq "interdigitated" && $fingers % 4}]
-    set verticals {}
-    set xs {}
-    set gates {}
-    set ys {}
+# Row placement: every finger of every row with its x, half and gate
+# contact side, and every diffusion strip with its net
+proc reach::pair_place {rows variants dummies edges ox oy outer} {
+    set pitch [dict get $variants top pitch]
+    set halfwidth [dict get $variants top half_width]
+    set placed {}
     foreach row $rows index [lsearch -all $rows *] {
-        set y [expr {$oy - 2 * $bus3 * $index}]
-        lappend ys $y
+        set y [expr {$oy - (2 * $outer + [reach::rule bus_pitch]) * $index}]
         set x [expr {$ox - $pitch}]
-        set previous ""
+        set fingers {}
+        set strips {}
         set active 0
+        set first 1
         foreach finger [reach::pair_fingers $row $dummies $edges] {
             dict with finger {}
-            if {$previous eq ""} {
+            if {$first} {
                 set x [expr {$x + $pitch}]
-                lappend verticals [list $left [expr {$x - $pitch / 2}] $y]
+                lappend strips [list $left [expr {$x - $pitch / 2}]]
+                set first 0
             } elseif {$break} {
-                set x [expr {$x + 2 * $halfwidth + 210}]
-                lappend verticals [list $left [expr {$x - $pitch / 2}] $y]
+                set x [expr {$x + 2 * $halfwidth + [reach::rule break]}]
+                lappend strips [list $left [expr {$x - $pitch / 2}]]
             } else {
                 set x [expr {$x + $pitch}]
             }
-            lappend verticals [list $right [expr {$x + $pitch / 2}] $y]
-            lappend xs $x
-            lappend gates $x
+            lappend strips [list $right [expr {$x + $pitch / 2}]]
 
             # a dummy takes its gate contact on the side away from the
             # contacts of its active neighbour, so neither half sees it
@@ -182,96 +203,163 @@ proc reach::pair {args} {
                 set active 1
             }
             reach::place [dict get $variants $contact] $x $y
-
-            # gate pads, vias and risers
-            set net g$half
-            foreach side {top bottom} sign {1 -1} {
-                if {$contact ne $side} continue
-                set base [expr {$y + $sign * ($side eq "top" ? $above : $below)}]
-                reach::draw metal1 [expr {$x - $padhalf}] [expr {min($base, $base + 320 * $sign)}] \
-                    [expr {$x + $padhalf}] [expr {max($base, $base + 320 * $sign)}]
-                if {$half eq "dummy"} continue
-                set from [expr {$base + 160 * $sign}]
-                reach::via via1 $x $from
-                set to [expr {$y + $sign * abs([dict get $level $net])}]
-                reach::draw metal2 [expr {$x - 100}] [expr {min($from, $to) - 145}] \
-                    [expr {$x + 100}] [expr {max($from, $to) + 145}]
-                reach::via via2 $x $to
-            }
-            # a dummy gate is tied in Metal1 to the source strips beside it
-            if {$half eq "dummy"} {
-                set reach_y [expr {$contact eq "top" ? $y + $above + 320 : $y - $below - 320}]
-                reach::draw metal1 [expr {$x - $pitch / 2}] [expr {min($y, $reach_y)}] \
-                    [expr {$x + $pitch / 2}] [expr {max($y, $reach_y)}]
-            }
-            set previous $half
+            lappend fingers [list $x $half $contact]
         }
-
-        # diffusion strips to their buses
-        foreach strip $verticals {
-            lassign $strip net x sy
-            if {$sy != $y} continue
-            switch $net {
-                s  { reach::riser $x $y -$bus3 $bus3 }
-                da { reach::riser $x $y 0 $bus2 }
-                db { reach::riser $x $y -$bus2 0 }
-            }
-        }
-
-        if {$type eq "pmos"} {
-            reach::row_well [dict values $variants] [lindex $xs 0] [lindex $xs end] $y $halfwidth
-        }
-        set xs {}
+        lappend placed [dict create y $y fingers $fingers strips $strips]
     }
+    return $placed
+}
 
-    # buses, and straps joining the rows of a common-centroid pair
-    set left  [tcl::mathfunc::min {*}[lmap v $verticals {lindex $v 1}]]
-    set right [tcl::mathfunc::max {*}[lmap v $verticals {lindex $v 1}]]
-    set straps {}
-    if {[llength $rows] == 2} {
-        foreach net {s ga da} k {0 1 2} {
-            lappend straps [list $net [expr {$left - 600 - 420 * $k}]]
+# Gate pads, each with a Metal2 riser straight out to the gate bus of its
+# half, so every finger of either half is wired alike.  A dummy gate is
+# tied in Metal1 to the source strips beside it.
+proc reach::pair_gates {row variants levels} {
+    set pitch [dict get $variants top pitch]
+    lassign [dict get $variants top polycont] px1 -> px2
+    set padhalf [expr {max([reach::rule via_end], ($px2 - $px1) / 2 + [reach::rule cont_end])}]
+    set height [reach::rule pad_height]
+    set wire   [reach::rule wire_half]
+    set end    [reach::rule via_end]
+    set y [dict get $row y]
+
+    foreach finger [dict get $row fingers] {
+        lassign $finger x half contact
+        set sign [expr {$contact eq "top" ? 1 : -1}]
+        set base [expr {$y + $sign * [dict get $levels [expr {$contact eq "top" ? "above" : "below"}]]}]
+        set outer [expr {$base + $sign * $height}]
+        reach::draw metal1 [expr {$x - $padhalf}] [expr {min($base, $outer)}] \
+            [expr {$x + $padhalf}] [expr {max($base, $outer)}]
+        if {$half eq "dummy"} {
+            reach::draw metal1 [expr {$x - $pitch / 2}] [expr {min($y, $outer)}] \
+                [expr {$x + $pitch / 2}] [expr {max($y, $outer)}]
+            continue
         }
-        foreach net {s gb db} k {0 1 2} {
-            lappend straps [list $net [expr {$right + 600 + 420 * $k}]]
-        }
-        set left  [expr {$left - 600 - 840}]
-        set right [expr {$right + 600 + 840}]
+        set from [expr {$base + $sign * $height / 2}]
+        set to [expr {$y + $sign * abs([dict get $levels level g$half])}]
+        reach::via via1 $x $from
+        reach::draw metal2 [expr {$x - $wire}] [expr {min($from, $to) - $end}] \
+            [expr {$x + $wire}] [expr {max($from, $to) + $end}]
+        reach::via via2 $x $to
     }
-    set x1 [expr {$left - 145}]
-    set x2 [expr {$right + 145}]
+}
+
+# Diffusion strips: each source strip rises in Metal2 to both source
+# buses, each drain strip in Metal3 to the far side or in Metal2 on its
+# own side.
+proc reach::pair_strips {row levels} {
+    set y [dict get $row y]
+    set level [dict get $levels level]
+    set far [expr {[dict get $levels drains] eq "far"}]
+    foreach strip [dict get $row strips] {
+        lassign $strip net x
+        if {$net eq "s"} {
+            reach::riser $x $y -[dict get $level s] [dict get $level s]
+        } elseif {$far} {
+            reach::stack $x $y [dict get $level $net]
+        } else {
+            set to [dict get $level $net]
+            reach::riser $x $y [expr {min(0, $to)}] [expr {max(0, $to)}]
+        }
+    }
+}
+
+# Metal3 buses of every row from x1 to x2; the source bus appears on both
+# sides of a row.  Returns the shapes of each net.
+proc reach::pair_buses {rows levels x1 x2} {
+    set wire [reach::rule wire_half]
     set terminals [dict create ga {} gb {} da {} db {} s {}]
-    set seen {}
-    foreach y $ys {
-        dict for {net offset} $level {
-            set levels [list [expr {$y + $offset}]]
-            if {$net eq "s"} { lappend levels [expr {$y - $offset}] }
-            foreach by $levels {
-                if {"$net $by" in $seen} continue
-                lappend seen "$net $by"
-                set shape [list metal3 $x1 [expr {$by - 100}] $x2 [expr {$by + 100}]]
+    foreach row $rows {
+        set y [dict get $row y]
+        dict for {net offset} [dict get $levels level] {
+            set ys [list [expr {$y + $offset}]]
+            if {$net eq "s"} { lappend ys [expr {$y - $offset}] }
+            foreach by $ys {
+                set shape [list metal3 $x1 [expr {$by - $wire}] $x2 [expr {$by + $wire}]]
                 reach::draw {*}$shape
                 dict lappend terminals $net $shape
             }
         }
     }
+    return $terminals
+}
+
+# Metal4 straps at x joining the buses of one net over every row
+proc reach::pair_straps {terminals straps} {
+    set wire [reach::rule wire_half]
+    set end  [reach::rule via_end]
     foreach strap $straps {
         lassign $strap net x
         set levels [lsort -integer -unique [lmap t [dict get $terminals $net] {
+            if {[lindex $t 0] ne "metal3"} continue
             expr {([lindex $t 2] + [lindex $t 4]) / 2}}]]
         foreach by $levels { reach::via via3 $x $by }
-        set sy1 [expr {[lindex $levels 0] - 145}]
-        set sy2 [expr {[lindex $levels end] + 145}]
-        reach::draw metal4 [expr {$x - 100}] $sy1 [expr {$x + 100}] $sy2
-        dict lappend terminals $net [list metal4 [expr {$x - 100}] $sy1 [expr {$x + 100}] $sy2]
+        set sy1 [expr {[lindex $levels 0] - $end}]
+        set sy2 [expr {[lindex $levels end] + $end}]
+        reach::draw metal4 [expr {$x - $wire}] $sy1 [expr {$x + $wire}] $sy2
+        dict lappend terminals $net [list metal4 [expr {$x - $wire}] $sy1 [expr {$x + $wire}] $sy2]
+    }
+    return $terminals
+}
+
+# Draws into the edit cell and returns the outline and the metal of every
+# terminal in um.
+proc reach::pair {args} {
+    set p [reach::options pair {type nmos width 1.0 length 0.13 fingers 2 \
+        pattern interdigitated dummies 1 drains far origin {0 0}} $args]
+    reach::pair_check $p
+    dict with p {}
+    lassign $origin ox oy
+    set ox [reach::nm $ox]
+    set oy [reach::nm $oy]
+
+    set variants [dict create]
+    foreach contact {top bottom} {
+        dict set variants $contact [reach::device $type $width $length $contact]
+    }
+    set halfwidth [dict get $variants top half_width]
+    set levels [reach::pair_levels $variants $drains]
+    set outer  [dict get $levels outer]
+
+    set edges [expr {$pattern eq "interdigitated" && $fingers % 4}]
+    set rows [reach::pair_place [reach::pair_rows $pattern $fingers] $variants $dummies $edges $ox $oy $outer]
+    foreach row $rows {
+        reach::pair_gates $row $variants $levels
+        reach::pair_strips $row $levels
+        if {$type eq "pmos"} {
+            set xs [lmap finger [dict get $row fingers] {lindex $finger 0}]
+            reach::row_well [dict values $variants] [lindex $xs 0] [lindex $xs end] [dict get $row y] $halfwidth
+        }
     }
 
-    set reach [expr {$halfwidth + ($type eq "pmos" ? 310 : 0)}]
+    # buses, and straps joining the rows of a common-centroid pair
+    set stripxs [concat {*}[lmap row $rows {lmap strip [dict get $row strips] {lindex $strip 1}}]]
+    set left  [tcl::mathfunc::min {*}$stripxs]
+    set right [tcl::mathfunc::max {*}$stripxs]
+    set straps {}
+    if {[llength $rows] == 2} {
+        set clear [reach::rule strap_clear]
+        set pitch [reach::rule strap_pitch]
+        foreach net {s ga da} k {0 1 2} {
+            lappend straps [list $net [expr {$left - $clear - $pitch * $k}]]
+        }
+        foreach net {s gb db} k {0 1 2} {
+            lappend straps [list $net [expr {$right + $clear + $pitch * $k}]]
+        }
+        set left  [expr {$left - $clear - 2 * $pitch}]
+        set right [expr {$right + $clear + 2 * $pitch}]
+    }
+    set end [reach::rule via_end]
+    set x1 [expr {$left - $end}]
+    set x2 [expr {$right + $end}]
+    set terminals [reach::pair_straps [reach::pair_buses $rows $levels $x1 $x2] $straps]
+
+    set gates [concat {*}[lmap row $rows {lmap finger [dict get $row fingers] {lindex $finger 0}}]]
+    set reach [expr {$halfwidth + ($type eq "pmos" ? [reach::rule well_over] : 0)}]
     set outline [list \
         [expr {min($x1, [tcl::mathfunc::min {*}$gates] - $reach)}] \
-        [expr {[lindex $ys end] - $bus3 - 145}] \
+        [expr {[dict get [lindex $rows end] y] - $outer - $end}] \
         [expr {max($x2, [tcl::mathfunc::max {*}$gates] + $reach)}] \
-        [expr {[lindex $ys 0] + $bus3 + 145}]]
+        [expr {[dict get [lindex $rows 0] y] + $outer + $end}]]
     set result [dict create outline [lmap v $outline {reach::um $v}] rows [llength $rows]]
     dict for {net shapes} $terminals {
         dict set result $net [lmap shape $shapes {

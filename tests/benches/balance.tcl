@@ -12,26 +12,46 @@ set cells {
     pair_nmos_latch nmos  pair_nmos_min nmos  pair_nmos_centroid nmos
 }
 
-# Stand-in cell with one capacitor from each terminal to the source
-proc stand_in {cell kind values {garble 0}} {
+# Stand-in cell with one capacitor from each terminal to the source, and
+# the gate-drain capacitors GA-DA, GB-DB, GA-DB and GB-DA of couplings
+proc stand_in {cell kind values {garble 0} {couplings {0 0 0 0}}} {
     set ports [expr {$kind eq "pmos" ? "GA GB DA DB S VDD VSS" : "GA GB DA DB S VSS"}]
     set text ".subckt $cell $ports\n"
     foreach terminal {GA GB DA DB} value $values {
         set value [expr {$garble ? "tenf" : "${value}f"}]
         append text "C$terminal $terminal S $value\n"
     }
+    foreach {gate drain} {GA DA GB DB GA DB GB DA} value $couplings {
+        if {$value > 0} { append text "C$gate$drain $gate $drain ${value}f\n" }
+    }
     return "$text.ends\n"
 }
 
+# Stand-ins for the kit's devices: 0.25 fF of gate-drain capacitance for
+# each micron of width, times m
+set device_ff_per_um 0.25
+proc kit_stand_ins {} {
+    global device_ff_per_um
+    set text ""
+    foreach kind {pmos nmos} {
+        append text ".subckt sg13_lv_$kind d g s b w=1u l=1u ng=1 pre_layout=1\n"
+        append text "Cgd d g {$device_ff_per_um * 1e-9 * w}\n.ends\n"
+    }
+    return $text
+}
+
 # Deck: stand-ins and the supply parameter signoff would give
-proc run_deck {name overrides {omit ""} {garble 0}} {
+proc run_deck {name overrides {omit ""} {garble 0} {couplings {}} {devices 1}} {
     global cells
     set deck "* balance test $name\n.param vdd=1.2\n"
+    if {$devices} { append deck [kit_stand_ins] }
     foreach {cell kind} $cells {
         if {$cell eq $omit} continue
         set values {10 10 10 10}
         if {[dict exists $overrides $cell]} { set values [dict get $overrides $cell] }
-        append deck [stand_in $cell $kind $values $garble]
+        set coupling {0 0 0 0}
+        if {[dict exists $couplings $cell]} { set coupling [dict get $couplings $cell] }
+        append deck [stand_in $cell $kind $values $garble $coupling]
     }
     return [run_bench $name $deck pair_balance]
 }
@@ -78,11 +98,50 @@ foreach line [split [read_file [file join $root tests cases balance.txt]] \n] {
 }
 
 #------------------------------------------------------------------------------
+# Gate-drain coupling
+#------------------------------------------------------------------------------
+
+# Bare fingers of each cell, from the bench's device lines: width in um
+# times m, which the stand-in turns into 0.25 fF a micron.  Every cell not
+# named in a case couples exactly its bare fingers, so its wiring is zero.
+set bare {pmos_input 4.0 pmos_odd 3.0 pmos_long 2.0 nmos_latch 1.2 nmos_min 0.6 nmos_centroid 4.0}
+
+# Each case: couplings by cell (GA-DA GB-DB GA-DB GB-DA in fF), then the
+# wiring expected for pair_pmos_input and for the worst cell
+set coupling_cases {
+    wiring_a_worse   {pair_pmos_input {1.3 1.2 0.1 0.05}}                                  0.3   0.3
+    wiring_b_worse   {pair_pmos_input {1.2 1.35 0.05 0.1}}                                 0.35  0.35
+    worst_cell_first {pair_pmos_input {1.3 1.3 0 0} pair_nmos_centroid {1.6 1.6 0 0}}       0.3   0.6
+    worst_cell_last  {pair_pmos_input {1.7 1.7 0 0} pair_nmos_centroid {1.4 1.4 0 0}}       0.7   0.7
+    wiring_limit     {pair_pmos_input {1.5001 1.5001 0 0}}                                 0.5001 0.5001
+}
+foreach {name couplings input worst} $coupling_cases {
+    set full [dict create]
+    foreach {short width} $bare {
+        set device [expr {$device_ff_per_um * $width}]
+        dict set full pair_$short [list $device $device 0 0]
+    }
+    set full [dict merge $full $couplings]
+    lassign [run_deck $name {} "" 0 $full] status figures
+    set problems {}
+    compare $figures wiring_pmos_input_ff $input
+    compare $figures wiring_worst_ff $worst
+    lassign [dict get $full pair_pmos_input] aa bb ab ba
+    foreach key {gd_a gd_b gd_ab gd_ba} value [list $aa $bb $ab $ba] {
+        compare $figures ${key}_pmos_input_ff $value
+    }
+    compare $figures gd_device_pmos_input_ff [expr {$device_ff_per_um * [dict get $bare pmos_input]}]
+    bench_verdict $name $status $problems
+}
+
+#------------------------------------------------------------------------------
 # Inputs that must give no figure
 #------------------------------------------------------------------------------
 
 foreach {name omit garble} {missing_cell pair_pmos_odd 0 garbled_value "" 1} {
     lassign [run_deck $name {} $omit $garble] status figures
-    no_figure $name $figures {^imbalance_pct$}
+    no_figure $name $figures {^(imbalance_pct|wiring_\w+)$}
 }
+lassign [run_deck missing_devices {} "" 0 {} 0] status figures
+no_figure missing_devices $figures {^(imbalance_pct|wiring_\w+)$}
 exit 0

@@ -96,6 +96,7 @@ run_cases scratch_pair {
         fingers_over_maximum        "fingers 33 is outside 1 to 32"                  {fingers 33}
         fingers_fraction            "fingers '2.5' is not a whole number"            {fingers 2.5}
         pattern_spiral              "pattern 'spiral' is not one of"                 {pattern spiral}
+        drains_sideways             "drains 'sideways' is not one of"                {drains sideways}
         dummies_zero                "dummies 0 is outside 1 to 4"                    {dummies 0}
         dummies_over_maximum        "dummies 5 is outside 1 to 4"                    {dummies 5}
         origin_single               "origin must be an x y pair"                     {origin 1}
@@ -114,6 +115,8 @@ run_cases scratch_pair {
         nmos_centroid           {width 0.5 fingers 2 pattern commoncentroid}
         pmos_interdigitated     {type pmos width 1 fingers 4}
         pmos_origin             {type pmos width 0.5 fingers 2 origin {2 -3}}
+        drains_near             {width 0.3 drains near}
+        drains_near_centroid    {type pmos width 0.5 fingers 2 pattern commoncentroid drains near}
     } {
         accepted $name $parameters
     }
