@@ -3,9 +3,10 @@
 
 * One transient a sample.  The bench sequencer of benches/trip_search.v,
 * co-simulated with the state machine of rtl/trim_search.v in one library,
-* finds the trip point at trim code zero by a 10-bit successive
-* approximation of 0.125 mV steps over +-64 mV, runs the trim search with
-* the input at zero, and finds the trip point again at the code found.  The
+* finds the trip point at trim code zero by a 9-bit successive
+* approximation of 0.125 mV steps over +-32 mV, runs the trim search with
+* the input at zero, and finds the trip point again at the code found by a
+* 7-bit approximation over +-8 mV.  The last level is set at 296 ns.  The
 * input is an ideal source set by the sequencer; the trim pins follow the
 * state machine.  vos_mv and vos_trimmed_mv are the trip points, half a
 * step above the last level that OUT called low; trim_code is signed, +c
@@ -41,29 +42,29 @@ Coutb    outb   0 10f
 
 .control
 set num_threads=1
-tran 50p 380n
+tran 50p 306n
 meas tran searching when v(phase0)=0.5 rise=1
 let before_end = searching + 1n
 meas tran before find v(diff) at=$&before_end
-meas tran phase_high find v(phase1) at=379n
-meas tran phase_low find v(phase0) at=379n
-meas tran after find v(diff) at=379n
-meas tran sign find v(t4) at=379n
-meas tran bit3 find v(t3) at=379n
-meas tran bit2 find v(t2) at=379n
-meas tran bit1 find v(t1) at=379n
-meas tran bit0 find v(t0) at=379n
+meas tran phase_high find v(phase1) at=305n
+meas tran phase_low find v(phase0) at=305n
+meas tran after find v(diff) at=305n
+meas tran sign find v(t4) at=305n
+meas tran bit3 find v(t3) at=305n
+meas tran bit2 find v(t2) at=305n
+meas tran bit1 find v(t1) at=305n
+meas tran bit0 find v(t0) at=305n
 let vos_mv = 1000 * before + 0.0625
 let vos_trimmed_mv = 1000 * after + 0.0625
 let magnitude = 8 * bit3 + 4 * bit2 + 2 * bit1 + bit0
 let trim_code = sign gt 0.5 ? magnitude : 0 - magnitude
-* the lowest and highest levels do not bound a trip point
-let inside = (before gt -0.06395) & (before lt 0.0638) & (after gt -0.06395) & (after lt 0.0638)
+* the lowest and highest levels of a window do not bound a trip point
+let inside = (before gt -0.03195) & (before lt 0.0318) & (after gt -0.00795) & (after lt 0.0078)
 if (phase_high < 0.5) | (phase_low < 0.5)
   echo "error: the search sequence did not finish"
 else
   if inside = 0
-    echo "error: a trip point lies at or beyond the +-64 mV search"
+    echo "error: a trip point lies at or beyond the edge of its window"
   else
     echo "vos_mv = $&vos_mv"
     echo "trim_code = $&trim_code"

@@ -5,16 +5,17 @@
 `timescale 1ns/1ps
 
 // Bench only.  LEVEL sets the differential input through an ideal source,
-// (LEVEL - 512) steps of the bench's input LSB.  The sequence is a 10-bit
-// successive approximation (benches/trip_sar.v) of the trip point with the
-// trim held at zero, then the trim search with the input at zero, then a
-// second successive approximation at the code the search found.  Like the
-// state machine it works on the falling CLK edge and reads the decision
-// made at the rising edge before.  The state machine of rtl/trim_search.v
-// is instantiated here, with one decision a step, because ngspice 45
-// crashes with two d_cosim libraries in one deck.  The outputs leave as one
-// vector, MSB first: LEVEL[9:0], TRIM[4:0], PHASE[1:0], because d_cosim did
-// not keep the declared order of separate ports.
+// (LEVEL - 512) steps of the bench's input LSB.  The sequence is a 9-bit
+// successive approximation (benches/trip_sar.v) of the trip point over
+// +-32 mV with the trim held at zero, then the trim search with the input
+// at zero, then a 7-bit approximation over +-8 mV at the code the search
+// found.  Like the state machine it works on the falling CLK edge and
+// reads the decision made at the rising edge before.  The state machine of
+// rtl/trim_search.v is instantiated here, with one decision a step,
+// because ngspice 45 crashes with two d_cosim libraries in one deck.  The
+// outputs leave as one vector, MSB first: LEVEL[9:0], TRIM[4:0],
+// PHASE[1:0], because d_cosim did not keep the declared order of separate
+// ports.
 module trip_search (
     input  wire        CLK,
     input  wire        DECISION,
@@ -52,20 +53,26 @@ module trip_search (
     wire [9:0] found;
     wire       last;
 
+    // windows of 512 levels (+-32 mV) before the search and of 128 levels
+    // (+-8 mV) after it
+    wire       first = PHASE == BEFORE || PHASE == SEARCH;
+    wire [9:0] base  = first ? 10'd256 : 10'd448;
+
     trip_sar #(.BITS(10)) approximation (
         .CLK      (CLK),
         .LOAD     (approximating && !begun),
-        .FIRST    (4'd9),
+        .FIRST    (first ? 4'd8 : 4'd6),
         .DECISION (DECISION),
         .LEVEL    (found),
         .LAST     (last)
     );
 
-    // The input stays at zero from the start of the trim search until the
-    // second approximation loads.
-    wire zero = (PHASE == SEARCH && begun) || (PHASE == AFTER && !begun);
+    // The input stays at zero until the first approximation loads, and from
+    // the start of the trim search until the second one loads.
+    wire zero = (PHASE == BEFORE && !begun) || (PHASE == SEARCH && begun) ||
+                (PHASE == AFTER && !begun);
 
-    assign LEVEL = zero ? 10'd512 : found;
+    assign LEVEL = zero ? 10'd512 : base + found;
 
     initial begin
         START  = 1'b1;

@@ -134,10 +134,9 @@ proc max_of {values} {
 # Offset
 #------------------------------------------------------------------------------
 
-# The 10-bit search of +-64 mV ends within 0.0625 mV of the trip point.
+# The 9-bit search of +-32 mV ends within 0.0625 mV of the trip point.
 # The trim search then takes the largest magnitude that keeps the sign of
-# the offset (the trim step is 5 mV), and the second search finds what is
-# left.
+# the offset, and the 7-bit search of +-8 mV finds what is left.
 proc search_code {offset step} {
     if {$offset == 0} { return 0 }
     set magnitude [expr {min(15, int(ceil(abs($offset) / $step)) - 1)}]
@@ -150,9 +149,9 @@ set offset_cases {
     offset_positive      12.3   5
     offset_negative      -7.7   5
     offset_one_step      5.2    5
-    offset_range_edge    -63.7  4.3
-    offset_inside_high   63.7   5
-    offset_inside_low    -63.7  5
+    offset_range_edge    -31.7  2.0
+    offset_inside_high   31.7   2.5
+    offset_inside_low    -31.7  2.5
 }
 foreach {name offset step} $offset_cases {
     lassign [run_deck $name offset [dict create offset $offset step $step]] status figures
@@ -164,9 +163,10 @@ foreach {name offset step} $offset_cases {
     bench_verdict $name $status $problems
 }
 
-# A trip point past the search range must not come back as a figure.
-foreach {name offset} {offset_outside_high 64.2 offset_outside_low -64.2} {
-    lassign [run_deck $name offset [dict create offset $offset]] status figures
+# A trip point past either window must not come back as a figure: before
+# the search, or after a search that the trim range cannot bring inside.
+foreach {name offset step} {offset_outside_high 32.2 5 offset_outside_low -32.2 5 offset_trimmed_outside 30 1} {
+    lassign [run_deck $name offset [dict create offset $offset step $step]] status figures
     set problem ""
     foreach key {vos_mv trim_code vos_trimmed_mv} {
         if {[dict exists $figures $key]} {
