@@ -51,21 +51,15 @@ build/cosim/trim_search.so: rtl/trim_search.v
 	    { cat vlnggen.txt; exit 1; }
 	@cp build/cosim/trim_search/trim_search.so $@
 
-build/cosim/trip_search.so: benches/trip_search.v benches/trip_sar.v rtl/trim_search.v
-	@rm -rf build/cosim/trip_search $@
-	@mkdir -p build/cosim/trip_search
-	@echo "vlnggen trip_search"
-	@cd build/cosim/trip_search && ngspice vlnggen ../../../benches/trip_search.v ../../../benches/trip_sar.v \
+# Bench sequencers, each with the successive approximation and the state
+# machine in it
+build/cosim/%.so: benches/%.v benches/trip_sar.v rtl/trim_search.v
+	@rm -rf build/cosim/$* $@
+	@mkdir -p build/cosim/$*
+	@echo "vlnggen $*"
+	@cd build/cosim/$* && ngspice vlnggen ../../../benches/$*.v ../../../benches/trip_sar.v \
 	    ../../../rtl/trim_search.v >vlnggen.txt 2>&1 || { cat vlnggen.txt; exit 1; }
-	@cp build/cosim/trip_search/trip_search.so $@
-
-build/cosim/trim_steps.so: benches/trim_steps.v benches/trip_sar.v rtl/trim_search.v
-	@rm -rf build/cosim/trim_steps $@
-	@mkdir -p build/cosim/trim_steps
-	@echo "vlnggen trim_steps"
-	@cd build/cosim/trim_steps && ngspice vlnggen ../../../benches/trim_steps.v ../../../benches/trip_sar.v \
-	    ../../../rtl/trim_search.v >vlnggen.txt 2>&1 || { cat vlnggen.txt; exit 1; }
-	@cp build/cosim/trim_steps/trim_steps.so $@
+	@cp build/cosim/$*/$*.so $@
 
 # One line a cell in the form the test runner reads
 check-rings: views

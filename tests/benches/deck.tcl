@@ -54,9 +54,40 @@ proc run_bench {name head bench {pattern {}} {changes {}}} {
     return [list $status [figures_of $output $pattern]]
 }
 
+# ngspice on a deck that loads the kit's models, run in the deck's folder
+proc run_kit_deck {path} {
+    set folder [file dirname $path]
+    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    return [exec env PDK=ihp-sg13g2 sh -c "cd $folder && ngspice -b [file tail $path]" 2>@1]
+}
+
+# Finger count, width and length in um of half a of a pair cell, from its
+# schematic; needs mag/lib/common.tcl
+proc half_fingers {path cell} {
+    set count 0
+    foreach device [reach::schematic $path $cell] {
+        if {![regexp -nocase {^xma\d+$} [dict get $device name]]} continue
+        incr count
+        set w [dict get $device params w]
+        set l [dict get $device params l]
+    }
+    if {!$count} {
+        error "$cell has no XMA finger"
+    }
+    return [list $count $w $l]
+}
+
 #------------------------------------------------------------------------------
 # Verdicts
 #------------------------------------------------------------------------------
+
+# A simulated figure against its hand value, within a relative tolerance
+proc agrees {simulated hand tolerance} {
+    if {$hand <= 0} {
+        error "hand value $hand is not positive"
+    }
+    return [expr {abs($simulated / $hand - 1.0) <= $tolerance}]
+}
 
 # One figure against its hand value, added to the caller's problems
 proc compare {figures key expected} {

@@ -37,21 +37,6 @@ proc model_value {text model name pre_layout} {
     return $number
 }
 
-# Finger count, width and length in um of one half, from the schematic
-proc fingers {path cell} {
-    set count 0
-    foreach device [reach::schematic $path $cell] {
-        if {![regexp -nocase {^xma\d+$} [dict get $device name]]} continue
-        incr count
-        set w [dict get $device params w]
-        set l [dict get $device params l]
-    }
-    if {!$count} {
-        error "$cell has no XMA finger"
-    }
-    return [list $count $w $l]
-}
-
 #------------------------------------------------------------------------------
 # Hand calculation and simulation
 #------------------------------------------------------------------------------
@@ -86,20 +71,11 @@ print gd
 "
     set path [file join $work bare.sp]
     write_file $path $deck
-    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $work
-    set output [exec env PDK=ihp-sg13g2 sh -c "cd $work && ngspice -b [file tail $path]" 2>@1]
+    set output [run_kit_deck $path]
     if {![regexp -line {^gd = (\S+)} $output -> value] || ![string is double -strict $value]} {
         error "ngspice printed no gd"
     }
     return $value
-}
-
-proc agrees {simulated hand} {
-    global tolerance
-    if {$hand <= 0} {
-        error "hand value $hand is not positive"
-    }
-    return [expr {abs($simulated / $hand - 1.0) <= $tolerance}]
 }
 
 #------------------------------------------------------------------------------
@@ -114,10 +90,10 @@ verdict value_missing [expr {[catch {model_value $sample m_two cfrw 0}] ? "" : "
 verdict model_missing [expr {[catch {model_value $sample m_three lov 0}] ? "" : "accepted"}]
 verdict value_garbled [expr {[catch {model_value ".model m psp\n+ lov = 2x-9\n" m lov 0}] ? "" : "accepted"}]
 foreach {name ratio expected} {just_inside_high 1.349 1 just_past_high 1.351 0 just_inside_low 0.651 1 just_past_low 0.649 0} {
-    verdict agrees_$name [expr {[agrees [expr {$ratio * 2.0}] 2.0] == $expected ? "" : "ratio $ratio judged wrongly"}]
+    verdict agrees_$name [expr {[agrees [expr {$ratio * 2.0}] 2.0 $tolerance] == $expected ? "" : "ratio $ratio judged wrongly"}]
 }
-verdict agrees_half [expr {[agrees 1.0 2.0] ? "half accepted" : ""}]
-verdict agrees_double [expr {[agrees 4.0 2.0] ? "double accepted" : ""}]
+verdict agrees_half [expr {[agrees 1.0 2.0 $tolerance] ? "half accepted" : ""}]
+verdict agrees_double [expr {[agrees 4.0 2.0 $tolerance] ? "double accepted" : ""}]
 
 # 1 um of width, 10 nm of overlap under 2 nm of oxide: 0.173 fF, and
 # 0.1 fF of fringe
@@ -134,7 +110,7 @@ if {[catch {
     set toxov [model_value $text $model toxovdo 0]
     set epsr  [model_value $text $model epsroxo 0]
     set cfrw  [model_value $text $model cfrw 0]
-    lassign [fingers [file join $root spice $cell.spice] $cell] count w l
+    lassign [half_fingers [file join $root spice $cell.spice] $cell] count w l
     set hand [hand_gd $count $w $lov $toxov $epsr $cfrw]
     set simulated [simulated_gd $count $w $l]
 } message]} {
@@ -142,7 +118,7 @@ if {[catch {
 } else {
     puts [format "figures: lov %.4g m, toxov %.3g m, cfrw %.3g F/um, hand %.4f fF, simulated %.4f fF" \
         $lov $toxov $cfrw $hand $simulated]
-    verdict bare_fingers [expr {[agrees $simulated $hand] ? "" : \
+    verdict bare_fingers [expr {[agrees $simulated $hand $tolerance] ? "" : \
         [format "simulated %.4f fF against %.4f fF by hand" $simulated $hand]}]
 }
 exit 0

@@ -43,22 +43,6 @@ proc corner {text name} {
     error "corner $name not found"
 }
 
-# Finger count, width and length in um of one half, from the schematic
-proc fingers {path cell} {
-    set devices [reach::schematic $path $cell]
-    set count 0
-    foreach device $devices {
-        if {![regexp -nocase {^xma\d+$} [dict get $device name]]} continue
-        incr count
-        set w [dict get $device params w]
-        set l [dict get $device params l]
-    }
-    if {!$count} {
-        error "$cell has no XMA finger"
-    }
-    return [list $count $w $l]
-}
-
 #------------------------------------------------------------------------------
 # Hand calculation
 #------------------------------------------------------------------------------
@@ -97,8 +81,7 @@ print nominal gate length width
 "
     set path [file join $work sensitivities_${process}_$temp.sp]
     write_file $path $deck
-    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $work
-    set output [exec env PDK=ihp-sg13g2 sh -c "cd $work && ngspice -b [file tail $path]" 2>@1]
+    set output [run_kit_deck $path]
     foreach name {nominal gate length width} {
         if {![regexp -line "^$name = (\\S+)" $output -> value($name)] ||
             ![string is double -strict $value($name)]} {
@@ -145,14 +128,6 @@ proc simulated_sigma {output} {
     return $sigma
 }
 
-proc agrees {simulated hand} {
-    global tolerance
-    if {$hand <= 0} {
-        error "hand sigma $hand is not positive"
-    }
-    return [expr {abs($simulated / $hand - 1.0) <= $tolerance}]
-}
-
 #------------------------------------------------------------------------------
 # Cases on the procedures
 #------------------------------------------------------------------------------
@@ -165,10 +140,10 @@ verdict corner_missing [expr {[catch {corner "\[\[corner\]\]\nname = \"tt\"\n" f
 verdict sigma_missing [expr {[catch {simulated_sigma "mismatch tt mismatch: vos_mv=-1..1"}] ? "" : "accepted"}]
 verdict sigma_read [expr {[simulated_sigma "m tt: vos_mv=-9.7..10.2(sigma 5.57)"] == 5.57 ? "" : "wrong value"}]
 foreach {name ratio expected} {just_inside_high 1.249 1 just_past_high 1.251 0 just_inside_low 0.751 1 just_past_low 0.749 0} {
-    verdict agrees_$name [expr {[agrees [expr {$ratio * 4.0}] 4.0] == $expected ? "" : "ratio $ratio judged wrongly"}]
+    verdict agrees_$name [expr {[agrees [expr {$ratio * 4.0}] 4.0 $tolerance] == $expected ? "" : "ratio $ratio judged wrongly"}]
 }
-verdict agrees_half [expr {[agrees 2.0 4.0] ? "half accepted" : ""}]
-verdict agrees_double [expr {[agrees 8.0 4.0] ? "double accepted" : ""}]
+verdict agrees_half [expr {[agrees 2.0 4.0 $tolerance] ? "half accepted" : ""}]
+verdict agrees_double [expr {[agrees 8.0 4.0 $tolerance] ? "double accepted" : ""}]
 
 # One finger of 1 um by 1 um with unit sensitivities: only the threshold term
 set unit [dict create delvto 0.002 factuo 0 dl 0 dw 0]
@@ -185,7 +160,7 @@ foreach key {delvto factuo dl dw} {
     dict set coefficients $key [coefficient $text sg13g2_lv_pmos_${key}_mm]
 }
 puts "coefficients: $coefficients"
-lassign [fingers [file join $root spice $cell.spice] $cell] count w l
+lassign [half_fingers [file join $root spice $cell.spice] $cell] count w l
 set limits [read_file [file join $root signoff primitives.limits.toml]]
 
 foreach name $corners {
@@ -205,6 +180,6 @@ foreach name $corners {
     }
     puts "figure: $name: simulated [format %.2f $simulated] mV, hand [join $parts {, }] mV"
     set ratio [expr {$simulated / [dict get $terms total]}]
-    verdict pair_$name [expr {[agrees $simulated [dict get $terms total]] ? "" :
+    verdict pair_$name [expr {[agrees $simulated [dict get $terms total] $tolerance] ? "" :
         "simulated $simulated mV is [format %.2f $ratio] times the hand value"}]
 }
