@@ -18,7 +18,7 @@
 .param clock_period = 12n
 .param sweep        = 0
 .param lsb          = 0.0625m
-.param periods      = {sweep > 0.5 ? 285 : 165}
+.param periods      = {sweep > 0.5 ? 640 : 350}
 Vsupply  supply 0 {vdd}
 Vclock   clock  0 pulse(0 {vdd} 2n 0.1n 0.1n {clock_period/2 - 0.1n} {clock_period})
 Vsweep   sweep  0 {sweep * vdd}
@@ -59,8 +59,9 @@ let value = v(marks)
 set fixed = "$&value"
 destroy all
 
+stop when v(finished) > 0.5
 tran 50p $stop
-meas tran done find v(finished) at=$stop
+let done = v(finished)[length(v(finished)) - 1]
 if done < 0.5
   echo "error: the sequence did not finish"
 else

@@ -107,7 +107,7 @@ def evaluate(trips, searches):
     try:
         figures.update(search_figures(trips, searches))
     except NoSearch as problem:
-        print(f"error: trim_post: {problem}; no search error", file=sys.stderr)
+        print(f"note: trim_post: {problem}, so the search error is left out")
     return figures
 
 
@@ -116,7 +116,7 @@ def evaluate(trips, searches):
 # next code in the same direction enclose the injected level, and that
 # step must have been measured.  Where it cannot be judged, the search
 # error is left out and its row fails unmeasured, while the step figures
-# still stand.
+# still stand; the note must not read as an error, which would void them.
 def search_figures(trips, searches):
     if not searches and is_sweep(trips):
         return {}

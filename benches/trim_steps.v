@@ -7,20 +7,19 @@
 // Bench only.  LEVEL sets the differential input through an ideal source,
 // (LEVEL - 1024) steps of the bench's input LSB.  Each step of the program
 // below is either a successive approximation of the trip point at a fixed
-// code, a trim search by rtl/trim_search.v with the input held at an
-// injected offset, or an approximation at the code that search found.  The
-// trip point at code zero is approximated over the whole range, every
-// other one over a window of 256 levels around a prediction.  The
-// prediction extends the line from code zero through the last trip point
-// of the same sign.  The injections lie half-way between the trip points
-// of codes +7 and +8 and of codes -8 and -9, so that the searches should
-// end on +7 and -8, which keep and drop each magnitude bit once.  SWEEP
-// high selects a program of every code and no search.  MARK is high for
-// one period after each approximation, EDGE when it ended on the first or
-// last level of its window, SEARCHING while a search runs and FINISHED at
-// the end.
-// The outputs leave as one vector, MSB first, because d_cosim did not keep
-// the declared order of separate ports.
+// code or a trim search by rtl/trim_search.v with the input held at an
+// injected offset.  The trip point at code zero is approximated over the
+// whole range, every other one over a window of 128 levels (8 mV) around a
+// prediction, and again over the whole range when it ends on an edge of that
+// window.  The prediction extends the line from code zero through the last
+// trip point of the same sign.  The injections lie half-way between the trip
+// points of codes +7 and +8 and of codes -8 and -9, so that the searches
+// should end on +7 and -8, which keep and drop each magnitude bit once.
+// SWEEP high selects a program of every code and no search.  MARK is high
+// for one period after each approximation, EDGE when it ended on the first
+// or last level of the whole range, SEARCHING while a search runs and
+// FINISHED at the end.  The outputs leave as one vector, MSB first, because
+// d_cosim did not keep the declared order of separate ports.
 module trim_steps (
     input  wire        CLK,
     input  wire        DECISION,
@@ -32,7 +31,7 @@ module trim_steps (
                      SEARCH = 2'd1,
                      FINISH = 2'd3;
 
-    localparam integer WINDOW = 256;
+    localparam integer WINDOW = 128;
     localparam integer TOP    = 2047;
 
     // Program: kind, then the code as TRIM[4:0]
@@ -101,19 +100,24 @@ module trim_steps (
     integer     base;
     wire [10:0] found;
     wire        last;
-    wire        whole = kind == FIXED && code == 5'd0;
+    reg         wide;
+    reg         EDGE;
+    wire        whole = kind == FIXED && (code == 5'd0 || wide);
 
     trip_sar #(.BITS(11)) approximation (
         .CLK      (CLK),
         .LOAD     (kind == FIXED && !begun),
-        .FIRST    (whole ? 4'd10 : 4'd7),
+        .FIRST    (whole ? 4'd10 : 4'd6),
         .DECISION (DECISION),
         .LEVEL    (found),
         .LAST     (last)
     );
 
-    wire [10:0] top  = whole ? 11'd2047 : 11'd255;
-    wire        EDGE = found == 11'd0 || found == top;
+    // At the edge of LAST the trial bit zero is still set, and the decision
+    // settles it.
+    wire [10:0] settled = {found[10:1], !DECISION};
+    wire [10:0] top     = whole ? 11'd2047 : 11'd127;
+    wire        bound   = settled == 11'd0 || settled == top;
 
     // trip points kept for the predictions and injections
     integer zero;
@@ -146,24 +150,25 @@ module trim_steps (
             wanted = zero;
     end
 
-    // At the edge of LAST the trial bit zero is still set, and the decision
-    // settles it.
     integer trip;
     integer level;
 
     always @(*) begin
-        trip  = base + {21'd0, found[10:1], !DECISION};
+        trip  = base + {21'd0, settled};
         level = kind == SEARCH && begun ? base : base + {21'd0, found};
     end
 
     wire [4:0] applied = kind == FIXED ? code : searched;
 
-    assign OUTPUTS = {level[10:0], applied, MARK, EDGE, kind == SEARCH && begun, kind == FINISH};
+    // FINISHED rises one period after the last MARK, which the bench reads
+    assign OUTPUTS = {level[10:0], applied, MARK, EDGE, kind == SEARCH && begun, kind == FINISH && begun};
 
     initial begin
         index              = 6'd0;
         begun              = 1'b0;
         MARK               = 1'b0;
+        EDGE               = 1'b0;
+        wide               = 1'b0;
         base               = 0;
         zero               = 1024;
         previous           = 1024;
@@ -182,11 +187,16 @@ module trim_steps (
                 if (!begun) begin
                     begun <= 1'b1;
                     base  <= whole ? 0 : clamp(wanted - WINDOW / 2);
+                end else if (last && bound && !whole) begin
+                    begun <= 1'b0;
+                    wide  <= 1'b1;
                 end else if (last) begin
                     index <= index + 6'd1;
                     begun <= 1'b0;
+                    wide  <= 1'b0;
                     MARK  <= 1'b1;
-                    if (whole) begin
+                    EDGE  <= bound;
+                    if (code == 5'd0) begin
                         zero <= trip;
                     end else begin
                         previous           <= trip;
@@ -211,7 +221,7 @@ module trim_steps (
                     begun <= 1'b0;
                 end
             end
-            default: ;
+            default: begun <= 1'b1;
         endcase
     end
 

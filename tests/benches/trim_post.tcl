@@ -80,11 +80,14 @@ proc refuse {name path words} {
     }
 }
 
-# A search that cannot be judged leaves out its figure alone.
+# A search that cannot be judged leaves out its figure alone, with a note
+# that does not read as an error, since that would void the run.
 proc no_search {name path words} {
     lassign [run_post $path] status figures output
     if {$status} {
         verdict $name "post failed: [string trim $output]"
+    } elseif {[regexp -line -nocase {^\s*error} $output]} {
+        verdict $name "printed an error line: [string trim $output]"
     } elseif {[dict exists $figures search_error_lsb]} {
         verdict $name "printed search_error_lsb = [dict get $figures search_error_lsb]"
     } elseif {![dict exists $figures dnl_lsb]} {
