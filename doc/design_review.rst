@@ -13,7 +13,7 @@ Clocked Comparator: Design Review
 
 The comparator cuts the limited 10.7 MHz IF of the UHF proximity-link receiver to one bit at 3.84 MHz, behind the 330 Ohm termination of the IF filter. It is a StrongARM latch with a PMOS input pair in IHP SG13G2 at 1.2 V. The integration nodes P and Q are reset to VSS while CLK is low, and an SR latch holds each decision for a full clock period. A 5-bit sign-and-magnitude trim switches MIM capacitance onto P or Q, and a Verilog state machine searches the code while the radio mutes the IF. The layout will be drawn from Magic Tcl primitives (matched pair, current mirror, MIM array and guard ring), which the limiting amplifier of the next release will reuse.
 
-The plan of this design is *Clocked Comparator with Offset Trim, IHP SG13G2: Design Plan*, and every section number below refers to it. Findings R1 to R10 are those of *Design review of the comparator plan*, whose failing cases were worked out by hand calculation and small schematic-level ngspice probes, and their fixes are part of the plan. Cases S1 to S4 come from a second review of the plan, and the rule of each goes into the description of the part that it concerns. Findings P1 to P8 were found here while the primitives, the comparator schematic and its benches were built and characterised. No limit was eased for any of them.
+The plan of this design is *Clocked Comparator with Offset Trim, IHP SG13G2: Design Plan*, and every section number below refers to it. Findings R1 to R10 are those of *Design review of the comparator plan*, whose failing cases were worked out by hand calculation and small schematic-level ngspice probes, and their fixes are part of the plan. Cases S1 to S4 come from a second review of the plan, and the rule of each goes into the description of the part that it concerns. Findings P1 to P12 were found here while the primitives, the comparator schematic and its benches were built and characterised. No limit was eased for any of them.
 
 ----------
 2 Findings
@@ -34,12 +34,12 @@ The findings, their severity, their fixes and the bench or row that will cover e
      - Every ``tran`` starts the Verilator model from reset, so the code found by the search is lost before the next transient measures what is left. A sample at +8 mV with a 2 mV LSB then reads 8 mV after trim.
      - blocks offset_trimmed
      - Search and residual measurement share one transient. The trip-point searches are made by a co-simulated module that stays in the benches (Section 7.1).
-     - The offset bench runs the trip-point search at code zero, the co-simulated trim search and the second trip-point search in one transient a sample (``benches/offset.sp`` with ``benches/trip_search.v``), at schematic level: every sample of the 7 corners ends within the offset_trimmed limit (``doc/sizing.md`` Section 6). Not built yet: search_error_lsb of the trim bench
+     - The offset bench runs the trip-point search at code zero, the co-simulated trim search and the second trip-point search in one transient a sample (``benches/offset.sp`` with ``benches/trip_search.v``), at schematic level: every sample of the 7 corners ends within the offset_trimmed limit (``doc/sizing.md`` Section 6). The trim bench holds two trim searches against injected offsets and the trip points they are judged by in one transient a corner (``benches/trim.sp`` with ``benches/trim_steps.v``): row trim_search_error, 0 LSB at 7 corners (``doc/sizing.md`` Section 7)
    * - R2
      - The trim step scales with I/gm of the pair, which grows 2.1 times from ss -40 C to ff 125 C (1.75 mV to 3.66 mV for one capacitor). The 1.5 mV to 2.5 mV step window and the 30 mV range row could never pass together, and an LSB sized at tt leaves more than 3 mV after trim at the hot corners.
      - blocks offset_trimmed and the own trim rows
      - LSB sized at the hot corners, with the largest local step at or below 2.5 mV at every corner. The window and the fixed range rows are dropped (Section 3.3).
-     - Trim bench at 7 corners, schematic level (``doc/sizing.md`` Section 4): largest local step 2.31 mV at ff_hot, at most 2.5 mV everywhere; 15 steps at ss_cold reach 16.7 mV against a worst untrimmed sample of 10.19 mV plus a 1.31 mV step. Rows trim_step_max and trim_dnl hold it at every corner. Not built yet: offset_trimmed, which needs the trim search
+     - Trim bench at 7 corners, schematic level (``doc/sizing.md`` Section 4): largest local step 2.31 mV at ff_hot, at most 2.5 mV everywhere; 15 steps at ss_cold reach 16.7 mV against a worst untrimmed sample of 10.19 mV plus a 1.31 mV step. Rows trim_step_max and trim_dnl hold it at every corner, and offset_trimmed holds the residual after the co-simulated search, -2.06 mV to 2.31 mV over 280 samples (``doc/sizing.md`` Sections 6 and 7)
    * - R3
      - With a PMOS StrongARM both outputs sit at VSS during reset, which drives OUT and OUTB high through a NAND SR latch. The decision measurement then fails in one polarity and the state machine reads 1 every time. The latch also gives no OUT edge to time when the previous decision had the same sign.
      - blocks decision_time and offset_trimmed
@@ -54,7 +54,7 @@ The findings, their severity, their fixes and the bench or row that will cover e
      - A code applied on the rising edge reaches the switches 1 ns to 2 ns later, after the decision, so each decision reflects the previous code. From +9 mV with a 2 mV LSB the search stops at code 8 with -7 mV remaining.
      - blocks offset_trimmed
      - The state machine reads the decision and applies the next code on the falling edge, while P and Q are in reset (Section 3.4).
-     - ``rtl/trim_search.v`` reads the decision and applies the next code on the falling edge. ``tests/rtl/run.tcl`` checks that no code changes while CLK is high, and a comparator model built with the code arriving 1 ns after the rising edge (a define in the test only) ends +9 mV at code 8 with -7 mV left, which the checks reject
+     - ``rtl/trim_search.v`` reads the decision and applies the next code on the falling edge. ``tests/rtl/run.tcl`` checks that no code changes while CLK is high, and a comparator model built with the code arriving 1 ns after the rising edge (a define in the test only) ends +9 mV at code 8 with -7 mV left, which the checks reject. In the offset and trim benches the co-simulated state machine changes the code on the falling edge of the transistor-level clock, and both searches of the trim bench end on the right code at 7 corners (``doc/sizing.md`` Section 7)
    * - R6
      - The kit adds a 2 nm length and a 4 nm width error to every device regardless of area. For a 4 um by 0.13 um PMOS pair this term alone is about 7 mV sigma at ff 125 C, and 200 seeds of the pair alone gave 11.35 mV at that corner.
      - blocks offset_sigma at ff_hot
@@ -69,12 +69,12 @@ The findings, their severity, their fixes and the bench or row that will cover e
      - The CI budget took 6 s per mismatch run, but one schematic decision costs 0.5 s. At 33 decisions a run the 280 runs take 82 CPU minutes, the all-code trim bench 22 and faults aimed at the mismatch rows 44, more than 160 in all.
      - CI over 60 minutes on 2 cores
      - Budget set per decision (0.3 CPU s on the extracted netlist, 30 decisions a sample), trim bench on single-bit codes, faults aimed at the trim rows, capacitance-only extraction as fallback (Section 8).
-     - CPU time of the primitives sign-off in the primitive guide (Section 12), and 0.43 CPU seconds a decision inside the co-simulated offset bench at schematic level, with 27 decisions a sample (``doc/sizing.md`` Section 7): over the 0.3 s of the budget, so the 280 samples take about 55 CPU minutes against 43, as ``signoff/pending`` says. Not built yet: one whole CI run on 2 cores
+     - CPU time of the primitives sign-off in the primitive guide (Section 13), and 0.43 CPU seconds a decision inside the co-simulated offset bench at schematic level, with 25 decisions a sample since the windows of commit 55e04de (``doc/sizing.md`` Section 8): over the 0.3 s of the budget, so the 287 runs take about 52 CPU minutes against 43, as ``signoff/pending`` says. The trim bench holds single-bit, carry and search codes in one transient (161 decisions, 8.5 CPU minutes for 7 corners), and its three faults aim at the trim rows, never at the offset rows. A whole CI run on a clean clone, held to two cores of this machine by taskset (``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``), took 59.9 minutes at commit aa78112 and 50.7 minutes (90.6 CPU minutes) at commit 8d2b56c, after the windows of the offset and trim benches; its faults check took 15.5 minutes. It was not run on a real 2-core machine
    * - R9
      - A systematic-offset row on the mean of 40 samples has a standard error near 1 mV, so a design with no asymmetry exceeds 1 mV with a probability of 0.29, and the seed fixes the outcome.
      - fails CI by chance
      - Systematic offset taken from the nominal extracted netlist without mismatch (Section 7.1).
-     - Row systematic_offset on the nominal run without mismatch, within +-1 mV at every corner, at schematic level (``doc/sizing.md`` Section 6)
+     - Row systematic_offset on the nominal run without mismatch of the offset bench, -0.06 mV at every corner at schematic level (``doc/sizing.md`` Section 6)
    * - R10
      - An off trim switch leaks about 1.3 nA at ff 125 C, which moves its floating plate within one clock period. Off units are then partly on and the step depends on leakage.
      - blocks offset_trimmed at ff_hot
@@ -89,7 +89,7 @@ The findings, their severity, their fixes and the bench or row that will cover e
      - One noisy decision per step. At ff 125 C with a 2.5 mV step and 0.4 mV noise sigma, the last bit flips with a probability of about 7 % when the right code leaves +0.6 mV, and the search ends at 3.1 mV. About 1 % of calibrations at that corner end outside +-3 mV, which the noiseless offset bench cannot show.
      - blocks offset_trimmed
      - Default of 15 decisions per step with a majority vote. The noiseless offset bench may set 1.
-     - not built yet: the decision count of rtl/trim_search.v and its Icarus tests, in the trim search work. The rule goes into the description of the part, and the case stands on signoff/pending
+     - ``rtl/trim_search.v`` defaults to 15 decisions a step with a majority vote, and ``tests/rtl/run.tcl`` builds it with 1, 3 and 15 and checks the vote on a decision stream that flips. The noiseless offset and trim benches set 1. The noise of the decision itself is not simulated yet (stretch row input_noise)
    * - S3
      - The correction of a held code follows I/gm (about 1.7 times from -40 C to 125 C in weak inversion) while threshold mismatch does not. An offset of 15 mV trimmed at 125 C leaves about 6 mV at -40 C.
      - blocks offset_trimmed
@@ -140,12 +140,32 @@ The findings, their severity, their fixes and the bench or row that will cover e
      - blocks the co-simulated offset and trim benches
      - One library: the bench sequencer ``benches/trip_search.v`` instantiates the state machine of ``rtl/trim_search.v`` unchanged, and its outputs leave as one vector. The state machine alone is still built as ``build/cosim/trim_search.so``.
      - offset bench at 7 corners with 40 samples; ``tests/benches/comparator.tcl`` runs the same deck on a behavioural comparator
+   * - P9
+     - A trim search against an offset injected 10.5 mean steps from code zero ended one code short of the nearest code at tt and left 0.95 LSB, because the low codes step about 15 % above the mean and the injection fell 0.1 mV inside the step from -9 to -10. A residual in mean steps measures the integral nonlinearity, and a limit of 1 LSB on it fails a right search by chance.
+     - wrong verdicts of trim_search_error
+     - Injections half-way between the measured trip points of +7 and +8 and of -8 and -9, and the search error counted in codes from the step that holds the injection.
+     - Row trim_search_error at 7 corners (0 LSB); ``tests/benches/trim_post.tcl`` (both orders, a search two codes short, an injection just inside each end of its step); the inverted-sense fault gives 23 LSB at ss_cold (``doc/sizing.md`` Section 7)
+   * - P10
+     - With the LSB doubled, the step from +7 to +8 is flat, so no measured step holds the first injection and the search cannot be judged. A post script that refused the whole run would leave trim_dnl and trim_step_max unmeasured too, and the fault aimed at them would not count as caught.
+     - a planted fault not caught
+     - The post script leaves out only the search error and still prints the steps; that row then fails unmeasured. Its note must not read as an error: signoff voids every figure of a run whose post script prints an error line, and in the 2-core CI run of commit aa78112 both LSB fault entries ended in error for that reason.
+     - Faults lsb_doubled (trim_dnl, 1.58 LSB at ss_cold) and lsb_doubled_step (trim_step_max, 3.1 mV) in ``signoff/comparator.toml``; ``tests/benches/trim_post.tcl`` case flat_step
+   * - P11
+     - In the extracted pair cells the gate and drain buses of a half ran side by side on Metal3 and the gate risers beside the drain risers on Metal2. pair_pmos_input coupled each gate to its own drain by 3.66 fF of wiring, against 1.29 fF in its bare fingers at tt (2.0 fF against about 1.8 fF in its earlier four-finger size), and the larger cells by 5.1 fF. In the comparator this carries the swing of P and Q to the inputs and the 330 Ohm source as kickback; in the limiting amplifier it is Miller capacitance.
+     - raises kickback, risk to the limiter's bandwidth
+     - The source bus between every gate bus and drain bus, a riser on every gate pad, and with drains far each drain strip taken across the row in Metal3 to its bus on the far side. Layout spacings named in one rule table, and the pair drawn by named steps.
+     - Rows pair_gd_wiring (pair_pmos_input 0.08 fF, at most 0.5) and pair_gd_wiring_worst (0.75 fF, at most 0.8) at 7 corners; ``tests/benches/gate_drain.tcl`` checks the bare fingers against a hand calculation (``doc/primitives.md`` Section 9)
+   * - P12
+     - With drains far, the outer half of a small interdigitated row (a at both ends) meets other surroundings than the inner one, and pair_nmos_min and pair_nmos_latch went to 1.29 % and 1.21 % of imbalance, over the 1 % of pair_balance. Five variants of the dummies and drain layers moved one imbalance or the other above 1 %.
+     - blocks pair_balance
+     - Drains near for pair_nmos_latch, pair_nmos_min and pair_pmos_long: the drain strips rise on their own side, with the source bus between the gate and drain buses. Their gate risers still run beside the drain risers next to them for about 0.7 um, which leaves 0.34 fF to 0.75 fF of wiring against 2.0 fF to 3.3 fF before. Not met for these three cells: the aim of no gate wiring beside its half's drain wiring.
+     - Row pair_balance (0.85 % worst, nmos_min gate) and row pair_gd_wiring_worst; listed as a weakness in ``doc/primitives.md`` Section 9
 
 ------------
 3 Work items
 ------------
 
-The foundation, the mirror and MIM array work and the comparator schematic are built, and the trim search work in part. They contain the repository, the Makefile and CI, the matched-pair, current-mirror, MIM-array and guard-ring Magic Tcl generators, their cells signed off alone in signoff/primitives.toml, the guard-ring check, the primitive benches, the comparator schematic with its decision, offset, current, kickback and trim benches, the trim state machine with its Icarus tests, and the co-simulated offset bench. The co-simulated trim search of the trim bench, its search-error row and the LSB fault are not built, nor is the comparator layout, so every comparator figure above is a schematic-level one. The work items are built in the following order.
+The foundation, the mirror and MIM array work, the comparator schematic and the trim search are built. They contain the repository, the Makefile and CI, the matched-pair, current-mirror, MIM-array and guard-ring Magic Tcl generators, their cells signed off alone in signoff/primitives.toml, the guard-ring check, the primitive benches, the comparator schematic with its decision, offset, current, kickback and trim benches, the trim state machine with its Icarus tests, the co-simulated offset and trim benches and the two faults of the trim. The held-code temperature study of S3 and the comparator layout are not built, so every comparator figure above is a schematic-level one. The work items are built in the following order.
 
 ======================  ========================================================================================
 Work item               Contents

@@ -6,7 +6,7 @@
 
 ## 1 Design
 
-The primitives are Magic Tcl procedures in `mag/lib/` that draw into the current edit cell and return the metal of every terminal, so that a caller can route to it. Devices are drawn by the PDK's Magic generators for sg13_lv_nmos, sg13_lv_pmos and cap_cmim, one finger or one unit at a time, and the primitives place, connect and surround them. A cell script in `mag/` reads the device sizes and nets from the cell's schematic in `spice/`, draws the primitive with its guard rings, labels every port on metal in the top cell, flattens the drawing and writes `build/gds/CELL.gds`. Each cell is signed off alone by `signoff run signoff/primitives.toml`, which runs the PDK's KLayout DRC deck, LVS through Magic and netgen, capacitance extraction and the benches of Sections 8 to 11. The guard-ring check of Section 6 runs on every cell that carries a ring.
+The primitives are Magic Tcl procedures in `mag/lib/` that draw into the current edit cell and return the metal of every terminal, so that a caller can route to it. Devices are drawn by the PDK's Magic generators for sg13_lv_nmos, sg13_lv_pmos and cap_cmim, one finger or one unit at a time, and the primitives place, connect and surround them. A cell script in `mag/` reads the device sizes and nets from the cell's schematic in `spice/`, draws the primitive with its guard rings, labels every port on metal in the top cell, flattens the drawing and writes `build/gds/CELL.gds`. Each cell is signed off alone by `signoff run signoff/primitives.toml`, which runs the PDK's KLayout DRC deck, LVS through Magic and netgen, capacitance extraction and the benches of Sections 8 to 12. The guard-ring check of Section 6 runs on every cell that carries a ring.
 
 ## 2 Matched pair
 
@@ -20,15 +20,18 @@ The primitives are Magic Tcl procedures in `mag/lib/` that draw into the current
 | fingers   | 1 to 32                         | fingers of each half in a row; even for interdigitated |
 | pattern   | interdigitated, commoncentroid  | one ABBA row, or two rows (a then b, and b then a) |
 | dummies   | 1 to 4                          | shorted dummy fingers at each end of every row |
+| drains    | far, near                       | drain wiring across the row, or on the side of its own gates |
 | origin    | x y in um                       | gate centre of the first finger |
 
 An interdigitated row repeats a, b, b, a in units of two fingers when the count per half is a multiple of four (a a b b b b a a), and in single fingers otherwise. The common-centroid pattern places a row of a followed by b above a row of b followed by a, so both halves share the centroid in x and in y.
 
 Fingers share diffusion. A drain region is only ever shared by two fingers of the same half, so a run of fingers with an odd count ends on its drain at a diffusion break, and a single-finger interdigitation gives every finger its own drain at an island edge, for both halves alike. The dummies sit on source diffusion at both ends of each row, with the gate tied to the source in Metal1, so that LVS drops them as shorted devices. A dummy takes its gate contact on the side away from the gate contacts of its active neighbour, which keeps its metal away from that half. Each finger of the pair is its own device after extraction, so the length and width errors of the mismatch model average over the fingers.
 
-The source and drain strips use two contact columns, which widens the finger pitch to the gate length plus 0.72 um and leaves room for a Metal2 riser on every gate and every strip. Half a has its gate contacts above the row and its gate and drain buses above it on Metal3, and half b is the mirror image below. The source bus runs on both sides. Every bus spans the full width of the row, so both halves see the same wiring. The two rows of a common-centroid pair share the source bus between them, and Metal4 straps at the left (a) and right (b) ends join the buses of the two rows. The procedure returns a dictionary with the outline and, for each of ga, gb, da, db and s, a list of shapes {layer x1 y1 x2 y2} in um.
+The source and drain strips use two contact columns, which widens the finger pitch to the gate length plus 0.72 um and leaves room for a riser on every gate and every strip. Half a has its gate contacts above the row and half b below, and every gate pad rises in Metal2 to the gate bus of its half on Metal3. The source strips rise in Metal2 to a source bus on each side, and the source bus always lies between a gate bus and a drain bus, so no gate bus runs beside a drain bus. The drains are wired in one of two ways. With drains far, each drain strip takes a stacked Via1 and Via2 and a Metal3 riser across the row to the drain bus of its half on the far side, nearest the row, and the gate bus of the near half is outermost. The gate risers of a half then never run beside the drain wiring of that half, and the Metal3 riser passes the other half's gate pads two layers up. With drains near, each drain strip rises in Metal2 on the side of its own gates to the outermost bus, and the gate bus is nearest the row; a gate riser still runs beside the drain risers next to it from its pad to the gate bus, about 0.7 um. Far is the default and serves pair_pmos_input, pair_pmos_odd and pair_nmos_centroid. Near serves the small interdigitated pairs pair_nmos_latch, pair_nmos_min and pair_pmos_long, where far unbalances the halves (Section 9). Every bus spans the full width of the row, so both halves see the same buses. The two rows of a common-centroid pair lie one bus pitch apart, and Metal4 straps at the left (a) and right (b) ends join the buses of the two rows. The procedure returns a dictionary with the outline and, for each of ga, gb, da, db and s, a list of shapes {layer x1 y1 x2 y2} in um.
 
-Parameters are checked before anything is drawn. A width under the PDK minimum of 0.15 um, a length under 0.13 um, an odd finger count in the interdigitated pattern, an unknown parameter name and a value off the 5 nm grid each stop the procedure with an error that names the parameter. Widths from 0.15 um to 0.3 um are legal in the PDK but are refused here too, because the PDK generator draws such a finger with a dogbone contact that breaks rule Gat.d at two contact columns.
+The spacings of the MOS generators come from one table in `mag/lib/common.tcl`, which gives each its value in nm and the layout rule that sets it, and `reach::rule` reads it. `reach::pair` is made of named steps that the comparator layout can call in its own order: `reach::pair_levels` (bus levels), `reach::pair_place` (row placement), `reach::pair_gates` (gate pads and risers), `reach::pair_strips` (strip risers), `reach::pair_buses` and `reach::pair_straps`, with `reach::riser`, `reach::stack` and `reach::row_well`, which the mirror shares.
+
+Parameters are checked before anything is drawn. A width under the PDK minimum of 0.15 um, a length under 0.13 um, an odd finger count in the interdigitated pattern, a drains value other than far or near, an unknown parameter name and a value off the 5 nm grid each stop the procedure with an error that names the parameter. Widths from 0.15 um to 0.3 um are legal in the PDK but are refused here too, because the PDK generator draws such a finger with a dogbone contact that breaks rule Gat.d at two contact columns.
 
 ## 3 Current mirror
 
@@ -117,9 +120,9 @@ The cells below are signed off alone. Sizes come from the schematics, and the ar
 | guard_ring_ptap    | ring | 4 x 4 inner box     |                           |                  |         | 23.6       |
 | guard_ring_ntap    | ring | 4 x 4 inner box     |                           |                  |         | 29.4       |
 
-pair_pmos_input is the comparator's input pair, in its NWell with the n+ ring inside the p+ ring. It was 4 um by 0.13 um a side in four fingers until its mismatch was measured (Section 11). pair_nmos_min, the smallest finger this generator draws, is the cross-coupled NMOS pair of the comparator's latch (0.6 um a side), and pair_nmos_latch is the 1.2 um pair first planned for it. The other three pairs cover an odd finger count in a row, both patterns, both types and a bias-grade length.
+pair_pmos_input is the comparator's input pair, in its NWell with the n+ ring inside the p+ ring. It was 4 um by 0.13 um a side in four fingers until its mismatch was measured (Section 12). pair_nmos_min, the smallest finger this generator draws, is the cross-coupled NMOS pair of the comparator's latch (0.6 um a side), and pair_nmos_latch is the 1.2 um pair first planned for it. The other three pairs cover an odd finger count in a row, both patterns, both types and a bias-grade length.
 
-The mirrors bias the limiting amplifier of the next release, at 2 uA a unit, so the 1:4 cells give 8 uA, one limiter stage's tail. The lengths of 4 um keep the output conductance down, and the widths hold the saturation voltage of the output at ss and -40 C to 0.21 V (NMOS) and 0.18 V (PMOS), under the 0.3 V low end of the range of Section 9. Ports are IN, OUT and VSS, and VDD for the PMOS cells.
+The mirrors bias the limiting amplifier of the next release, at 2 uA a unit, so the 1:4 cells give 8 uA, one limiter stage's tail. The lengths of 4 um keep the output conductance down, and the widths hold the saturation voltage of the output at ss and -40 C to 0.21 V (NMOS) and 0.18 V (PMOS), under the 0.3 V low end of the range of Section 10. Ports are IN, OUT and VSS, and VDD for the PMOS cells.
 
 mim_4x4 is a 4-bit binary array with a dummy LSB. Its groups C0 and C1 (one unit each), C2 (2), C3 (4) and C4 (8) share the top plate TOP, each group's bottom plate is its own port, and C2, C3 and C4 share the centroid of the array. mim_trim holds the trim capacitors of the comparator's integration nodes P and Q as Section 3.3 of the Clocked Comparator with Offset Trim, IHP SG13G2: Design Plan plans them. Each node has a fixed group of 10 units to VSS, binary groups of 1, 2 and 4 units to the switch nodes PS1 to PS3 (QS1 to QS3), and an LSB of two units in series from P to PS0 (Q to QS0), about half a unit. The top plates are P and Q and the switch nodes are bottom plates, except PS0 and QS0, which are TopMetal1 islands. The layout of Q is the point mirror of that of P. The fixed count is one line in the cell script (`set fixed 10`) and one `m` in the schematic, and counts from 8 to 60 build. The ports lie inside the dummy ring, so the comparator reaches them by vias from above or below.
 
@@ -131,16 +134,16 @@ The balance bench (`benches/pair_balance.sp`) drives one terminal of a copy of e
 
 The row pair_balance holds `balance.imbalance_pct` at 1 % or less at every corner. A drain imbalance on the integration nodes of the StrongARM shifts its trip point by about I/gm of the input pair times the relative imbalance. By hand estimate, I/gm of a pair in weak or moderate inversion lies between n kT/q (about 40 mV at 27 C for n of 1.5) and a few times that, so 1 % keeps the pair's own systematic offset to a fraction of a millivolt, inside the 1 mV systematic-offset bound that the comparator is to hold. A gate imbalance turns the common part of the kickback into a differential error, and 1 % of the 5 mV kickback limit is 0.05 mV.
 
-The worst values over the seven corners of `signoff run signoff/primitives.toml` at commit 54bc979 are given below. Every cell meets the row. The figures of pair_pmos_input are those of its present size (Section 11), and the other cells give the same figures as the first run at commit 3f7a532.
+The worst values over the seven corners of `signoff run signoff/primitives.toml` at commit 0aebe01, with the gate and drain routing of Section 2, are given below. Every cell meets the row. The drain capacitance of the far cells is 2 fF to 3.6 fF lower than with the earlier routing (at commit 54bc979: 10.09 fF, 12.46 fF and 13.63 fF), because the drain buses no longer run beside the gate buses.
 
 | Cell               | Gate (fF) | Gate imbalance (%) | Drain (fF) | Drain imbalance (%) |
 |--------------------|-----------|--------------------|------------|---------------------|
-| pair_pmos_input    | 11.22     | 0.36               | 10.09      | 0.015               |
-| pair_nmos_latch    | 5.20      | 0.79               | 5.01       | 0.029               |
-| pair_nmos_min      | 4.16      | 0.85               | 5.38       | 0.019               |
-| pair_pmos_odd      | 11.90     | 0.002              | 12.46      | 0.000               |
-| pair_nmos_centroid | 27.26     | 0.001              | 13.63      | 0.000               |
-| pair_pmos_long     | 22.94     | 0.18               | 8.17       | 0.006               |
+| pair_pmos_input    | 11.04     | 0.52               | 7.07       | 0.67                |
+| pair_nmos_latch    | 5.20      | 0.79               | 4.06       | 0.35                |
+| pair_nmos_min      | 4.16      | 0.85               | 4.03       | 0.16                |
+| pair_pmos_odd      | 12.63     | 0.005              | 8.85       | 0.006               |
+| pair_nmos_centroid | 28.22     | 0.001              | 10.18      | 0.002               |
+| pair_pmos_long     | 22.94     | 0.18               | 5.91       | 0.29                |
 
 The common-centroid cells balance to within a thousandth of a percent, because each net meets the same surroundings in one row or the other. In an interdigitated row the two end fingers belong to half a and sit beside the dummies, where their gate wiring sees more substrate than the inner fingers of half b. This is the limit of the interdigitated pattern for small devices, and it is largest with single-finger units. For pair_nmos_min, runs at tt and ss_cold gave the gate imbalances below for the layouts that were tried, and the cell is drawn with four dummies a side. Part of the gain from more dummies is the longer gate buses, whose capacitance is the same on both halves.
 
@@ -157,7 +160,54 @@ The layouts of pair_nmos_min that were tried are listed below. The figures come 
 
 The bench's arithmetic is tested on capacitor-only stand-in cells in `tests/benches/balance.tcl`, whose cases include values just inside and just past 1 % and unequal gate and drain values in both orders.
 
-## 9 Mirror ratio error
+## 9 Gate-drain coupling of the pairs
+
+The balance bench also drives each drain of a copy of every pair cell with 1 V of AC while each gate is held by a DC source of its own, so the AC current of a gate source gives the capacitance from that drain to that gate: gd_a (GA to DA) and gd_b (GB to DB) for each half, and the cross terms gd_ab (GA to DB) and gd_ba (GB to DA). The same fingers are also instantiated alone from the kit's models at the same bias, with pre_layout=0 as in the extracted netlists, which gives the device part; the models' default pre_layout=1 adds an estimate of the layout's own overlap to a schematic. The extracted value of the worse half less the device part is the wiring part, printed for each cell and for the worst cell.
+
+Two own rows hold the wiring part at every corner. pair_gd_wiring holds that of pair_pmos_input at or below 0.5 fF, because its gate-drain wiring carries the swing of P and Q straight to the 330 Ohm source as kickback, and in the limiting amplifier it is Miller capacitance on the input. pair_gd_wiring_worst holds the worst cell at or below 0.8 fF. That is the 0.75 fF of pair_nmos_latch, the worst of the near cells, with 7 % to spare; a near cell keeps its gate risers beside the drain risers next to them, and that is the part the far wiring removes.
+
+The wiring between the gate and drain nets of each half is given below in fF, from the coupling capacitors of the extracted netlists: before, at commit aa78112 (`signoff run signoff/primitives.toml`), and after, at commit 0aebe01 (the same command). The bench's wiring part after is the same to 0.01 fF at every corner, because the devices cancel.
+
+| Cell               | Drains | GA-DA and GB-DB before | after | GA-DB and GB-DA before | after |
+|--------------------|--------|------|------|------|------|
+| pair_pmos_input    | far    | 3.66 | 0.08 | 0.02 | 0.14 |
+| pair_pmos_odd      | far    | 5.09 | 0.50 | 0.05 | 0.14 |
+| pair_nmos_centroid | far    | 5.13 | 0.55 | 0.04 | 0.12 |
+| pair_nmos_latch    | near   | 1.98 | 0.75 | 0.01 | 0.01 |
+| pair_nmos_min      | near   | 2.10 | 0.40 | 0.01 | 0.01 |
+| pair_pmos_long     | near   | 3.27 | 0.34 | 0.01 | 0.01 |
+
+With drains far, a little of the coupling moves to the cross terms, where the Metal3 drain risers pass the other half's gate pads. P and Q rise together during integration, so the cross terms add to the direct ones for the common part of the kickback: pair_pmos_input has 0.22 fF in all on each gate, against 3.68 fF before. The larger far cells keep about 0.5 fF, which is mostly the gate polysilicon beside the contacts of its own drain strip, over 1 um of width in pair_nmos_centroid.
+
+The device part at each corner, from the same run at commit 0aebe01, is given below in fF for one half.
+
+| Corner  | pmos_input | pmos_odd | pmos_long | nmos_latch | nmos_min | nmos_centroid |
+|---------|-------|-------|-------|-------|-------|-------|
+| tt      | 1.293 | 0.973 | 0.666 | 0.588 | 0.294 | 2.057 |
+| tt_cold | 1.302 | 0.981 | 0.670 | 0.591 | 0.295 | 2.046 |
+| tt_hot  | 1.281 | 0.964 | 0.662 | 0.585 | 0.292 | 2.112 |
+| ss_cold | 1.277 | 0.963 | 0.655 | 0.575 | 0.288 | 1.973 |
+| ss_hot  | 1.255 | 0.945 | 0.646 | 0.569 | 0.284 | 2.010 |
+| ff_cold | 1.330 | 1.002 | 0.687 | 0.609 | 0.305 | 2.134 |
+| ff_hot  | 1.311 | 0.985 | 0.680 | 0.603 | 0.302 | 2.244 |
+
+In saturation the channel charge belongs to the source, so the gate-drain capacitance of a bare finger is its drain overlap, eps W lov / toxov, plus its outer fringe. For the PMOS model card of the kit with pre_layout=0, lov is 16.4 nm under toxov of 2 nm, and the fringe is 0.1 fF for each micron of width. Eight fingers of 0.5 um then give 8 x (0.142 + 0.050) = 1.53 fF by hand, against 1.29 fF simulated at tt; the overlap is partly depleted at this bias. `tests/benches/gate_drain.tcl` reads the three parameters from the model file, simulates the fingers alone and requires the two to agree within 35 %, which a factor of 2 either way fails.
+
+The arrangements tried for pair_pmos_input are given below with the extracted wiring of a half in fF and the worst imbalance of the interdigitated NMOS cells that the same arrangement gave. They were drawn on copies of the generator (not committed) and extracted with the commands of signoff's own extraction; only the last two are in the generator, as drains far and drains near.
+
+| Arrangement | GA-DA | GA-DB | NMOS imbalance |
+|---|---|---|---|
+| plan's routing: gate, drain and source buses in that order on each side | 3.66 | 0.02 | 0.85 % (gate) |
+| drain buses moved 3 um away from the gate buses | 1.66 | 0.02 | not run |
+| one Metal1 strap over the gate pads of each half, one gate riser, buses 3 um apart | 1.05 | 0.47 | not run |
+| the same, with the drains taken across the row in Metal2 | 0.50 | 0.87 | not run |
+| drains across in Metal3, straps on the outer half of the pads, one riser for each run of fingers | 0.29 | 0.09 | 3.5 % to 8.8 % (gate) |
+| far: a riser on every gate pad, drains across in Metal3 | 0.08 | 0.14 | 1.29 % (gate), 1.21 % (drain) |
+| near: the plan's risers with the source bus between gate and drain buses | 1.42 | 0.02 | 0.85 % (gate) |
+
+Per-run straps leave the halves with different numbers of risers and different strap lengths, which unbalanced every interdigitated cell. Far wiring balances the common-centroid cells exactly and pair_pmos_input to 0.67 %, but in a small interdigitated row the outer half (a at both ends) meets other surroundings than the inner one: its drain risers pass the dummies' ties to the source, and its gate risers stand at the edge of the array. Variants were compared by the imbalance of the extracted wiring alone, without the devices, which reads higher than the bench: with near, pair_nmos_min and pair_nmos_latch show 1.0 % and 1.1 % of gate wiring imbalance and 0.2 % and 0.5 % of drain wiring imbalance, against 1.6 % of gate and 1.5 % to 1.8 % of drain wiring imbalance with far. Moving the dummy gate contacts to the other side, adding a riser on each dummy gate, tying each dummy to its outer strip alone, or taking the drains up on Metal4 left the worse of the two between 1.5 % and 5.4 %. Near keeps their balance as it was, so those three cells use it.
+
+## 10 Mirror ratio error
 
 The mirror bench (`benches/mirror_ratio.sp`) feeds each mirror cell an ideal reference current of 2 uA for each of its reference units and holds its output with an ideal source while the output |Vds| is swept from 0.3 V to 0.9 V in 10 mV steps. The low end is a limiter tail under its input pair, and the high end is a bias leg beside a diode-connected load at 1.2 V. The error of a cell is the largest |Iout / (N Iref) - 1| over the sweep, and the bench prints it for each cell and the worst of the four as `ratio_error_pct`.
 
@@ -177,7 +227,7 @@ The errors of `signoff run signoff/primitives.toml` at commit 54bc979 are given 
 
 The NMOS error is set by the output conductance of the PDK model, which leaves gds/Id at about 0.23 per volt even at a length of 6 um at ss and -40 C, so no simple mirror tried while sizing stayed under about 6 % at every corner. A cascode is the remedy if the limiter needs a tighter bias. The bench's arithmetic is tested on stand-in cells (a current-controlled source with a resistor to a knee voltage) in `tests/benches/mirror_ratio.tcl`, with the worst error at either end of the sweep, in either cell, of either sign, just inside and just past 10 %, and with a missing cell or a garbled value, which must give no figure.
 
-## 10 MIM group ratios and unit capacitance
+## 11 MIM group ratios and unit capacitance
 
 The MIM bench (`benches/mim_ratio.sp`) drives one group port of a copy of each array with 1 V of AC at 1 MHz, holds the group's top node with a 0 V source and every other port on a quiet node, and takes the capacitance from the group to its top node as |I| / (2 pi f). The series LSB is driven from its switched plate PS0 or QS0. The bench prints each group's capacitance, its ratio to the one-unit group of its array (C1, P1 or Q1), the worst |ratio / ideal - 1| over C0, C2, C3, C4, X0 (against 1/2), X2 and X3 as `ratio_error_pct`, and the worst difference between a P group and its Q group.
 
@@ -201,7 +251,7 @@ The Q groups equal the P groups, because their layout is the exact point mirror.
 
 The unit capacitance is compared once with a hand calculation in `tests/benches/mim_unit.tcl`. With the specific area capacitance of 1.5 fF/um2 and the perimeter capacitance of 40 aF/um of the SG13G2 Process Specification, section 2.12 MIM Capacitor, a 1.15 um unit is 1.5 x 1.3225 + 0.040 x 4.6 = 2.168 fF. The extracted one-unit group C1 of mim_4x4 at tt is 2.422 fF, 11.7 % above it (the rest is wiring and Magic's fringe extraction), inside the test's 20 % tolerance, which fails half and double the hand value. The same test runs the bench on ideal-capacitor stand-ins: the worst group in both orders, errors of both signs, the LSB pair high and low, and a missing cell or garbled value, which must give no figure.
 
-## 11 Input pair mismatch
+## 12 Input pair mismatch
 
 The mismatch bench (`benches/pair_mismatch.sp`) biases pair_pmos_input as in the comparator's integration phase: the source at VDD through the closed tail switch, the gates at the 0.6 V common mode, and the drains at VDD/4 while P and Q charge. It sweeps the differential gate voltage from -80 mV to 80 mV in 0.2 mV steps and prints as `vos_mv` the voltage at which the two drain currents are equal. The row pair_offset runs it on 40 fixed-seed mismatch samples at each of the seven corners of the lock and holds the sigma at 5.5 mV or less. That is the pair's share of the 6 mV offset design target at ff and 125 C in Section 4 of the Design Plan (4.3 mV of threshold term and about 3.5 mV of length and width terms, 5.5 mV together), the rest being left to the cross-coupled pair.
 
@@ -229,7 +279,7 @@ The candidates below were run at ff and 125 C with 300 samples, each on a rebuil
 
 The eight-finger pair keeps the total width of 4 um, lowers the length term by averaging over twice the fingers and by the longer gate, and meets the share with the largest margin. Its gate area is 15 % larger than that of the first pair, which adds to the gate capacitance that sets the kickback; the kickback row is judged in the comparator's sizing study, where this pair is used.
 
-## 12 Run time
+## 13 Run time
 
 The whole of CI on a clean clone of commit 54bc979 with the shared folder beside it (`HOME=$(mktemp -d) bash .ci/run`, under `/usr/bin/time -v`, on this machine's 8 cores) took 240.5 CPU seconds (225.6 s user and 14.9 s system) in 71 s of wall time, and ended with 256 passed and 0 failed. Within it, `signoff run signoff/primitives.toml` alone, run again the same way on that clone's build, took 184.4 CPU seconds (174.2 s user and 10.2 s system) in 35 s of wall time. The 280 mismatch runs, the DRC of fourteen cells and the planted fault, which rebuilds every view in a copy, take most of it.
 

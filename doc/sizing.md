@@ -122,7 +122,7 @@ The offset samples draw every mismatch term of the PDK's model: threshold and mo
 
 ## 6 Trim search in the offset bench
 
-The offset bench (`benches/offset.sp`) now holds the whole calibration of one sample in one transient (R1). A bench sequencer (`benches/trip_search.v`), co-simulated through d_cosim with the state machine of `rtl/trim_search.v` inside it, first finds the trip point at code zero by a 10-bit successive approximation of 0.125 mV steps over +-64 mV, then releases the state machine with the input at zero, and after DONE finds the trip point again at the code found. The input is an ideal source that the sequencer sets; the sequencer and the ideal source stay in `benches/`. The clock runs at 12 ns, which leaves 6 ns for a decision and 6 ns for reset, and the state machine takes one decision a step. The library is built by `make` into `build/cosim/` with `ngspice vlnggen`.
+The offset bench (`benches/offset.sp`) now holds the whole calibration of one sample in one transient (R1). A bench sequencer (`benches/trip_search.v`), co-simulated through d_cosim with the state machine of `rtl/trim_search.v` inside it, first finds the trip point at code zero by a successive approximation of 0.125 mV steps, then releases the state machine with the input at zero, and after DONE finds the trip point again at the code found. The first approximation covers +-32 mV in 9 decisions and the second +-8 mV in 7; both were 10 decisions over +-64 mV until commit 0aebe01, and a trip point on the edge of a window gives no figure. The input is an ideal source that the sequencer sets; the sequencer and the ideal source stay in `benches/`. The clock runs at 12 ns, which leaves 6 ns for a decision and 6 ns for reset, and the state machine takes one decision a step. The library is built by `make` into `build/cosim/` with `ngspice vlnggen`.
 
 ngspice 45 stops with a segmentation fault when a deck holds two d_cosim instances, even two of the same library, so the state machine is instantiated inside the sequencer and both are one library. Separate vector ports of the model also did not keep their declared order, so the sequencer's outputs leave as one vector. The state machine alone is built as well, as `build/cosim/trim_search.so`.
 
@@ -138,11 +138,35 @@ The results of `signoff run signoff/comparator.toml` at commit d0a1ada are given
 | ff_cold | 4.73 | 10.94 | -1.81 | 1.56 | 5 |
 | ff_hot  | 6.82 | 14.69 | -2.06 | 2.19 | 7 |
 
-The untrimmed figures agree with those of the bisection bench of Section 3 to 0.01 mV in sigma. The residual after a search lies between zero and one local step on the side of the original offset, because each bit is kept while the sign is unchanged; the largest, 2.31 mV at tt_hot, is one step there.
+The untrimmed figures agree with those of the bisection bench of Section 3 to 0.01 mV in sigma. With the narrower windows of the present bench, `signoff sim signoff/comparator.toml offset --schematic` on the working tree that became commit 55e04de gave the same three figures for each of the 238 runs that were compared with a run of the bench of commit aa78112, and the same rows: 6.82 mV of sigma at ff_hot and trimmed offsets from -2.06 mV to 2.31 mV. The residual after a search lies between zero and one local step on the side of the original offset, because each bit is kept while the sign is unchanged; the largest, 2.31 mV at tt_hot, is one step there.
 
 The time step of this bench is held at 50 ps. With 100 ps and the earlier 20 ns clock, of five samples tried one at ff_hot found its trip point 0.5 mV away from that of the bisection bench and of a 20 ps run, and another at ff_hot stopped with "timestep too small"; at 50 ps both agreed with the bisection bench.
 
-## 7 CPU cost of a decision
+## 7 Trim search in the trim bench
+
+The trim bench (`benches/trim.sp`) is now one transient for each corner. A second bench sequencer (`benches/trim_steps.v`), built with the state machine into one library like that of the offset bench, first finds the trip point at code zero over +-64 mV in 0.0625 mV steps (11 decisions), then at +1, +2, +3, +4, +7, +8, +15, -1, -2, -3, -4, -7, -8, -9 and -15. Each of these is found over a window of 128 levels (8 mV, 7 decisions) centred on the line from code zero through the last trip point of the same sign, and found again over the whole range when it ends on an edge of the window, as the trip points of the LSB-doubled fault below do. A trip point on an edge of the whole range is printed as such, and the post script refuses the run. The transient stops one period after the sequence ends. The successive approximation itself is `benches/trip_sar.v`, which the offset bench now shares; the offset sequencer built on it was checked against the one it replaced with 300 random decision streams in Icarus, and every output matched on every clock.
+
+The bench then runs the trim search twice, with the input held at an injected offset. The first lies half-way between the trip points of +7 and +8 and the second half-way between those of -8 and -9, so a right search ends on +7 and on -8, and between them every magnitude bit is kept once and dropped once. The search error is the distance in codes from the code found to the code whose measured step holds the injected offset, the worse of the two, and the trim_search_error row holds it at or below 1 LSB at every corner. A first version injected 5.5 and 10.5 mean steps from code zero, but because the low codes step about 15 % above the mean, the second injection fell 0.1 mV inside the step from -9 to -10 at tt and a right search left 0.95 LSB; that figure measured the integral nonlinearity, not the search.
+
+The results of `signoff sim signoff/comparator.toml trim --schematic` at commit aa78112, with windows of 256 levels and no retry, are given below; at commit 8d2b56c the same command gave the same trip point at every code of every corner: the mean step, the bit-0 weight of the P side, the largest local step and the worst DNL in mV and LSB, the range on the smaller side in mV, and the codes that both searches found.
+
+| Corner  | Mean step | Bit 0 | Largest step | DNL (LSB) | Range | Search +7 | Search -8 | Error (LSB) |
+|---------|------|------|------|------|------|---|----|---|
+| tt      | 1.73 | 1.81 | 2.00 | 0.15 | 26.0 | 7 | -8 | 0 |
+| tt_cold | 1.48 | 1.56 | 1.69 | 0.14 | 22.1 | 7 | -8 | 0 |
+| tt_hot  | 1.95 | 2.00 | 2.25 | 0.15 | 29.3 | 7 | -8 | 0 |
+| ss_cold | 1.11 | 1.19 | 1.31 | 0.18 | 16.7 | 7 | -8 | 0 |
+| ss_hot  | 1.82 | 1.94 | 2.06 | 0.14 | 27.3 | 7 | -8 | 0 |
+| ff_cold | 1.77 | 1.88 | 2.06 | 0.17 | 26.5 | 7 | -8 | 0 |
+| ff_hot  | 1.97 | 2.00 | 2.31 | 0.18 | 29.5 | 7 | -8 | 0 |
+
+The trip points agree with those of the earlier bisection bench of Section 4 within one 0.0625 mV step at every code; there each decision followed a fresh operating point, here each follows the previous decisions in one transient. At commit 8d2b56c the seven corners took 382 CPU seconds in all under `/usr/bin/time`, about 0.37 CPU seconds a decision for 146 decisions a corner and no retry, against 507 CPU seconds with the 161 decisions of commit aa78112 and about 1,000 CPU seconds for the bisection bench.
+
+The DNL from the listed steps was compared at tt with a sweep of all 31 codes (`signoff sim signoff/comparator.toml trim --corner tt --schematic --at sweep=1`, in `tests/benches/dnl_sweep.tcl`). At commits aa78112 and 8d2b56c the sweep's worst step is 2.0 mV and its worst DNL 0.154 LSB, the same as those of the listed steps, so no step outside the list is worse. The test allows one 0.0625 mV resolution step on each side of a step (0.125 mV, or 0.072 LSB).
+
+Two planted faults aim at these rows. Doubling both units of the series LSB (`tests/faults/lsb_doubled.patch`) gives, at ss_cold, a bit-0 weight of 3.06 mV, a largest step of 3.1 mV and a DNL of 1.58 LSB, so trim_dnl and trim_step_max fail. The step from +7 to +8 is then flat, no measured step holds the injection, and the post script leaves the search error out with a note, so that row fails unmeasured while the other two stand. The note first went out as an error line, and signoff voids every figure of a run whose post script prints one: in the 2-core CI run of commit aa78112 both LSB fault entries ended in error, not in a catch. Inverting the decision that the state machine counts (`tests/faults/inverted_sense.patch`, with the library rebuilt) sends both searches to the wrong sign, +15 and -15 at ss_cold, a search error of 23 LSB. Both were run once at ss_cold with `signoff sim` in a copy of the working tree that became commit aa78112, and the log of the first was read again by the post script of that commit. `signoff run` plants them at every corner.
+
+## 8 CPU cost of a decision
 
 The CPU cost of a decision was taken from the offset bench, whose 280 runs make 2,520 decisions of one 10 ns transient each (9 a sample, each from its own operating point). `/usr/bin/time -v signoff sim signoff/comparator.toml offset --schematic` at commit a6f3dea took 1,124 CPU seconds of user time and 10 of system time on this machine's 8 cores, which is 0.45 CPU seconds a decision, or 4.0 CPU seconds a sample. The decision bench, with three decisions of 40 ns clock periods in each measuring transient, came to 0.61 CPU seconds a decision (167 CPU seconds for 273 decisions).
 
@@ -150,6 +174,12 @@ Section 8 of the Design Plan budgets 0.3 CPU seconds a decision on the extracted
 
 Inside the co-simulated offset bench a sample takes 27 decisions (10, the start of the search and 5 steps, then 10), under the 30 of Section 8. Four samples (at tt, ss_cold and twice at ff_hot), run alone under `/usr/bin/time` with the settings of this deck, took 11.4 to 12.4 CPU seconds each, about 0.43 CPU seconds a decision, so the 280 samples cost about 55 CPU minutes against the 43 of the plan. The budget does not close at schematic level, and it is listed on `signoff/pending`. The whole of `make test` at commit d0a1ada took 87 CPU minutes (12 minutes of wall time on 8 cores).
 
-## 8 Open points
+The windows of commit 55e04de cut a sample to 25 decisions (9, the start of the search and 5 steps, the start of the second approximation and 7, with a load cycle before each approximation) and the transient from 380 ns to 306 ns. The 287 runs (280 samples and the 7 nominal runs) then took 3,102 CPU seconds under `/usr/bin/time`, 10.8 CPU seconds a run and still about 0.43 CPU seconds a decision, while a run of CI used two other cores of the machine. That is 52 CPU minutes for the offset rows, against 43. The trim bench takes 146 decisions a corner and 6.4 CPU minutes for its seven corners (Section 7), and each of the three faults aimed at its rows runs it again at every corner.
 
-The decision time has 7 % margin at schematic level, against the 30 % that the design target of 3.5 ns was to leave for extraction. Wiring on P, Q, XA and XB will slow it. After extraction the same wiring on P and Q also lowers the trim step, so the fixed count of the trim array can then come down to win back speed; the step at ff_hot has 8 % margin now. The offset sigma at ff_hot misses its design target by 0.82 mV (Section 5). The edges of CLKB exceed 2 ns at the hot corners (Section 4).
+A whole CI run on a clean clone, held to two cores of this machine by taskset (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`), took 59.9 minutes of wall time at commit aa78112, 0.1 minute under the 60 minutes that CI allows, and 50.7 minutes at commit 8d2b56c (5,407 CPU seconds of user time and 33 of system time), with 790 passed and 0 failed. Of the latter, the comparator's spec check took 31 minutes and its faults check 15.5, because the three faults aimed at the trim rows each run the trim bench at seven corners on one core. Six other cores of the machine were busy with other runs part of the time. It was not run on a real 2-core machine.
+
+The time step was tried again, with `signoff sim` on copies of the offset deck under `build/dev/` (not committed), four samples at ff_hot. With a maximum step of 100 ps a run took 28 % less CPU time but one trimmed offset moved by 0.375 mV; with 200 ps, or with 200 ps to 500 ps and a tighter truncation error (trtol=1), the untrimmed offsets moved by up to 5.8 mV; with 200 ps and reltol=1e-4 they stayed within 0.125 mV but the run took 15 % more CPU time than at 50 ps. A 25 ps step gave exactly the figures of 50 ps at 1.8 times the CPU time, so 50 ps stays.
+
+## 9 Open points
+
+The decision time has 7 % margin at schematic level, against the 30 % that the design target of 3.5 ns was to leave for extraction. Wiring on P, Q, XA and XB will slow it. After extraction the same wiring on P and Q also lowers the trim step, so the fixed count of the trim array can then come down to win back speed; the step at ff_hot has 8 % margin now. The offset sigma at ff_hot misses its design target by 0.82 mV (Section 5). The edges of CLKB exceed 2 ns at the hot corners (Section 4). The input pair cell now puts about 3 fF less wiring on each drain than the routing it replaced (the primitive guide, Section 8), so the extracted P and Q will be lighter than that routing would have made them, which helps the decision time and raises the trim step.
