@@ -164,7 +164,7 @@ The trip points agree with those of the earlier bisection bench of Section 4 wit
 
 The DNL from the listed steps was compared at tt with a sweep of all 31 codes (`signoff sim signoff/comparator.toml trim --corner tt --schematic --at sweep=1`, in `tests/benches/dnl_sweep.tcl`). At commits aa78112 and 8d2b56c the sweep's worst step is 2.0 mV and its worst DNL 0.154 LSB, the same as those of the listed steps, so no step outside the list is worse. The test allows one 0.0625 mV resolution step on each side of a step (0.125 mV, or 0.072 LSB).
 
-Two planted faults aim at these rows. Doubling both units of the series LSB (`tests/faults/lsb_doubled.patch`) gives, at ss_cold, a bit-0 weight of 3.06 mV, a largest step of 3.1 mV and a DNL of 1.58 LSB, so trim_dnl and trim_step_max fail. The step from +7 to +8 is then flat, no measured step holds the injection, and the post script leaves the search error out with a note, so that row fails unmeasured while the other two stand. The note first went out as an error line, and signoff voids every figure of a run whose post script prints one: in the 2-core CI run of commit aa78112 both LSB fault entries ended in error, not in a catch. Inverting the decision that the state machine counts (`tests/faults/inverted_sense.patch`, with the library rebuilt) sends both searches to the wrong sign, +15 and -15 at ss_cold, a search error of 23 LSB. Both were run once at ss_cold with `signoff sim` in a copy of the working tree that became commit aa78112, and the log of the first was read again by the post script of that commit. `signoff run` plants them at every corner.
+Two planted faults aim at these rows. Doubling both units of the series LSB (`tests/faults/lsb_doubled.patch`) gives, at ss_cold, a bit-0 weight of 3.06 mV, a largest step of 3.1 mV and a DNL of 1.58 LSB, so trim_dnl and trim_step_max fail. The step from +7 to +8 is then flat, no measured step holds the injection, and the post script leaves the search error out with a note, so that row fails unmeasured while the other two stand. The note first went out as an error line, and signoff voids every figure of a run whose post script prints one: in the 2-core CI run of commit aa78112 both LSB fault entries ended in error, not in a catch. Inverting the decision that the state machine counts (`tests/faults/inverted_sense.patch`, with the library rebuilt) sends both searches to the wrong sign, +15 and -15 at ss_cold, a search error of 23 LSB. Both were first run at ss_cold with `signoff sim` in copies of the working tree that became commit aa78112. `signoff run` plants them at every corner, and in the 2-core CI run of commit 8d2b56c all four fault entries of the comparator were caught.
 
 ## 8 CPU cost of a decision
 
