@@ -156,7 +156,7 @@ The findings, their severity, their fixes and the bench or row that will cover e
      - The source bus between every gate bus and drain bus, a riser on every gate pad, and with drains far each drain strip taken across the row in Metal3 to its bus on the far side. Layout spacings named in one rule table, and the pair drawn by named steps.
      - Rows pair_gd_wiring (pair_pmos_input 0.08 fF, at most 0.5) and pair_gd_wiring_worst (0.75 fF, at most 0.8) at 7 corners; ``tests/benches/gate_drain.tcl`` checks the bare fingers against a hand calculation (``doc/primitives.md`` Section 9)
    * - P12
-     - With drains far, the outer half of a small interdigitated row (a at both ends) meets other surroundings than the inner one, and pair_nmos_min and pair_nmos_latch went to 1.29 % and 1.21 % of imbalance, over the 1 % of pair_balance. Five variants of the dummies and drain layers moved one imbalance or the other above 1 %.
+     - With drains far, the outer half of a small interdigitated row (a at both ends) meets other surroundings than the inner one, and pair_nmos_min and pair_nmos_latch went to 1.29 % and 1.21 % of imbalance, over the 1 % of pair_balance. Six variants of the dummies and the drain layers, compared by the imbalance of the extracted wiring alone, left the worse of gate and drain between 1.5 % and 5.4 %, against 1.0 % to 1.1 % for the plan's routing.
      - blocks pair_balance
      - Drains near for pair_nmos_latch, pair_nmos_min and pair_pmos_long: the drain strips rise on their own side, with the source bus between the gate and drain buses. Their gate risers still run beside the drain risers next to them for about 0.7 um, which leaves 0.34 fF to 0.75 fF of wiring against 2.0 fF to 3.3 fF before. Not met for these three cells: the aim of no gate wiring beside its half's drain wiring.
      - Row pair_balance (0.85 % worst, nmos_min gate) and row pair_gd_wiring_worst; listed as a weakness in ``doc/primitives.md`` Section 9
