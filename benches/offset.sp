@@ -36,6 +36,9 @@ Btrim3   trim3  0 v = v(t3) * vdd
 Btrim2   trim2  0 v = v(t2) * vdd
 Btrim1   trim1  0 v = v(t1) * vdd
 Btrim0   trim0  0 v = v(t0) * vdd
+* signed trim code, +c with TRIM[4] high
+Bcode    code   0 v = v(t4) * (8*v(t3) + 4*v(t2) + 2*v(t1) + v(t0))
++                   - (1 - v(t4)) * (8*v(t3) + 4*v(t2) + 2*v(t1) + v(t0))
 Xdut     supply 0 clock inp inn trim4 trim3 trim2 trim1 trim0 out outb comparator
 Cout     out    0 10f
 Coutb    outb   0 10f
@@ -49,15 +52,10 @@ meas tran before find v(diff) at=$&before_end
 meas tran phase_high find v(phase1) at=305n
 meas tran phase_low find v(phase0) at=305n
 meas tran after find v(diff) at=305n
-meas tran sign find v(t4) at=305n
-meas tran bit3 find v(t3) at=305n
-meas tran bit2 find v(t2) at=305n
-meas tran bit1 find v(t1) at=305n
-meas tran bit0 find v(t0) at=305n
+meas tran applied find v(code) at=305n
+let trim_code = applied
 let vos_mv = 1000 * before + 0.0625
 let vos_trimmed_mv = 1000 * after + 0.0625
-let magnitude = 8 * bit3 + 4 * bit2 + 2 * bit1 + bit0
-let trim_code = sign gt 0.5 ? magnitude : 0 - magnitude
 * the lowest and highest levels of a window do not bound a trip point
 let inside = (before gt -0.03195) & (before lt 0.0318) & (after gt -0.00795) & (after lt 0.0078)
 if (phase_high < 0.5) | (phase_low < 0.5)

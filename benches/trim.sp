@@ -46,6 +46,9 @@ Btrim3   trim3  0 v = v(t3) * vdd
 Btrim2   trim2  0 v = v(t2) * vdd
 Btrim1   trim1  0 v = v(t1) * vdd
 Btrim0   trim0  0 v = v(t0) * vdd
+* signed trim code, +c with TRIM[4] high
+Bcode    code   0 v = v(t4) * (8*v(t3) + 4*v(t2) + 2*v(t1) + v(t0))
++                   - (1 - v(t4)) * (8*v(t3) + 4*v(t2) + 2*v(t1) + v(t0))
 Xdut     supply 0 clock inp inn trim4 trim3 trim2 trim1 trim0 out outb comparator
 Cout     out    0 10f
 Coutb    outb   0 10f
@@ -72,18 +75,12 @@ else
     meas tran found find v(diff) at=$&after
     meas tran beyond find v(edge) at=$&after
     let before = marked - 2n
-    meas tran sign find v(t4) at=$&before
-    meas tran bit3 find v(t3) at=$&before
-    meas tran bit2 find v(t2) at=$&before
-    meas tran bit1 find v(t1) at=$&before
-    meas tran bit0 find v(t0) at=$&before
-    let magnitude = 8 * (bit3 gt 0.5) + 4 * (bit2 gt 0.5) + 2 * (bit1 gt 0.5) + (bit0 gt 0.5)
-    let code = sign gt 0.5 ? magnitude : 0 - magnitude
+    meas tran applied find v(code) at=$&before
     let trip_mv = 1000 * found + 0.03125
     if beyond gt 0.5
-      echo "trip at code $&code: beyond $&trip_mv mV"
+      echo "trip at code $&applied: beyond $&trip_mv mV"
     else
-      echo "trip at code $&code: $&trip_mv mV"
+      echo "trip at code $&applied: $&trip_mv mV"
     end
     let index = index + 1
   end
@@ -96,15 +93,9 @@ else
     meas tran ended when v(searching)=0.5 fall=$&index
     let before = ended - 2n
     meas tran injected find v(diff) at=$&before
-    meas tran sign find v(t4) at=$&before
-    meas tran bit3 find v(t3) at=$&before
-    meas tran bit2 find v(t2) at=$&before
-    meas tran bit1 find v(t1) at=$&before
-    meas tran bit0 find v(t0) at=$&before
-    let magnitude = 8 * (bit3 gt 0.5) + 4 * (bit2 gt 0.5) + 2 * (bit1 gt 0.5) + (bit0 gt 0.5)
-    let code = sign gt 0.5 ? magnitude : 0 - magnitude
+    meas tran applied find v(code) at=$&before
     let from_mv = 1000 * injected
-    echo "search from $&from_mv mV: code $&code"
+    echo "search from $&from_mv mV: code $&applied"
     let index = index + 1
   end
 end

@@ -41,7 +41,7 @@ def read_log(path):
             line = line.strip()
             if line.startswith("trip at code"):
                 if " beyond " in line:
-                    raise Refusal(f"the trip point lies beyond its window: '{line}'")
+                    raise Refusal(f"the trip point lies at an end of the whole search range: '{line}'")
                 match = TRIP.match(line)
                 if not match:
                     raise Refusal(f"cannot read '{line}'")

@@ -151,7 +151,7 @@ refuse missing_code [write_log missing_code [dict remove [trips 2.0] -7]] "no tr
 refuse garbled_value [write_log garbled_value [dict replace [trips 2.0] 4 "-8.o"]] "cannot read"
 refuse nan_value [write_log nan_value [dict replace [trips 2.0] 4 nan]] "cannot read"
 refuse wrong_direction [write_log wrong_direction [trips -2.0]] "wrong way"
-refuse trip_beyond [write_log trip_beyond [dict replace [trips 2.0] 4 "beyond -8.0"]] "beyond its window"
+refuse trip_beyond [write_log trip_beyond [dict replace [trips 2.0] 4 "beyond -8.0"]] "end of the whole search range"
 no_search no_search_n [write_log no_search_n [trips 2.0] [search -15.0 7]] "no search from the n side"
 no_search no_search_p [write_log no_search_p [trips 2.0] [search 17.0 -8]] "no search from the p side"
 no_search two_searches_p [write_log two_searches_p [trips 2.0] "[search -15.0 7][search -3.0 1]"] "two searches"
