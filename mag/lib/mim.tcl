@@ -195,23 +195,21 @@ proc reach::mim_free {busy column side y1 y2} {
 }
 
 #------------------------------------------------------------------------------
-# Array
+# Array sites and pitch
 #------------------------------------------------------------------------------
 
-# Draws into the edit cell.  Top plates run on TopMetal1 down each column,
-# joined by a spine in the zone above or below the array.  Bottom plates
-# take one Metal5 stub each to a track beside their column, and the tracks
-# meet in nested wires in the same zones, inside or outside the spine.  A
-# ring of dummy units on the dummy net surrounds all.  Returns the outline
-# and one port shape a net, in um.
-proc reach::mim_array {args} {
+# Box relative to the origin
+proc reach::mim_draw {ox oy layer x1 y1 x2 y2} {
+    set shape [list $layer [expr {$ox + min($x1, $x2)}] [expr {$oy + min($y1, $y2)}] \
+        [expr {$ox + max($x1, $x2)}] [expr {$oy + max($y1, $y2)}]]
+    reach::draw {*}$shape
+    return $shape
+}
+
+# Site map and bridges
+proc reach::mim_site_map {p} {
     set who reach::mim_array
-    set p [reach::options $who {unit 1.15 rows 1 columns 1 map {} groups {} \
-        dummy VSS spines {} buses outside clearance 2.0 zones {} origin {0 0}} $args]
-    reach::mim_check $p
     dict with p {}
-    namespace upvar ::reach::mim plate_margin margin top_metal tm wire wire \
-        wire_space space plate_space gap via_pad pad
     lassign $origin ox oy
     set ox [reach::nm $ox]
     set oy [reach::nm $oy]
@@ -241,15 +239,6 @@ proc reach::mim_array {args} {
         }
     }
 
-    set size  [reach::nm $unit]
-    set plate [expr {$size + 2 * $margin}]
-    set half  [expr {$plate / 2}]
-    set metal [expr {max($tm, $size)}]
-    set mhalf [expr {$metal / 2}]
-    set pitch_x [expr {max($plate + 2 * $gap + 2 * $wire + $space, $metal + $tm)}]
-    set pitch_y [expr {$plate + $gap}]
-    set pitch_gap [expr {max($pitch_y, $metal + $tm)}]
-
     foreach net [dict keys $spines] {
         set used 0
         dict for {key site} $sites {
@@ -259,6 +248,29 @@ proc reach::mim_array {args} {
             reach::fail $who "spine for $net, which is no top net of the map"
         }
     }
+
+    return [dict merge $p [dict create \
+        ox      $ox \
+        oy      $oy \
+        draw    [list reach::mim_draw $ox $oy] \
+        sites   $sites \
+        bridged $bridged \
+        blocked $blocked]]
+}
+
+# Pitch and row positions
+proc reach::mim_pitch {state} {
+    dict with state {}
+    namespace upvar ::reach::mim plate_margin margin top_metal tm wire wire \
+        wire_space space plate_space gap
+    set size  [reach::nm $unit]
+    set plate [expr {$size + 2 * $margin}]
+    set half  [expr {$plate / 2}]
+    set metal [expr {max($tm, $size)}]
+    set mhalf [expr {$metal / 2}]
+    set pitch_x [expr {max($plate + 2 * $gap + 2 * $wire + $space, $metal + $tm)}]
+    set pitch_y [expr {$plate + $gap}]
+    set pitch_gap [expr {max($pitch_y, $metal + $tm)}]
 
     # rows whose top plates change in any column need the TopMetal1 space
     set ys {0}
@@ -276,9 +288,24 @@ proc reach::mim_array {args} {
         lappend xs [expr {$c * $pitch_x}]
     }
 
-    #--------------------------------------------------------------------------
-    # Bottom plate tracks
-    #--------------------------------------------------------------------------
+    return [dict merge $state [dict create \
+        plate   $plate \
+        half    $half \
+        metal   $metal \
+        mhalf   $mhalf \
+        pitch_x $pitch_x \
+        xs      $xs \
+        ys      $ys]]
+}
+
+#------------------------------------------------------------------------------
+# Bottom plate tracks
+#------------------------------------------------------------------------------
+
+# Track runs and zones
+proc reach::mim_runs {state} {
+    set who reach::mim_array
+    dict with state {}
 
     # Each track beside a column carries at most a lower run, which leaves
     # through the bottom zone, and an upper run, which leaves through the top.
@@ -339,6 +366,15 @@ proc reach::mim_array {args} {
         dict set zones $net [expr {2 * $total >= $count * ($rows - 1) ? "top" : "bottom"}]
     }
 
+    return [dict merge $state [dict create runs $runs zones $zones]]
+}
+
+# Zone wire levels
+proc reach::mim_levels {state} {
+    set who reach::mim_array
+    dict with state {}
+    namespace upvar ::reach::mim wire wire plate_space gap
+
     set reach_x [expr {$half + $gap + $wire / 2}]
     set terminals [dict create top {} bottom {}]
     foreach run $runs index [lsearch -all $runs *] {
@@ -395,9 +431,17 @@ proc reach::mim_array {args} {
         dict set spans $zone $span
     }
 
-    #--------------------------------------------------------------------------
-    # Zones and ring
-    #--------------------------------------------------------------------------
+    return [dict merge $state [dict create reach_x $reach_x levels $levels spans $spans]]
+}
+
+#------------------------------------------------------------------------------
+# Zones and ring
+#------------------------------------------------------------------------------
+
+# Zone depths and ring extents
+proc reach::mim_zones {state} {
+    dict with state {}
+    namespace upvar ::reach::mim top_metal tm wire wire wire_space space plate_space gap
 
     # From the edge row outward a zone holds the bus levels and the spine,
     # the buses outside the spine or inside it, each kept the clearance
@@ -438,10 +482,22 @@ proc reach::mim_array {args} {
     set left_ring  [expr {-$pitch_x}]
     set right_ring [expr {$columns * $pitch_x}]
 
-    #--------------------------------------------------------------------------
-    # Units
-    #--------------------------------------------------------------------------
+    return [dict merge $state [dict create \
+        spine_y     $spine_y \
+        starts      $starts \
+        bottom_ring $bottom_ring \
+        top_ring    $top_ring \
+        left_ring   $left_ring \
+        right_ring  $right_ring]]
+}
 
+#------------------------------------------------------------------------------
+# Units
+#------------------------------------------------------------------------------
+
+# Units placement
+proc reach::mim_placement {state} {
+    dict with state {}
     set info [reach::mim_unit $unit]
     set ring_sites {}
     for {set c -1} {$c <= $columns} {incr c} {
@@ -460,12 +516,13 @@ proc reach::mim_array {args} {
         reach::mim_place $info [expr {$ox + [lindex $xs $c]}] [expr {$oy + [lindex $ys $r]}]
     }
 
-    set draw [list apply {{ox oy layer x1 y1 x2 y2} {
-        reach::draw $layer [expr {$ox + min($x1, $x2)}] [expr {$oy + min($y1, $y2)}] \
-            [expr {$ox + max($x1, $x2)}] [expr {$oy + max($y1, $y2)}]
-        return [list $layer [expr {$ox + min($x1, $x2)}] [expr {$oy + min($y1, $y2)}] \
-            [expr {$ox + max($x1, $x2)}] [expr {$oy + max($y1, $y2)}]]
-    }} $ox $oy]
+    return $state
+}
+
+# Ring loops
+proc reach::mim_rings {state} {
+    dict with state {}
+    namespace upvar ::reach::mim via_pad pad
 
     # ring plates and top plates closed into loops
     foreach {layer extent} [list metal5 $half metal6 $mhalf] {
@@ -486,9 +543,19 @@ proc reach::mim_array {args} {
         }
     }
 
-    #--------------------------------------------------------------------------
-    # Top plates
-    #--------------------------------------------------------------------------
+    dict set state ring_port $ring_shape(metal5,$bottom_ring)
+    return $state
+}
+
+#------------------------------------------------------------------------------
+# Top plates
+#------------------------------------------------------------------------------
+
+# Top plates and spines
+proc reach::mim_top_plates {state} {
+    set who reach::mim_array
+    dict with state {}
+    namespace upvar ::reach::mim top_metal tm
 
     set parents [dict create ring ring]
     dict for {key site} $sites { dict set parents $key $key }
@@ -534,6 +601,14 @@ proc reach::mim_array {args} {
         }
     }
 
+    return [dict merge $state [dict create parents $parents top_shapes $top_shapes spans_tm $spans_tm]]
+}
+
+# Dummy top plates to ring
+proc reach::mim_top_dummies {state} {
+    dict with state {}
+    namespace upvar ::reach::mim top_metal tm
+
     # dummy units inside the array reach the ring loop past the spine
     dict for {key site} $sites {
         if {[dict get $site top] ne $dummy} continue
@@ -562,7 +637,15 @@ proc reach::mim_array {args} {
         }
     }
 
-    # every top net in one piece
+    dict set state parents $parents
+    return $state
+}
+
+# Top nets in one piece
+proc reach::mim_top_pieces {state} {
+    set who reach::mim_array
+    dict with state {}
+
     set pieces [dict create]
     dict for {key site} $sites {
         set net [dict get $site top]
@@ -591,9 +674,19 @@ proc reach::mim_array {args} {
         }
     }
 
-    #--------------------------------------------------------------------------
-    # Bottom plates
-    #--------------------------------------------------------------------------
+    dict set state top_shapes $top_shapes
+    return $state
+}
+
+#------------------------------------------------------------------------------
+# Bottom plates
+#------------------------------------------------------------------------------
+
+# Bottom plate wiring
+proc reach::mim_tracks {state} {
+    set who reach::mim_array
+    dict with state {}
+    namespace upvar ::reach::mim wire wire
 
     # A track that serves one unit alone on its side of the column reaches
     # as far into the array as the longest such track of its zone, so that
@@ -678,6 +771,15 @@ proc reach::mim_array {args} {
         }
     }
 
+    return [dict merge $state [dict create bottom_shapes $bottom_shapes busy $busy]]
+}
+
+# Dummy bottom plates to ring
+proc reach::mim_bottom_dummies {state} {
+    set who reach::mim_array
+    dict with state {}
+    namespace upvar ::reach::mim plate_space gap
+
     # Units on the dummy net join their neighbours, across a channel only
     # where no track passes, and the array edge joins the ring.
     set parents [dict create ring ring]
@@ -716,20 +818,53 @@ proc reach::mim_array {args} {
         }
     }
 
-    #--------------------------------------------------------------------------
-    # Result
-    #--------------------------------------------------------------------------
+    return $state
+}
 
+#------------------------------------------------------------------------------
+# Array
+#------------------------------------------------------------------------------
+
+# Outline and ports in um
+proc reach::mim_result {state} {
+    dict with state {}
     set outline [list [expr {$ox + $left_ring - $half}] [expr {$oy + $bottom_ring - $half}] \
         [expr {$ox + $right_ring + $half}] [expr {$oy + $top_ring + $half}]]
     set result [dict create outline [lmap v $outline {reach::um $v}]]
     set ports [dict merge $bottom_shapes $top_shapes]
-    dict set ports $dummy $ring_shape(metal5,$bottom_ring)
+    dict set ports $dummy $ring_port
     dict for {net shape} $ports {
         lassign $shape layer x1 y1 x2 y2
         dict set result $net [list $layer [reach::um $x1] [reach::um $y1] [reach::um $x2] [reach::um $y2]]
     }
     return $result
+}
+
+# Draws into the edit cell.  Top plates run on TopMetal1 down each column,
+# joined by a spine in the zone above or below the array.  Bottom plates
+# take one Metal5 stub each to a track beside their column, and the tracks
+# meet in nested wires in the same zones, inside or outside the spine.  A
+# ring of dummy units on the dummy net surrounds all.  Returns the outline
+# and one port shape a net, in um.
+proc reach::mim_array {args} {
+    set p [reach::options reach::mim_array {unit 1.15 rows 1 columns 1 map {} groups {} \
+        dummy VSS spines {} buses outside clearance 2.0 zones {} origin {0 0}} $args]
+    reach::mim_check $p
+
+    # each step takes the state dict and returns it with its own results
+    set state [reach::mim_site_map $p]
+    set state [reach::mim_pitch $state]
+    set state [reach::mim_runs $state]
+    set state [reach::mim_levels $state]
+    set state [reach::mim_zones $state]
+    set state [reach::mim_placement $state]
+    set state [reach::mim_rings $state]
+    set state [reach::mim_top_plates $state]
+    set state [reach::mim_top_dummies $state]
+    set state [reach::mim_top_pieces $state]
+    set state [reach::mim_tracks $state]
+    set state [reach::mim_bottom_dummies $state]
+    return [reach::mim_result $state]
 }
 
 #------------------------------------------------------------------------------
