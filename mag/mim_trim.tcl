@@ -4,65 +4,66 @@
 
 source [file join [file dirname [info script]] lib cells.tcl]
 
-set fixed 10
-
 set groups {
     PF {P VSS}    QF {Q VSS}
     P1 {P PS1}    Q1 {Q QS1}
     P2 {P PS2}    Q2 {Q QS2}
     P3 {P PS3}    Q3 {Q QS3}
-    PA {P PM}     QA {Q QM}
-    PB {PS0 PM}   QB {QS0 QM}
+    PA {PM P}     QA {QM Q}
+    PB {PM PS0}   QB {QM QS0}
 }
 
-# The two top rows hold the switched units of P, which leave through the
-# zone above, beside fixed units of Q that hang on the strip of fixed rows
-# in the middle.  P and Q columns alternate, so every track runs between a
-# P and a Q column.  PA and PB form the series LSB, with PB isolated on
-# TopMetal1 between two P columns.  Units next to the spine and units whose
-# track passes the floating middle plate of the pair each pick up some
-# 0.1 fF more of P, so the groups are spread over both kinds of site to
-# keep that share equal (measured on a layout with one net a unit).
-set upper {
-    {P1> QF  PA  PB  P2> QF  P2< -  }
-    {P3< QF  P3< QF  P3< QF  P3> QF }
-}
-set strip {PF QF PF QF PF QF PF QF}
+# The switched plates are bottom plates in one row along the ring, each
+# with VSS Metal5 above (the ring) and below (the fixed units), so every
+# unit loses the same share of its step when its plate net is tied to P.
+# Groups are kept apart by empty sites.  The LSB pair hangs on a
+# TopMetal1 bar (PM) across an empty site, with a P plate (:P) above the
+# gap that balances its plate-to-plate value against half a unit.
+set switched {P3 P3 P3 P3 .  P2 P2 .  P1 .}
+set lsb      {.  .  .  =P .  PA .  PB .  .}
+set shield   {-  -  -  =P .  .  :P .  .  .}
 
 # Point mirror of a site, P and Q exchanged
 proc mirror {token} {
     string map {P Q Q P < > > <} $token
 }
 
-# Every fixed row holds four units a node and the two rows below it six
-# less the dummies, so the dummy count takes up the remainder.
-proc trim_map {upper strip fixed} {
-    if {![string is integer -strict $fixed] || $fixed < 8 || $fixed > 60} {
-        error "mim_trim: fixed count '$fixed' is outside 8 to 60"
+# Fixed units fill the row under the switched units first, then the free
+# sites (-) of the shield row.
+proc trim_map {switched lsb shield fixed} {
+    set under [expr {[lindex [lsearch -all -not $switched .] end] + 1}]
+    set spare [llength [lsearch -all $shield -]]
+    if {![string is integer -strict $fixed] || $fixed < $under || $fixed > $under + $spare} {
+        error "mim_trim: fixed count '$fixed' is outside $under to [expr {$under + $spare}]"
     }
-    set strips [expr {max(1, ($fixed - 7 + 3) / 4)}]
-    set dummies [expr {4 * $strips + 7 - $fixed}]
+    set row [lrepeat [llength $switched] .]
+    for {set i 0} {$i < $under} {incr i} { lset row $i PF }
+    set extra [expr {$fixed - $under}]
+    set third [lmap token $shield {
+        if {$token eq "-"} {
+            expr {[incr extra -1] >= 0 ? "PF" : "."}
+        } else {
+            set token
+        }
+    }]
+    set upper [list $switched $row $third $lsb]
     set map $upper
-    for {set i 0} {$i < $strips} {incr i} {
-        lappend map $strip
-    }
-    foreach row [lreverse $upper] {
-        lappend map [lmap token [lreverse $row] {mirror $token}]
-    }
-
-    # dummies stack from the corners, where they reach the ring
-    if {$dummies == 0} {
-        lset map 0 end QF
-        lset map end 0 PF
-    }
-    for {set i 1} {$i < $dummies} {incr i} {
-        lset map $i end -
-        lset map end-$i 0 -
+    foreach line [lreverse $upper] {
+        lappend map [lmap token [lreverse $line] {mirror $token}]
     }
     return $map
 }
 
+# The fixed count is the m of the fixed units in the schematic
+set schematic [file join [file dirname [info script]] .. spice mim_trim.spice]
+lassign [reach::mim_units $schematic mim_trim] counts
+set fixed [dict get $counts {P VSS}]
+if {$fixed != [dict get $counts {Q VSS}]} {
+    error "mim_trim: the schematic holds $fixed fixed units on P and [dict get $counts {Q VSS}] on Q"
+}
+
 reach::run {
-    reach::build_mim mim_trim unit 1.15 map [trim_map $upper $strip $fixed] \
-        groups $groups dummy VSS spines {P top Q bottom} buses outside clearance 1.75
+    reach::build_mim mim_trim unit 1.15 map [trim_map $switched $lsb $shield $fixed] \
+        groups $groups dummy VSS sheets {P PS1 PS2 PS3 PS0 Q QS1 QS2 QS3 QS0} \
+        bars {PF QF PA PB QA QB}
 }

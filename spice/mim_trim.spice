@@ -2,15 +2,16 @@
 * mim_trim.spice: offset trim capacitors of nodes P and Q
 *------------------------------------------------------------------------------
 
-* Units a line, except the fixed capacitance of each node, whose count is
-* the m of one line below.  The dummy units, both plates on VSS, are left
-* out: LVS drops a device whose terminals share one net.
+* Units a line, top plate first, except the fixed capacitance of each
+* node, whose count is the m of one line below; the layout reads it from
+* there.  The dummy units, both plates on VSS, are left out: LVS drops a
+* device whose terminals share one net.
 
 .subckt mim_trim P Q PS0 PS1 PS2 PS3 QS0 QS1 QS2 QS3 VSS
 XFP   P VSS mim_trim_fixed
 XFQ   Q VSS mim_trim_fixed
-XP0a  P PM cap_cmim w=1.15u l=1.15u m=1
-XP0b  PS0 PM cap_cmim w=1.15u l=1.15u m=1
+XP0a  PM P cap_cmim w=1.15u l=1.15u m=1
+XP0b  PM PS0 cap_cmim w=1.15u l=1.15u m=1
 XP1   P PS1 cap_cmim w=1.15u l=1.15u m=1
 XP2a  P PS2 cap_cmim w=1.15u l=1.15u m=1
 XP2b  P PS2 cap_cmim w=1.15u l=1.15u m=1
@@ -18,8 +19,8 @@ XP3a  P PS3 cap_cmim w=1.15u l=1.15u m=1
 XP3b  P PS3 cap_cmim w=1.15u l=1.15u m=1
 XP3c  P PS3 cap_cmim w=1.15u l=1.15u m=1
 XP3d  P PS3 cap_cmim w=1.15u l=1.15u m=1
-XQ0a  Q QM cap_cmim w=1.15u l=1.15u m=1
-XQ0b  QS0 QM cap_cmim w=1.15u l=1.15u m=1
+XQ0a  QM Q cap_cmim w=1.15u l=1.15u m=1
+XQ0b  QM QS0 cap_cmim w=1.15u l=1.15u m=1
 XQ1   Q QS1 cap_cmim w=1.15u l=1.15u m=1
 XQ2a  Q QS2 cap_cmim w=1.15u l=1.15u m=1
 XQ2b  Q QS2 cap_cmim w=1.15u l=1.15u m=1

@@ -18,6 +18,7 @@ set tests {
     mismatch          {tclsh tests/benches/mismatch.tcl}
     mim_parameters    {magic tests/generators/mim_parameters.tcl}
     mim_unit          {tclsh tests/benches/mim_unit.tcl}
+    mim_steps         {tclsh tests/benches/mim_steps.tcl}
     comparator        {tclsh tests/benches/comparator.tcl}
     trim_post         {tclsh tests/benches/trim_post.tcl}
     dnl_sweep         {tclsh tests/benches/dnl_sweep.tcl}

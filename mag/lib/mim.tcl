@@ -93,6 +93,16 @@ proc reach::mim_check {p} {
     }
     reach::choice $who buses $buses {inside outside}
     reach::number $who clearance $clearance 0.0 10.0
+    foreach net $sheets {
+        if {![regexp {^\w+$} $net]} {
+            reach::fail $who "sheets entry '$net' is not a net name"
+        }
+    }
+    foreach name $bars {
+        if {![regexp {^=?\w+$} $name]} {
+            reach::fail $who "bars entry '$name' is not a group name or =net"
+        }
+    }
     if {[llength $origin] != 2} {
         reach::fail $who "origin must be an x y pair in um"
     }
@@ -110,8 +120,9 @@ proc reach::mim_check {p} {
             reach::fail $who "map row $index has [llength $row] sites, not $columns"
         }
         foreach token $row {
+            if {$token eq "." || [regexp {^[=:]\w+$} $token]} continue
             if {![regexp {^(-|\w+)([<>]?)$} $token -> name side]} {
-                reach::fail $who "map row $index: site '$token' is not a group name with an optional < or >"
+                reach::fail $who "map row $index: site '$token' is not a group name with an optional < or >, =net, :net or ."
             }
             if {$name ne "-" && ![dict exists $groups $name]} {
                 reach::fail $who "map row $index: unknown group '$name' (known: [dict keys $groups])"
@@ -126,13 +137,28 @@ proc reach::mim_check {p} {
 # Sites keyed by "row column", row 0 at the bottom.  Units on the dummy net
 # hang on their neighbours and take no stub; every other unit takes one
 # stub, to the side named in the map or else the outer side of its half.
-proc reach::mim_sites {map groups dummy columns} {
+proc reach::mim_sites {map groups dummy columns {sheets {}}} {
     set sites [dict create]
     set rows [llength $map]
     foreach line $map index [lsearch -all $map *] {
         set r [expr {$rows - 1 - $index}]
         set c 0
         foreach token $line {
+            if {[regexp {^=(\w+)$} $token -> net]} {
+                dict set sites "$r $c" [dict create top $net bottom $net side "" via 1 group $token]
+                incr c
+                continue
+            }
+            if {$token eq "."} {
+                dict set sites "$r $c" [dict create top "" bottom "" side "" via 0 group .]
+                incr c
+                continue
+            }
+            if {[regexp {^:(\w+)$} $token -> net]} {
+                dict set sites "$r $c" [dict create top "" bottom $net side "" via 0 group $token]
+                incr c
+                continue
+            }
             regexp {^(-|\w+)([<>]?)$} $token -> name mark
             if {$name eq "-"} {
                 set top $dummy
@@ -140,14 +166,14 @@ proc reach::mim_sites {map groups dummy columns} {
             } else {
                 lassign [dict get $groups $name] top bottom
             }
-            if {$bottom eq $dummy} {
+            if {$bottom eq $dummy || $bottom in $sheets} {
                 set side ""
             } elseif {$mark ne ""} {
                 set side [dict get {< L > R} $mark]
             } else {
                 set side [expr {2 * $c < $columns ? "L" : "R"}]
             }
-            dict set sites "$r $c" [dict create top $top bottom $bottom side $side]
+            dict set sites "$r $c" [dict create top $top bottom $bottom side $side via 0 group $name]
             incr c
         }
     }
@@ -213,14 +239,15 @@ proc reach::mim_site_map {p} {
     lassign $origin ox oy
     set ox [reach::nm $ox]
     set oy [reach::nm $oy]
-    set sites [reach::mim_sites $map $groups $dummy $columns]
+    set sites [reach::mim_sites $map $groups $dummy $columns $sheets]
 
     # A bottom net whose units stand side by side in one row, such as the
     # inner node of a series pair, is joined plate to plate with no stubs.
     set members [dict create]
     dict for {key site} $sites {
-        if {[dict get $site bottom] ne $dummy} {
-            dict lappend members [dict get $site bottom] $key
+        set net [dict get $site bottom]
+        if {$net ne $dummy && $net ne "" && $net ni $sheets && ![dict get $site via]} {
+            dict lappend members $net $key
         }
     }
     set bridged [dict create]
@@ -269,6 +296,16 @@ proc reach::mim_pitch {state} {
     set metal [expr {max($tm, $size)}]
     set mhalf [expr {$metal / 2}]
     set pitch_x [expr {max($plate + 2 * $gap + 2 * $wire + $space, $metal + $tm)}]
+
+    # with no track beside any column the columns close up to the plate
+    # and TopMetal1 spaces
+    set tracks 0
+    dict for {key site} $sites {
+        if {[dict get $site side] ne ""} { set tracks 1 }
+    }
+    if {!$tracks} {
+        set pitch_x [expr {max($plate + $gap, $metal + $tm)}]
+    }
     set pitch_y [expr {$plate + $gap}]
     set pitch_gap [expr {max($pitch_y, $metal + $tm)}]
 
@@ -512,6 +549,7 @@ proc reach::mim_placement {state} {
         reach::mim_place $info [expr {$ox + $x}] [expr {$oy + $y}]
     }
     dict for {key site} $sites {
+        if {[dict get $site via] || [dict get $site top] eq ""} continue
         lassign $key r c
         reach::mim_place $info [expr {$ox + [lindex $xs $c]}] [expr {$oy + [lindex $ys $r]}]
     }
@@ -563,7 +601,7 @@ proc reach::mim_top_plates {state} {
         set x [lindex $xs $c]
         for {set r 0} {$r < $rows - 1} {incr r} {
             set net [dict get $sites "$r $c" top]
-            if {$net ne [dict get $sites "[expr {$r + 1}] $c" top]} continue
+            if {$net eq "" || $net ne [dict get $sites "[expr {$r + 1}] $c" top]} continue
             {*}$draw metal6 [expr {$x - $mhalf}] [expr {[lindex $ys $r] + $mhalf}] \
                 [expr {$x + $mhalf}] [expr {[lindex $ys [expr {$r + 1}]] - $mhalf}]
             reach::mim_join parents "$r $c" "[expr {$r + 1}] $c"
@@ -602,6 +640,53 @@ proc reach::mim_top_plates {state} {
     }
 
     return [dict merge $state [dict create parents $parents top_shapes $top_shapes spans_tm $spans_tm]]
+}
+
+# Via sites and TopMetal1 bars
+proc reach::mim_vias {state} {
+    dict with state {}
+    namespace upvar ::reach::mim via_pad pad
+
+    # A via site holds no unit: a TopMetal1 pad and a Metal5 pad of its net
+    # joined by TopVia1, which takes a net from one plate layer to the other.
+    dict for {key site} $sites {
+        if {![dict get $site via]} continue
+        lassign $key r c
+        set x [lindex $xs $c]
+        set y [lindex $ys $r]
+        {*}$draw metal6 [expr {$x - $mhalf}] [expr {$y - $mhalf}] [expr {$x + $mhalf}] [expr {$y + $mhalf}]
+        {*}$draw via5 [expr {$x - $pad / 2}] [expr {$y - $pad / 2}] [expr {$x + $pad / 2}] [expr {$y + $pad / 2}]
+    }
+
+    # a shield site holds a Metal5 plate of its net and nothing above it
+    dict for {key site} $sites {
+        if {[string index [dict get $site group] 0] ne ":"} continue
+        lassign $key r c
+        set x [lindex $xs $c]
+        set y [lindex $ys $r]
+        {*}$draw metal5 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+
+    # units of the groups listed as bars also join their neighbours of the
+    # same top net along a row
+    dict for {key site} $sites {
+        set net [dict get $site top]
+        if {[dict get $site group] ni $bars} continue
+        lassign $key r c
+        set next [expr {$c + 1}]
+        while {$next < $columns - 1 && [dict get $sites "$r $next" group] eq "."} { incr next }
+        set right "$r $next"
+        if {$next >= $columns || [dict get $sites $right top] ne $net
+                || [dict get $sites $right group] ni $bars} continue
+        set x [lindex $xs $c]
+        set y [lindex $ys $r]
+        {*}$draw metal6 [expr {$x + $mhalf}] [expr {$y - $mhalf}] \
+            [expr {[lindex $xs $next] - $mhalf}] [expr {$y + $mhalf}]
+        reach::mim_join parents $key $right
+    }
+
+    dict set state parents $parents
+    return $state
 }
 
 # Dummy top plates to ring
@@ -649,6 +734,7 @@ proc reach::mim_top_pieces {state} {
     set pieces [dict create]
     dict for {key site} $sites {
         set net [dict get $site top]
+        if {$net eq ""} continue
         dict set pieces $net [reach::mim_find parents $key] 1
         if {$net eq $dummy} {
             if {[reach::mim_find parents $key] ne [reach::mim_find parents ring]} {
@@ -656,9 +742,13 @@ proc reach::mim_top_pieces {state} {
             }
         }
     }
+    set joined [dict create]
+    dict for {key site} $sites {
+        if {[dict get $site via]} { dict set joined [dict get $site top] 1 }
+    }
     dict for {net roots} $pieces {
         if {$net eq $dummy} continue
-        if {[dict size $roots] > 1} {
+        if {[dict size $roots] > 1 && ![dict exists $joined $net]} {
             reach::fail $who "top net $net falls into [dict size $roots] pieces on TopMetal1 (give it a spine)"
         }
         if {![dict exists $top_shapes $net]} {
@@ -821,6 +911,88 @@ proc reach::mim_bottom_dummies {state} {
     return $state
 }
 
+# Sheets of Metal5
+proc reach::mim_sheets {state} {
+    set who reach::mim_array
+    dict with state {}
+    namespace upvar ::reach::mim wire wire via_pad pad
+
+    # Plates of a sheet net join their neighbours by short Metal5 bridges
+    # as narrow as a track, so a plate gains little edge over its neighbour.
+    set extent [dict create]
+    dict for {key site} $sites {
+        dict set extent $key [expr {[dict get $site via] ? $pad / 2 : $half}]
+    }
+    set links [dict create "t ring" "t ring"]
+    dict for {key site} $sites {
+        dict set links "b $key" "b $key"
+        dict set links "t $key" "t $key"
+    }
+    set sheet_shapes [dict create]
+    dict for {key site} $sites {
+        set net [dict get $site bottom]
+        if {$net ni $sheets && ![dict get $site via]} continue
+        lassign $key r c
+        set x [lindex $xs $c]
+        set y [lindex $ys $r]
+        set own [dict get $extent $key]
+        if {![dict exists $sheet_shapes $net]} {
+            dict set sheet_shapes $net [list metal5 [expr {$ox + $x - $own}] [expr {$oy + $y - $own}] \
+                [expr {$ox + $x + $own}] [expr {$oy + $y + $own}]]
+        }
+        # the bridge to the next plate of the net may cross empty sites
+        set next [expr {$c + 1}]
+        while {$next < $columns - 1 && [dict get $sites "$r $next" group] eq "."} { incr next }
+        set right "$r $next"
+        if {$next < $columns && [dict get $sites $right bottom] eq $net} {
+            set far [expr {[lindex $xs $next] - [dict get $extent $right]}]
+            {*}$draw metal5 [expr {$x + $own}] [expr {$y - $wire}] $far [expr {$y + $wire}]
+            reach::mim_join links "b $key" "b $right"
+        }
+        set next [expr {$r + 1}]
+        while {$next < $rows - 1 && [dict get $sites "$next $c" group] eq "."} { incr next }
+        set up "$next $c"
+        if {$next < $rows && [dict get $sites $up bottom] eq $net} {
+            set far [expr {[lindex $ys $next] - [dict get $extent $up]}]
+            {*}$draw metal5 [expr {$x - $wire}] [expr {$y + $own}] [expr {$x + $wire}] $far
+            reach::mim_join links "b $key" "b $up"
+        }
+    }
+
+    # A net on both metals is one piece through its via sites, with its
+    # TopMetal1 pieces taken from the top plate step.
+    set vias [dict create]
+    dict for {key site} $sites {
+        if {[dict get $site via]} {
+            dict set vias [dict get $site top] 1
+            reach::mim_join links "t $key" "b $key"
+        }
+    }
+    dict for {key site} $sites {
+        if {![dict exists $vias [dict get $site top]]} continue
+        reach::mim_join links "t $key" "t [reach::mim_find parents $key]"
+    }
+    set pieces [dict create]
+    dict for {key site} $sites {
+        set net [dict get $site bottom]
+        if {$net in $sheets || [dict exists $vias $net]} {
+            dict set pieces $net [reach::mim_find links "b $key"] 1
+        }
+        set net [dict get $site top]
+        if {[dict exists $vias $net]} {
+            dict set pieces $net [reach::mim_find links "t $key"] 1
+        }
+    }
+    dict for {net roots} $pieces {
+        if {[dict size $roots] > 1} {
+            reach::fail $who "net $net falls into [dict size $roots] pieces on Metal5 and TopMetal1"
+        }
+    }
+
+    dict set state bottom_shapes [dict merge $bottom_shapes $sheet_shapes]
+    return $state
+}
+
 #------------------------------------------------------------------------------
 # Array
 #------------------------------------------------------------------------------
@@ -848,7 +1020,7 @@ proc reach::mim_result {state} {
 # and one port shape a net, in um.
 proc reach::mim_array {args} {
     set p [reach::options reach::mim_array {unit 1.15 rows 1 columns 1 map {} groups {} \
-        dummy VSS spines {} buses outside clearance 2.0 zones {} origin {0 0}} $args]
+        dummy VSS spines {} buses outside clearance 2.0 zones {} sheets {} bars {} origin {0 0}} $args]
     reach::mim_check $p
 
     # each step takes the state dict and returns it with its own results
@@ -860,10 +1032,12 @@ proc reach::mim_array {args} {
     set state [reach::mim_placement $state]
     set state [reach::mim_rings $state]
     set state [reach::mim_top_plates $state]
+    set state [reach::mim_vias $state]
     set state [reach::mim_top_dummies $state]
     set state [reach::mim_top_pieces $state]
     set state [reach::mim_tracks $state]
     set state [reach::mim_bottom_dummies $state]
+    set state [reach::mim_sheets $state]
     return [reach::mim_result $state]
 }
 
@@ -932,7 +1106,7 @@ proc reach::mim_units {path cell {nodes {}}} {
 proc reach::build_mim {cell args} {
     global reach_root
     set p [reach::options reach::build_mim {unit 1.15 map {} groups {} dummy VSS spines {} \
-        buses outside clearance 2.0 zones {}} $args]
+        buses outside clearance 2.0 zones {} sheets {} bars {}} $args]
     set path [file join $reach_root spice $cell.spice]
     lassign [reach::mim_units $path $cell] counts sizes
     foreach entry $sizes {
@@ -948,6 +1122,7 @@ proc reach::build_mim {cell args} {
     set drawn [dict create [list $dummy $dummy] [expr {2 * ($rows + $columns) + 4}]]
     foreach row [dict get $p map] {
         foreach token $row {
+            if {[string index $token 0] in {= . :}} continue
             regexp {^(-|\w+)} $token -> name
             if {$name eq "-"} {
                 set pair [list $dummy $dummy]
@@ -976,7 +1151,8 @@ proc reach::build_mim {cell args} {
     load $draft -silent
     set array [reach::mim_array unit [dict get $p unit] rows $rows columns $columns \
         map [dict get $p map] groups [dict get $p groups] dummy $dummy spines [dict get $p spines] \
-        buses [dict get $p buses] clearance [dict get $p clearance] zones [dict get $p zones]]
+        buses [dict get $p buses] clearance [dict get $p clearance] zones [dict get $p zones] \
+        sheets [dict get $p sheets] bars [dict get $p bars]]
     set labels {}
     foreach port [reach::mim_ports $path $cell] {
         if {![dict exists $array $port]} {
