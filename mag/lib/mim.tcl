@@ -75,9 +75,6 @@ proc reach::mim_check {p} {
         if {$top eq $bottom} {
             reach::fail $who "group $name has both plates on $top"
         }
-        if {$top eq $dummy} {
-            reach::fail $who "group $name has its top plate on the dummy net $dummy"
-        }
     }
     if {[catch {dict size $spines}]} {
         reach::fail $who "spines must be a table of top net and side"
@@ -96,6 +93,21 @@ proc reach::mim_check {p} {
     foreach net $sheets {
         if {![regexp {^\w+$} $net]} {
             reach::fail $who "sheets entry '$net' is not a net name"
+        }
+    }
+    if {[catch {dict size $sizes}]} {
+        reach::fail $who "sizes must be a table of group and unit"
+    }
+    dict for {name size} $sizes {
+        if {![dict exists $groups $name]} {
+            reach::fail $who "sizes names '$name', which is no group"
+        }
+        reach::number $who "unit of $name" $size 1.14 $unit "the MIM.a minimum"
+        if {$size * $size < 1.30 - 1e-9 || [reach::nm $size] % 10} {
+            reach::fail $who "unit of $name $size um is under the MIM.f area or off the 10 nm grid"
+        }
+        if {[lindex [dict get $groups $name] 1] ni $sheets} {
+            reach::fail $who "group $name takes its own unit only with its bottom net in sheets"
         }
     }
     foreach name $bars {
@@ -137,7 +149,7 @@ proc reach::mim_check {p} {
 # Sites keyed by "row column", row 0 at the bottom.  Units on the dummy net
 # hang on their neighbours and take no stub; every other unit takes one
 # stub, to the side named in the map or else the outer side of its half.
-proc reach::mim_sites {map groups dummy columns {sheets {}}} {
+proc reach::mim_sites {map groups dummy columns {sheets {}} {unit 0} {sizes {}}} {
     set sites [dict create]
     set rows [llength $map]
     foreach line $map index [lsearch -all $map *] {
@@ -173,7 +185,8 @@ proc reach::mim_sites {map groups dummy columns {sheets {}}} {
             } else {
                 set side [expr {2 * $c < $columns ? "L" : "R"}]
             }
-            dict set sites "$r $c" [dict create top $top bottom $bottom side $side via 0 group $name]
+            set size [expr {[dict exists $sizes $name] ? [dict get $sizes $name] : $unit}]
+            dict set sites "$r $c" [dict create top $top bottom $bottom side $side via 0 group $name size $size]
             incr c
         }
     }
@@ -239,7 +252,7 @@ proc reach::mim_site_map {p} {
     lassign $origin ox oy
     set ox [reach::nm $ox]
     set oy [reach::nm $oy]
-    set sites [reach::mim_sites $map $groups $dummy $columns $sheets]
+    set sites [reach::mim_sites $map $groups $dummy $columns $sheets $unit $sizes]
 
     # A bottom net whose units stand side by side in one row, such as the
     # inner node of a series pair, is joined plate to plate with no stubs.
@@ -309,12 +322,15 @@ proc reach::mim_pitch {state} {
     set pitch_y [expr {$plate + $gap}]
     set pitch_gap [expr {max($pitch_y, $metal + $tm)}]
 
-    # rows whose top plates change in any column need the TopMetal1 space
+    # rows whose top plates change in any column need the TopMetal1 space;
+    # a site with no top plate changes nothing
     set ys {0}
     for {set r 0} {$r < $rows - 1} {incr r} {
         set step $pitch_y
         for {set c 0} {$c < $columns} {incr c} {
-            if {[dict get $sites "$r $c" top] ne [dict get $sites "[expr {$r + 1}] $c" top]} {
+            set lower [dict get $sites "$r $c" top]
+            set upper [dict get $sites "[expr {$r + 1}] $c" top]
+            if {$lower ne $upper && $lower ne "" && $upper ne ""} {
                 set step $pitch_gap
             }
         }
@@ -551,7 +567,8 @@ proc reach::mim_placement {state} {
     dict for {key site} $sites {
         if {[dict get $site via] || [dict get $site top] eq ""} continue
         lassign $key r c
-        reach::mim_place $info [expr {$ox + [lindex $xs $c]}] [expr {$oy + [lindex $ys $r]}]
+        reach::mim_place [reach::mim_unit [dict get $site size]] \
+            [expr {$ox + [lindex $xs $c]}] [expr {$oy + [lindex $ys $r]}]
     }
 
     return $state
@@ -601,10 +618,15 @@ proc reach::mim_top_plates {state} {
         set x [lindex $xs $c]
         for {set r 0} {$r < $rows - 1} {incr r} {
             set net [dict get $sites "$r $c" top]
-            if {$net eq "" || $net ne [dict get $sites "[expr {$r + 1}] $c" top]} continue
+            if {$net eq ""} continue
+
+            # a column joins across sites that hold no top plate
+            set next [expr {$r + 1}]
+            while {$next < $rows - 1 && [dict get $sites "$next $c" top] eq ""} { incr next }
+            if {$net ne [dict get $sites "$next $c" top]} continue
             {*}$draw metal6 [expr {$x - $mhalf}] [expr {[lindex $ys $r] + $mhalf}] \
-                [expr {$x + $mhalf}] [expr {[lindex $ys [expr {$r + 1}]] - $mhalf}]
-            reach::mim_join parents "$r $c" "[expr {$r + 1}] $c"
+                [expr {$x + $mhalf}] [expr {[lindex $ys $next] - $mhalf}]
+            reach::mim_join parents "$r $c" "$next $c"
         }
     }
 
@@ -667,21 +689,19 @@ proc reach::mim_vias {state} {
         {*}$draw metal5 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     }
 
-    # units of the groups listed as bars also join their neighbours of the
-    # same top net along a row
+    # units of the groups listed as bars also join their next neighbour of
+    # the same top net along a row
     dict for {key site} $sites {
         set net [dict get $site top]
         if {[dict get $site group] ni $bars} continue
         lassign $key r c
-        set next [expr {$c + 1}]
-        while {$next < $columns - 1 && [dict get $sites "$r $next" group] eq "."} { incr next }
-        set right "$r $next"
-        if {$next >= $columns || [dict get $sites $right top] ne $net
+        set right "$r [expr {$c + 1}]"
+        if {$c == $columns - 1 || [dict get $sites $right top] ne $net
                 || [dict get $sites $right group] ni $bars} continue
         set x [lindex $xs $c]
         set y [lindex $ys $r]
         {*}$draw metal6 [expr {$x + $mhalf}] [expr {$y - $mhalf}] \
-            [expr {[lindex $xs $next] - $mhalf}] [expr {$y + $mhalf}]
+            [expr {[lindex $xs [expr {$c + 1}]] - $mhalf}] [expr {$y + $mhalf}]
         reach::mim_join parents $key $right
     }
 
@@ -919,9 +939,16 @@ proc reach::mim_sheets {state} {
 
     # Plates of a sheet net join their neighbours by short Metal5 bridges
     # as narrow as a track, so a plate gains little edge over its neighbour.
+    namespace upvar ::reach::mim plate_margin margin
     set extent [dict create]
     dict for {key site} $sites {
-        dict set extent $key [expr {[dict get $site via] ? $pad / 2 : $half}]
+        if {[dict get $site via]} {
+            dict set extent $key [expr {$pad / 2}]
+        } elseif {[dict exists $site size]} {
+            dict set extent $key [expr {[reach::nm [dict get $site size]] / 2 + $margin}]
+        } else {
+            dict set extent $key $half
+        }
     }
     set links [dict create "t ring" "t ring"]
     dict for {key site} $sites {
@@ -1020,7 +1047,7 @@ proc reach::mim_result {state} {
 # and one port shape a net, in um.
 proc reach::mim_array {args} {
     set p [reach::options reach::mim_array {unit 1.15 rows 1 columns 1 map {} groups {} \
-        dummy VSS spines {} buses outside clearance 2.0 zones {} sheets {} bars {} origin {0 0}} $args]
+        dummy VSS spines {} buses outside clearance 2.0 zones {} sheets {} bars {} sizes {} origin {0 0}} $args]
     reach::mim_check $p
 
     # each step takes the state dict and returns it with its own results
@@ -1087,7 +1114,7 @@ proc reach::mim_units {path cell {nodes {}}} {
                 if {![dict exists $params $size]} {
                     error "$cell: [dict get $device name] gives no $size"
                 }
-                lappend sizes [list [dict get $device name] [dict get $params $size]]
+                lappend sizes [list [dict get $device name] [dict get $params $size] $inner]
             }
             dict incr counts $inner [expr {int($many)}]
             continue
@@ -1106,13 +1133,23 @@ proc reach::mim_units {path cell {nodes {}}} {
 proc reach::build_mim {cell args} {
     global reach_root
     set p [reach::options reach::build_mim {unit 1.15 map {} groups {} dummy VSS spines {} \
-        buses outside clearance 2.0 zones {} sheets {} bars {}} $args]
+        buses outside clearance 2.0 zones {} sheets {} bars {} sizes {}} $args]
     set path [file join $reach_root spice $cell.spice]
     lassign [reach::mim_units $path $cell] counts sizes
+    set unit_of [dict create]
+    dict for {group nets} [dict get $p groups] {
+        set size [dict get $p unit]
+        if {[dict exists $p sizes $group]} { set size [dict get $p sizes $group] }
+        if {[dict exists $unit_of $nets] && [dict get $unit_of $nets] != $size} {
+            error "$cell: groups from [lindex $nets 0] to [lindex $nets 1] differ in unit"
+        }
+        dict set unit_of $nets $size
+    }
     foreach entry $sizes {
-        lassign $entry name size
-        if {abs($size - [dict get $p unit]) > 1e-6} {
-            error "$cell: $name is $size um, the map's unit [dict get $p unit] um"
+        lassign $entry name size pair
+        set want [expr {[dict exists $unit_of $pair] ? [dict get $unit_of $pair] : [dict get $p unit]}]
+        if {abs($size - $want) > 1e-6} {
+            error "$cell: $name is $size um, the map's unit $want um"
         }
     }
 
@@ -1152,7 +1189,7 @@ proc reach::build_mim {cell args} {
     set array [reach::mim_array unit [dict get $p unit] rows $rows columns $columns \
         map [dict get $p map] groups [dict get $p groups] dummy $dummy spines [dict get $p spines] \
         buses [dict get $p buses] clearance [dict get $p clearance] zones [dict get $p zones] \
-        sheets [dict get $p sheets] bars [dict get $p bars]]
+        sheets [dict get $p sheets] bars [dict get $p bars] sizes [dict get $p sizes]]
     set labels {}
     foreach port [reach::mim_ports $path $cell] {
         if {![dict exists $array $port]} {
