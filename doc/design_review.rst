@@ -13,7 +13,7 @@ Clocked Comparator: Design Review
 
 The comparator cuts the limited 10.7 MHz IF of the UHF proximity-link receiver to one bit at 3.84 MHz, behind the 330 Ohm termination of the IF filter. It is a StrongARM latch with a PMOS input pair in IHP SG13G2 at 1.2 V. The integration nodes P and Q are reset to VSS while CLK is low, and an SR latch holds each decision for a full clock period. A 5-bit sign-and-magnitude trim switches MIM capacitance onto P or Q, and a Verilog state machine searches the code while the radio mutes the IF. The layout will be drawn from Magic Tcl primitives (matched pair, current mirror, MIM array and guard ring), which the limiting amplifier of the next release will reuse.
 
-The plan of this design is *Clocked Comparator with Offset Trim, IHP SG13G2: Design Plan*, and every section number below refers to it. Findings R1 to R10 are those of *Design review of the comparator plan*, whose failing cases were worked out by hand calculation and small schematic-level ngspice probes, and their fixes are part of the plan. Cases S1 to S4 come from a second review of the plan, and the rule of each goes into the description of the part that it concerns. Findings P1 to P12 were found here while the primitives, the comparator schematic and its benches were built and characterised. No limit was eased for any of them.
+The plan of this design is *Clocked Comparator with Offset Trim, IHP SG13G2: Design Plan*, and every section number below refers to it. Findings R1 to R10 are those of *Design review of the comparator plan*, whose failing cases were worked out by hand calculation and small schematic-level ngspice probes, and their fixes are part of the plan. Cases S1 to S4 come from a second review of the plan, and the rule of each goes into the description of the part that it concerns. Findings L1 and L4 come from the review of the layout plan in the same document. Findings P1 to P14 were found here while the primitives, the comparator schematic and its benches were built and characterised. No limit was eased for any of them.
 
 ----------
 2 Findings
@@ -160,6 +160,26 @@ The findings, their severity, their fixes and the bench or row that will cover e
      - blocks pair_balance
      - Drains near for pair_nmos_latch, pair_nmos_min and pair_pmos_long: the drain strips rise on their own side, with the source bus between the gate and drain buses. Their gate risers still run beside the drain risers next to them for about 0.7 um, which leaves 0.34 fF to 0.75 fF of wiring against 2.0 fF to 3.3 fF before. Not met for these three cells: the aim of no gate wiring beside its half's drain wiring.
      - Row pair_balance (0.85 % worst, nmos_min gate) and row pair_gd_wiring_worst; listed as a weakness in ``doc/primitives.md`` Section 9
+   * - L1
+     - An unused trim group's plate net is tied to its node, so every parasitic of that net loads the node while the group is off and leaves it when the group is on. On the extracted ``mim_trim`` of commit c680794, PS3 carried 9.4 fF to VSS and 1.1 fF to the substrate against 10.6 fF from plate to plate, and the step bench gave a transfer that falls by 7.0 fF from code 7 to code 8 (DNL -16.1 LSB), while the plate-to-plate row mim_ratio passed at 1.42 %.
+     - blocks trim_dnl, trim_step_max and offset_trimmed after extraction
+     - The array is laid out and judged on the on-minus-off capacitance of each group. The switched plates lie in one row between the ring and a VSS shield row, so each unit loses the same share to VSS, with the groups apart and no tracks. Own step bench ``benches/mim_steps.sp`` with rows mim_monotonic, mim_dnl and mim_pq (``doc/primitives.md`` Section 11).
+     - Rows mim_monotonic (1), mim_dnl (-0.09 LSB), mim_pq (1e-14 fF) and mim_ratio (1.46 %) at 7 corners in ``signoff run signoff/primitives.toml`` at commit 280a185; the hand sum over the extracted capacitances in ``tests/benches/mim_steps.tcl``; the comparator's trim bench on the extracted array at 7 corners (``doc/sizing.md`` Section 9)
+   * - L4
+     - An LSB sized at 1.2 mV at ss -40 C for an 18 mV range leaves the low codes 1.2 times the mean, a first step of 3.0 mV at ff 125 C, over the 2.5 mV of trim_step_max.
+     - blocks trim_step_max
+     - The trim is sized on the largest local step measured directly (steps 0 to 4 and 7 to 8 of both signs). On the extracted array the fixed count was derived again against that step at ff_hot and the decision time at ss_cold (P14).
+     - Row trim_step_max of the trim bench at 7 corners, at schematic level in ``signoff run signoff/comparator.toml`` and on the extracted array (``doc/sizing.md`` Section 9)
+   * - P13
+     - With equal units the series LSB loses a larger share of its step than a whole unit, because its middle node floats and a whole plate carries half an LSB. Arrays that met mim_ratio (the LSB within 2 % of half a unit plate to plate) left the LSB step 13 % to 27 % short, and the comparator's trim DNL on them was 0.57 LSB to 0.81 LSB at every corner. Arrays whose LSB stepped right were 7 % to 10 % over half a unit plate to plate and failed mim_ratio.
+     - blocks trim_dnl after extraction
+     - The two LSB units are 1.15 um against 1.22 um for the others, and the switched row's loss to VSS is set to that of the LSB. Eight attempts with their figures are in ``doc/primitives.md`` Section 11.
+     - Rows mim_ratio (P0 0.5069) and mim_dnl in ``signoff run signoff/primitives.toml``; trim_dnl of the trim bench on the extracted array at 7 corners (``doc/sizing.md`` Section 9)
+   * - P14
+     - The extracted array adds its wiring and the off-state loss of the switched plates to P and Q. With 10 fixed units the decision at ss -40 C took 5.35 ns to 5.51 ns on the extracted arrays tried, over the 5 ns of decision_time, and the trim range at ss -40 C fell to 8.4 mV to 9.4 mV on some, under the 10.2 mV of the worst untrimmed sample.
+     - blocks decision_time and offset_trimmed after extraction
+     - Fixed count 4 a node, derived on the extracted array against the decision time at ss_cold and the largest step at ff_hot. The schematic carries it, so its own figures at schematic level have no wiring behind them (``doc/sizing.md`` Section 9).
+     - The decision, trim and offset benches on the extracted array at 7 corners (``doc/sizing.md`` Section 9)
 
 ------------
 3 Work items

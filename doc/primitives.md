@@ -59,18 +59,25 @@ The reference units sit at evenly spaced places of the row, rounded away from it
 |-----------|------------------------------|---------|
 | unit      | 1.15 to 30 um, 10 nm grid    | side of one square unit |
 | rows, columns | 1 to 16                  | active sites, without the dummy ring |
-| map       | rows of group names          | the group of each site, top row first, `-` for a dummy; `<` or `>` names the side of its stub |
+| map       | rows of site tokens          | the group of each site, top row first, `-` for a dummy; `<` or `>` names the side of its stub; `=net` a via site, `:net` a shield site, `.` an empty site |
 | groups    | name and {top bottom}        | the top-plate and bottom-plate net of each group |
 | dummy     | net name                     | both plates of every dummy unit, normally VSS |
 | spines    | top net and side             | where the TopMetal1 spine of each top net runs (top or bottom zone) |
 | zones     | bottom net and zone          | the zone in which a bottom net leaves, where it is not implied |
 | buses     | inside, outside              | bottom-net wires inside or outside the spine |
 | clearance | 0 to 10 um                   | space between the Metal5 wires of the zones and TopMetal1 |
+| sheets    | bottom nets                  | bottom nets whose plates join their neighbours by short Metal5 bridges, with no stub or track |
+| bars      | groups and `=net` sites      | sites whose top plates also join their next neighbour of the same top net along a row |
+| sizes     | group and unit               | a smaller unit for a group whose bottom net is a sheet |
 | origin    | x y in um                    | lower left of the array |
 
 The top plates run on TopMetal1 down each column and are joined by a spine in the zone above or below the array. Each bottom plate takes one Metal5 stub of the same shape to a track beside its column, and the tracks meet in nested Metal5 wires in the zones, so every unit of a group sees the same wiring. The two plates of a series pair meet plate to plate. The dummy ring closes on both metals, tied together by TopVia1. The site pitch is 3.44 um by 2.59 um, widened to 3.28 um between rows where a column's top net changes. A map that the routing cannot draw is refused with the reason (more than two bottom nets on one track, bottom nets that cross in a zone, a top net left in pieces, a dummy that cannot reach the ring).
 
+Three kinds of site hold no unit. A via site (`=net`) holds a TopMetal1 pad and a Metal5 pad of its net joined by TopVia1, and takes a net from one plate layer to the other. A shield site (`:net`) holds only a Metal5 plate of a sheet net. An empty site (`.`) holds nothing, and sheet bridges and bars cross it to the next site of their net. Top plates of one net join down a column across sites that hold no top plate. A sheet net or a net with a via site must end in one piece over both metals, and a map that leaves it in pieces is refused. With no stub in the map the columns close up to 3.28 um, the plate and TopMetal1 spaces, and two rows need the TopMetal1 space of 3.28 um only where both hold top plates of different nets in one column; elsewhere they lie 2.59 um apart.
+
 The smallest unit is 1.15 um, not the 1.14 um of rule MIM.a. A 1.14 um square is 1.2996 um2, under the 1.30 um2 of rule MIM.f, which both the KLayout deck and Magic's rules apply, and a unit centred on a site must lie on a 10 nm grid to keep its plate edges on the 5 nm grid. The PDK generator insets the Vmim cut 0.2 um inside the MIM, which leaves a unit under 1.54 um with no cut, so the array sets that inset to zero; the GDS cut border still keeps every cut 0.36 um inside the MIM edge (MIM.d).
+
+The generator is a sequence of named steps (`reach::mim_site_map`, `reach::mim_pitch`, `reach::mim_runs` and so on to `reach::mim_result`), each taking and returning one state table. When it was split into these steps at commit 96ac3aa, mim_4x4 and mim_trim were rebuilt and compared with the GDS of commit c680794 in KLayout, layer by layer, as sorted lists of flattened polygons and as an XOR, and both were identical shape for shape.
 
 `reach::build_mim` takes the map and the group table from the cell script, and the units and ports from the schematic, which must hold exactly the units drawn, counted per pair of top and bottom net. The dummy units are left out of the schematics, because LVS drops a device whose terminals share one net, so the ring can change without touching the schematic.
 
@@ -101,7 +108,7 @@ A GDS whose bytes are changed inside a shape but whose records stay well formed 
 
 ## 7 Cells
 
-The cells below are signed off alone. Sizes come from the schematics, and the areas are those of `signoff run signoff/primitives.toml` at commit 54bc979.
+The cells below are signed off alone. Sizes come from the schematics, and the areas are those of `signoff run signoff/primitives.toml` at commit 54bc979, except that of mim_trim, which is from the same command at commit 280a185.
 
 | Cell               | Type | Finger or unit (um) | Fingers or units          | Pattern          | Dummies | Area (um2) |
 |--------------------|------|---------------------|---------------------------|------------------|---------|------------|
@@ -116,7 +123,7 @@ The cells below are signed off alone. Sizes come from the schematics, and the ar
 | mirror_pmos_1x1    | pmos | 4 x 4               | 2 reference, 2 output     | R O O R          | 1       | 370.9      |
 | mirror_pmos_1x4    | pmos | 4 x 4               | 1 reference, 4 output     | O O R O O        | 1       | 421.0      |
 | mim_4x4            | mim  | 1.15 x 1.15         | 16 in groups of 1, 1, 2, 4, 8 | common centroid | ring | 394.6 |
-| mim_trim           | mim  | 1.15 x 1.15         | 38 (19 a node)            | P and Q point-mirrored | ring | 1024.9 |
+| mim_trim           | mim  | 1.22 x 1.22, LSB 1.15 x 1.15 | 26 (13 a node)   | P and Q point-mirrored | ring | 1179.0 |
 | guard_ring_ptap    | ring | 4 x 4 inner box     |                           |                  |         | 23.6       |
 | guard_ring_ntap    | ring | 4 x 4 inner box     |                           |                  |         | 29.4       |
 
@@ -124,7 +131,7 @@ pair_pmos_input is the comparator's input pair, in its NWell with the n+ ring in
 
 The mirrors bias the limiting amplifier of the next release, at 2 uA a unit, so the 1:4 cells give 8 uA, one limiter stage's tail. The lengths of 4 um keep the output conductance down, and the widths hold the saturation voltage of the output at ss and -40 C to 0.21 V (NMOS) and 0.18 V (PMOS), under the 0.3 V low end of the range of Section 10. Ports are IN, OUT and VSS, and VDD for the PMOS cells.
 
-mim_4x4 is a 4-bit binary array with a dummy LSB. Its groups C0 and C1 (one unit each), C2 (2), C3 (4) and C4 (8) share the top plate TOP, each group's bottom plate is its own port, and C2, C3 and C4 share the centroid of the array. mim_trim holds the trim capacitors of the comparator's integration nodes P and Q as Section 3.3 of the Clocked Comparator with Offset Trim, IHP SG13G2: Design Plan plans them. Each node has a fixed group of 10 units to VSS, binary groups of 1, 2 and 4 units to the switch nodes PS1 to PS3 (QS1 to QS3), and an LSB of two units in series from P to PS0 (Q to QS0), about half a unit. The top plates are P and Q and the switch nodes are bottom plates, except PS0 and QS0, which are TopMetal1 islands. The layout of Q is the point mirror of that of P. The fixed count is one line in the cell script (`set fixed 10`) and one `m` in the schematic, and counts from 8 to 60 build. The ports lie inside the dummy ring, so the comparator reaches them by vias from above or below.
+mim_4x4 is a 4-bit binary array with a dummy LSB. Its groups C0 and C1 (one unit each), C2 (2), C3 (4) and C4 (8) share the top plate TOP, each group's bottom plate is its own port, and C2, C3 and C4 share the centroid of the array. mim_trim holds the trim capacitors of the comparator's integration nodes P and Q as Section 3.3 of the Clocked Comparator with Offset Trim, IHP SG13G2: Design Plan plans them. Each node has a fixed group of 4 units to VSS, binary groups of 1, 2 and 4 units to the switch nodes PS1 to PS3 (QS1 to QS3), and an LSB of two smaller units in series from P to PS0 (Q to QS0). The layout of Q is the point mirror of that of P, and the array is laid out for the on-minus-off capacitance of each group (Section 11). The switch nodes PS0 to PS3 are bottom plates on Metal5. Those of PS1 to PS3 lie in the row along the ring, between the ring and a row of VSS shield plates, and the groups are kept apart by empty sites. Their top plates are P on TopMetal1 and reach the fixed units and via sites of the next row across the shields. The two units of the LSB share their top plate (PM), a TopMetal1 bar two rows further in with no other top plate next to it, and the bottom plate of the first is P, reached through a via site. The fixed count and both unit sizes are read from the schematic, and fixed counts from 1 to 7 build. The switch nodes are reached by vias from below their plates.
 
 Every cell passes drc, lvs and pex in that run, except that the LVS items of the lone rings stand on `signoff/pending` as 'tool:' rows (Section 6). `make check-rings` passes on all twelve ringed cells.
 
@@ -227,27 +234,50 @@ The errors of `signoff run signoff/primitives.toml` at commit 54bc979 are given 
 
 The NMOS error is set by the output conductance of the PDK model, which leaves gds/Id at about 0.23 per volt even at a length of 6 um at ss and -40 C, so no simple mirror tried while sizing stayed under about 6 % at every corner. A cascode is the remedy if the limiter needs a tighter bias. The bench's arithmetic is tested on stand-in cells (a current-controlled source with a resistor to a knee voltage) in `tests/benches/mirror_ratio.tcl`, with the worst error at either end of the sweep, in either cell, of either sign, just inside and just past 10 %, and with a missing cell or a garbled value, which must give no figure.
 
-## 11 MIM group ratios and unit capacitance
+## 11 MIM group ratios, trim steps and unit capacitance
 
-The MIM bench (`benches/mim_ratio.sp`) drives one group port of a copy of each array with 1 V of AC at 1 MHz, holds the group's top node with a 0 V source and every other port on a quiet node, and takes the capacitance from the group to its top node as |I| / (2 pi f). The series LSB is driven from its switched plate PS0 or QS0. The bench prints each group's capacitance, its ratio to the one-unit group of its array (C1, P1 or Q1), the worst |ratio / ideal - 1| over C0, C2, C3, C4, X0 (against 1/2), X2 and X3 as `ratio_error_pct`, and the worst difference between a P group and its Q group.
+The MIM bench (`benches/mim_ratio.sp`) drives one group port of a copy of each array with 1 V of AC at 1 MHz, holds the group's top node with a 0 V source and every other port on a quiet node, and takes the capacitance from the group to its top node as |I| / (2 pi f). The series LSB is driven from its switched plate PS0 or QS0. The bench prints each group's capacitance, its ratio to the one-unit group of its array (C1, P1 or Q1), the worst |ratio / ideal - 1| over C0, C2, C3, C4, X0 (against 1/2), X2 and X3 as `ratio_error_pct`, and the worst difference between a P group and its Q group. The row mim_ratio holds `mim.ratio_error_pct` at 2 % or less at every corner. The step from code 7 to 8 exchanges bit 3 for bits 2, 1 and 0, so its DNL is at most 13 times the ratio error in LSB, and 2 % leaves 0.26 LSB. mim_4x4 is unchanged from commit 54bc979: C0 2.457 fF, C1 2.422 fF, C2 4.849 fF, C3 9.573 fF and C4 19.659 fF at tt, 1.46 % at worst (C4).
 
-The row mim_ratio holds `mim.ratio_error_pct` at 2 % or less at every corner. The step from code 7 to 8 exchanges bit 3 (8 LSB) for bits 2, 1 and 0 (4, 2 and 1 LSB). With every ratio taken against the one-unit group, the worst DNL there is 8 e3 + 4 e2 + e0 in LSB (bit 1 being the reference), at most 13 times the ratio error, so 2 % gives 0.26 LSB and leaves the rest of the project's 0.5 LSB DNL bound to the switches and to the change of node capacitance between codes. The floating middle node of the series LSB lowers that bit by about 2 % for each 0.1 fF of parasitic capacitance on it, so the bound also holds that node nearly free of wiring.
+This plate-to-plate value is not what a group adds to its node in the comparator. An unused group's plate net is tied to its own node, so every parasitic of that net loads the node while the group is off and leaves it when the group is on. The step of a group is its on-minus-off capacitance. The step bench (`benches/mim_steps.sp`) sets the switch states of every code of each side (0 to 15) on 32 copies of mim_trim, a used plate net on VSS and an unused one tied to its node, drives the node with 1 V of AC with every other net on ground, and prints the capacitance at P and at Q for each code, the mean step (`lsb_p_ff`, `lsb_q_ff`), the largest step, the smallest step in LSB, the worst DNL against the mean step of its side (`dnl_lsb`), `monotonic` (1 when every step of both sides is positive) and the largest difference between P and Q at one code. The rows below hold it at every corner.
 
-The capacitances of `signoff run signoff/primitives.toml` at commit 54bc979 at tt are given below. The lock's corners set no capacitor corner, so every corner runs the typical MIM, and the ratios of the other six corners agree with these to within 0.001 %.
+| Row           | Figure                         | Limit           | Reason |
+|---------------|--------------------------------|-----------------|--------|
+| mim_monotonic | `mim_steps.monotonic`          | at least 1      | a step that falls sends the trim search the wrong way |
+| mim_dnl       | `mim_steps.dnl_lsb`            | -0.5 to 0.5 LSB | a step past half an LSB lets the search skip a code |
+| mim_pq        | `mim_steps.pq_difference_ff`   | at most 0.13 fF | a quarter of the 1 mV systematic_offset bound at the 1.82 mV/fF of the trim at ff_hot (1.97 mV for a 1.08 fF LSB, the sizing study, Section 7) |
 
-| Group | C (fF) | Ratio  | Ideal | Error (%) |
-|-------|--------|--------|-------|-----------|
-| C0    | 2.457  | 1.0145 | 1     | +1.45     |
-| C1    | 2.422  | 1      | 1     | reference |
-| C2    | 4.849  | 2.0021 | 2     | +0.10     |
-| C3    | 9.573  | 3.9526 | 4     | -1.19     |
-| C4    | 19.659 | 8.1166 | 8     | +1.46     |
-| P0    | 1.322  | 0.5062 | 0.5   | +1.23     |
-| P1    | 2.612  | 1      | 1     | reference |
-| P2    | 5.264  | 2.0153 | 2     | +0.76     |
-| P3    | 10.596 | 4.0568 | 4     | +1.42     |
+The array of commit c680794 had its switched plates on Metal5 between the VSS plates of the fixed units, with stubs and tracks that ran beside VSS Metal5 and beside each other. The step bench on its extracted netlist at tt gives the transfer below (capacitance at P in fF, the Q side is equal). Bit 3 steps by 4.4 fF instead of about 8.7 fF, and the transfer falls by 7.0 fF from code 7 to code 8 (DNL -16.1 LSB).
 
-The Q groups equal the P groups, because their layout is the exact point mirror. The worst error, 1.46 % on C4, meets the row. The units next to a spine, and those whose track passes the floating middle plate of the LSB, pick up about 0.1 fF more than the others, and the groups of mim_trim are spread over both kinds of site to balance that share; the figures therefore depend on the placement in the cell script. Part of P3's error is 0.85 fF from PS3 to the LSB's middle node, from a track 0.24 um beside that plate. The array's Metal5 is a single layer, so every switched unit of P lies in the two rows next to P's spine and the switched groups do not share the centroid of the array, while the fixed groups and P and Q as wholes do. The space kept between the zone wiring and TopMetal1 (`clearance`) trades area for accuracy: for mim_trim, 1.0, 1.5, 1.75 and 2.0 um gave 944, 992, 1025 and 1058 um2 and a worst trim group of 3.9, 2.5, 1.4 and 1.2 %, in runs of uncommitted variants of the cell script; the cell uses 1.75 um.
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| C at P | 47.86 | 49.23 | 51.00 | 52.37 | 54.79 | 56.14 | 57.93 | 59.29 | 52.28 | 52.98 | 53.15 | 53.85 | 53.29 | 53.97 | 54.16 | 54.84 |
+
+In the present array the switched plates of PS1 to PS3 lie in one row along the ring. Every switched unit has the same neighbours on Metal5, the ring above and a VSS shield plate 0.24 um below, so each loses the same share of its plate-to-plate value to VSS when its net is tied to P, and the groups stay binary. The groups are kept apart by empty sites, so no plate net faces another one, and every net of a group is joined plate to plate (sheets), so no track runs beside other metal. The comparator reaches each switch node by vias from below its plates.
+
+The LSB is the hard part, because its middle node PM floats and a whole plate (PS0) carries half an LSB, so its loss to VSS and to the substrate is a larger share of its step than that of a whole unit. Whatever PM or PS0 couples to VSS lowers the step more than the plate-to-plate value, and whatever they couple to P raises both, so with equal units the LSB cannot meet mim_ratio and step like half a unit at the same time. The cell therefore uses the switched row's own loss to match that of the LSB, and a smaller unit for the two LSB units (1.15 um against 1.22 um), which sets the plate-to-plate value. The LSB pair sits two rows in from the switched row, its units side by side under one TopMetal1 bar with no other top plate in its row or the rows next to it.
+
+The table below gives the attempts, each run in a scratch copy of the tree with the map of the cell script and the schematic changed (not committed), by `signoff sim` of the mim and mim_steps benches at tt. The LSB ratio is the step from code 0 to code 1 over half the step of bit 1, which a binary array makes 1.
+
+| Attempt | Arrangement | P0 ratio (ideal 0.5) | LSB ratio | Worst DNL (LSB) | Worst group ratio error (%) |
+|---------|-------------|----------------------|-----------|-----------------|-----------------------------|
+| 1 | switched row between the ring and the VSS plates of the fixed units, PM on Metal5 between the LSB units, PS0 a TopMetal1 island with a via site | 0.537 | 0.61 | 0.53 | 7.47 |
+| 2 | PM a TopMetal1 bar across an empty site, P shield plate above the gap (commit c27573f) | 0.500 | 0.73 | 0.39 | 1.46 |
+| 3 | attempt 2 with the LSB units side by side | 0.546 | 0.96 | 0.14 | 9.18 |
+| 4 | switched plates between P plates (fixed units turned over), a via site under each switched unit | 0.534 | 0.86 | 0.17 | 6.88 |
+| 5 | attempt 2 with rows 2.59 um apart wherever a site holds no top plate | 0.510 | 0.87 | 0.26 | 1.95 |
+| 6 | attempt 5 with the LSB units side by side | 0.548 | 1.05 | -0.16 | 9.53 |
+| 7 | attempt 6 with every other unit 1.20 um | 0.507 | 0.96 | 0.16 | 1.55 |
+| 8 | shield row under the switched row, fixed units and via sites behind it, units 1.22 um (the cell) | 0.507 | 1.04 | -0.09 | 1.37 |
+
+Attempts 2 and 5 meet every row of the array but leave the LSB 13 % to 27 % short, and in the comparator the trim DNL then stays at 0.57 LSB to 0.81 LSB at every corner (the sizing study, Section 9). Attempts 3, 4 and 6 step well but their LSB is 7 % to 10 % over half a unit plate to plate and fails mim_ratio. A smaller LSB unit solves both, and attempt 8 also moves the fixed units out of the switched units' neighbourhood, so that their count can follow the comparator without changing the steps. The results of `signoff run signoff/primitives.toml` at commit 280a185 are given below, in fF at tt. The MIM has no corner in the lock, so the other six corners agree to within 0.0003 LSB.
+
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| C at P | 25.97 | 26.91 | 27.78 | 28.71 | 29.69 | 30.63 | 31.46 | 32.40 | 33.22 | 34.16 | 35.02 | 35.96 | 36.87 | 37.81 | 38.64 | 39.58 |
+
+The mean step is 0.907 fF. Bit 0 steps by 0.937 fF, bit 1 by 1.805 fF, bit 2 by 3.716 fF and bit 3 by 7.247 fF, 20 % less than their plate-to-plate values (the loss to the ring and the shields). The worst DNL is -0.09 LSB and the smallest step 0.91 LSB. Both sides are equal to 1e-14 fF, because Q is the exact point mirror of P. The group ratios are 0.5069 (P0), 2.0186 (P2) and 4.0527 (P3), 1.37 % at worst, and mim_4x4 is unchanged. The cell is 1179 um2.
+
+The step bench is compared once with a hand calculation in `tests/benches/mim_steps.tcl`. The test reads every capacitor of the extracted netlist that `signoff extract signoff/primitives.toml mim_trim` writes, takes each cap_cmim unit as 1.5 fF/um2 of area and 40 aF/um of perimeter, solves the floating middle nodes of the LSB, and sums the capacitance at P and at Q for codes 0, 7, 8 and 15. The bench's values at tt must agree within 1 %, which fails a factor of two and a used plate tied to the node instead of VSS; at commit 280a185 they agree to five digits. The same test runs the bench on ideal-capacitor stand-ins: plate nets coupled to VSS and to each other, DNL just inside and just past both limits, the worse DNL, the larger step and the larger P-Q difference on either side, steps just positive and just negative on each side, and a missing cell or a garbled value, which must stop ngspice with no figure.
 
 The unit capacitance is compared once with a hand calculation in `tests/benches/mim_unit.tcl`. With the specific area capacitance of 1.5 fF/um2 and the perimeter capacitance of 40 aF/um of the SG13G2 Process Specification, section 2.12 MIM Capacitor, a 1.15 um unit is 1.5 x 1.3225 + 0.040 x 4.6 = 2.168 fF. The extracted one-unit group C1 of mim_4x4 at tt is 2.422 fF, 11.7 % above it (the rest is wiring and Magic's fringe extraction), inside the test's 20 % tolerance, which fails half and double the hand value. The same test runs the bench on ideal-capacitor stand-ins: the worst group in both orders, errors of both signs, the LSB pair high and low, and a missing cell or garbled value, which must give no figure.
 

@@ -29,7 +29,7 @@ The devices of the comparator are listed below, all of them sg13_lv_nmos, sg13_l
 | Clock buffer, last stage | XC5, XC6 | NMOS, PMOS | 0.3 / 1.5, 0.9 / 1.5 |
 | Inverters on XA and XB | XIA1 to XIB2 | NMOS, PMOS | 0.3 / 0.13, 0.6 / 0.13 |
 | NAND latch | XLA1 to XLB4 | NMOS, PMOS | 0.6 / 0.13 |
-| Trim capacitors | Xcaps (mim_trim) | cap_cmim | 1.15 x 1.15 units: 10 fixed a node, groups of 4, 2, 1 and a series pair |
+| Trim capacitors | Xcaps (mim_trim) | cap_cmim | 1.22 x 1.22 units: 4 fixed a node, groups of 4, 2, 1; a series pair of 1.15 x 1.15 units (Section 9) |
 | Trim switches, bits 0 to 3 | XPS0 to XQT3 | NMOS | 0.15, 0.3, 0.6, 1.2 / 0.13 |
 | Trim decoder | XSEL1, XSEL2, comparator_select | NMOS, PMOS | 0.3 / 0.13 |
 
@@ -180,6 +180,47 @@ A whole CI run on a clean clone, held to two cores of this machine by taskset (`
 
 The time step was tried again, with `signoff sim` on copies of the offset deck under `build/dev/` (not committed), four samples at ff_hot. With a maximum step of 100 ps a run took 28 % less CPU time but one trimmed offset moved by 0.375 mV; with 200 ps, or with 200 ps to 500 ps and a tighter truncation error (trtol=1), the untrimmed offsets moved by up to 5.8 mV; with 200 ps and reltol=1e-4 they stayed within 0.125 mV but the run took 15 % more CPU time than at 50 ps. A 25 ps step gave exactly the figures of 50 ps at 1.8 times the CPU time, so 50 ps stays.
 
-## 9 Open points
+## 9 Trim on the extracted array
 
-The decision time has 7 % margin at schematic level, against the 30 % that the design target of 3.5 ns was to leave for extraction. Wiring on P, Q, XA and XB will slow it. After extraction the same wiring on P and Q also lowers the trim step, so the fixed count of the trim array can then come down to win back speed; the step at ff_hot has 8 % margin now. The offset sigma at ff_hot misses its design target by 0.82 mV (Section 5). The edges of CLKB exceed 2 ns at the hot corners (Section 4). The input pair cell now puts about 3 fF less wiring on each drain than the routing it replaced (the primitive guide, Section 8), so the extracted P and Q will be lighter than that routing would have made them, which helps the decision time and raises the trim step.
+Sections 3 to 8 give the figures of the schematic with 10 fixed units of 1.15 um a node. The trim array `mim_trim` is now laid out for the on-minus-off capacitance of its groups (the primitive guide, Section 11), and the comparator's benches were run with its extracted netlist in place of its schematic. A working configuration, `build/extarray/comparator.toml`, is `signoff/comparator.toml` with `schematic = "build/extarray/mim_trim.spice"` for the cell mim_trim, a copy of the netlist that `signoff run signoff/primitives.toml` extracted at commit 280a185, and no fault entries. Everything else of the comparator stays at schematic level.
+
+The extracted array adds its wiring and the loss of the switched plates to P and Q. With 10 fixed units every extracted array tried took 5.35 ns to 5.51 ns to decide at ss_cold, and some left only 8.4 mV to 9.4 mV of trim range there, under the 10.2 mV of the worst untrimmed sample (finding P14). The fixed count was therefore derived again on the extracted array against the decision time at ss_cold and the largest step at ff_hot, with `signoff sim` of the decision and trim benches on working configurations that held the extracted netlists of scratch builds of the final map with 5 and 4 fixed units (not committed):
+
+| Fixed units a node | Decision at ss_cold (ns) | Largest step at ff_hot (mV) | DNL at ff_hot (LSB) | Range at ss_cold (mV) |
+|---|---|---|---|---|
+| 5 | 4.91 | 1.81 | 0.29 | 12.2 |
+| 4 | 4.74 | 1.88 | 0.27 | 13.0 |
+
+Four fixed units a node leave 5 % on the decision time and 25 % on the largest step, and the range at ss_cold covers the worst untrimmed sample there (10.56 mV) and one step with 1.4 mV to spare. The schematic now carries 4 fixed units of 1.22 um, groups of 1.22 um units and an LSB pair of 1.15 um units, and the array's cell script reads all three from it.
+
+The results of `signoff run build/extarray/comparator.toml` at commit 280a185 are given below, 40 samples a corner for the offset rows. Every binding row and every own row holds at every corner.
+
+| Corner | Decision (ns) | Offset sigma (mV) | Worst untrimmed (mV) | Trimmed (mV) | Current (uA) | Kickback (mV) | Systematic (mV) |
+|---|---|---|---|---|---|---|---|
+| tt      | 2.63 | 4.57 | 11.31 | -1.56 to 1.31 | 0.75 | 2.11 | 0.06 |
+| tt_cold | 2.80 | 4.34 | 11.19 | -1.31 to 1.19 | 0.75 | 2.18 | 0.06 |
+| tt_hot  | 2.61 | 5.43 | 12.56 | -1.69 to 1.81 | 0.88 | 1.52 | -0.06 |
+| ss_cold | 4.74 | 4.07 | 10.56 | -0.81 to 0.94 | 0.72 | 1.77 | 0.06 |
+| ss_hot  | 3.45 | 4.52 | 10.69 | -1.56 to 1.56 | 0.76 | 1.25 | 0.06 |
+| ff_cold | 1.91 | 4.70 | 11.56 | -1.94 to 1.31 | 0.77 | 3.17 | -0.06 |
+| ff_hot  | 2.10 | 6.67 | 15.06 | -1.56 to 1.31 | 1.22 | 1.75 | -0.06 |
+
+The trim bench of the same run is given below in mV, as in Section 4, with the codes that the two searches found.
+
+| Corner | Mean step | Bit 0 | Bit 1 | Bit 2 | Bit 3 | Largest step | DNL (LSB) | Range | Searches |
+|---|---|---|---|---|---|---|---|---|---|
+| tt      | 1.33 | 1.50 | 2.94 | 6.00 | 11.31 | 1.69 | 0.27 | 19.9 | 7, -8 |
+| tt_cold | 1.14 | 1.31 | 2.50 | 5.19 | 9.75  | 1.44 | 0.26 | 17.1 | 7, -8 |
+| tt_hot  | 1.48 | 1.56 | 3.13 | 6.56 | 12.44 | 1.88 | 0.27 | 22.2 | 7, -8 |
+| ss_cold | 0.87 | 1.00 | 1.94 | 3.94 | 7.38  | 1.06 | 0.23 | 13.0 | 7, -8 |
+| ss_hot  | 1.40 | 1.56 | 3.06 | 6.31 | 11.88 | 1.75 | 0.25 | 20.9 | 7, -8 |
+| ff_cold | 1.35 | 1.44 | 2.88 | 6.06 | 11.44 | 1.75 | 0.30 | 20.2 | 7, -8 |
+| ff_hot  | 1.48 | 1.50 | 3.06 | 6.50 | 12.44 | 1.88 | 0.27 | 22.2 | 7, -8 |
+
+Both searches end on the right code at every corner (search error 0 LSB). Against Section 4 the mean step fell by 20 % to 25 %, because each switched unit now loses a fifth of its capacitance to the shields while its plate net is tied to its node, and the DNL rose from about 0.16 LSB to about 0.27 LSB, with bit 0 about 10 % above half of bit 1. On the earlier arrays of the primitive guide, Section 11, the same bench gave a DNL of 0.68 LSB to 0.81 LSB at every corner (attempt 2, 10 fixed units) and 0.57 LSB to 0.69 LSB (attempt 5), because their LSB stepped short (finding P13).
+
+At schematic level the same schematic has none of the array's loss and wiring, so its steps are up to 2.2 times those above. `signoff run signoff/comparator.toml` on the same tree gives a largest step of 2.63 mV to 4.19 mV (over the 2.5 mV of trim_step_max at every corner) and 31 of 280 trimmed samples outside +-3 mV (worst -4.06 mV at ff_hot), and both stand on `signoff/pending` as rows of the schematic. Its decision takes at most 3.89 ns (ss_cold), its DNL is at most 0.43 LSB and every other row holds. The LSB-doubled fault entry aimed at trim_step_max can catch nothing while the clean schematic misses that row, and stands on `signoff/pending` too; the same patch is caught by trim_dnl. The comparator's own configuration moves to the extracted netlists once the block is laid out.
+
+## 10 Open points
+
+With the extracted trim array in place the decision time has 5 % margin at ss_cold and the largest trim step 25 % at ff_hot (Section 9). Wiring on P, Q, XA and XB will slow the decision further once the block is laid out, and lower the trim step, so the fixed count will be derived again on the extracted block. The offset sigma at ff_hot misses its design target by 0.82 mV (Section 5). The edges of CLKB exceed 2 ns at the hot corners (Section 4). The input pair cell now puts about 3 fF less wiring on each drain than the routing it replaced (the primitive guide, Section 8), so the extracted P and Q will be lighter than that routing would have made them, which helps the decision time and raises the trim step.
