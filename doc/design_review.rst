@@ -169,7 +169,7 @@ The findings, their severity, their fixes and the bench or row that will cover e
      - An LSB sized at 1.2 mV at ss -40 C for an 18 mV range leaves the low codes 1.2 times the mean, a first step of 3.0 mV at ff 125 C, over the 2.5 mV of trim_step_max.
      - blocks trim_step_max
      - The trim is sized on the largest local step measured directly (steps 0 to 4 and 7 to 8 of both signs). On the extracted array the fixed count was derived again against that step at ff_hot and the decision time at ss_cold (P14).
-     - Row trim_step_max of the trim bench at 7 corners, at schematic level in ``signoff run signoff/comparator.toml`` and on the extracted array (``doc/sizing.md`` Section 9)
+     - Row trim_step_max of the trim bench with the extracted array in place, 1.88 mV at ff_hot and within its row at 7 corners (``doc/sizing.md`` Section 9). At schematic level the row now stands on ``signoff/pending`` (4.19 mV at tt_hot), because the fixed count is derived on the extracted array
    * - P13
      - With equal units the series LSB loses a larger share of its step than a whole unit, because its middle node floats and a whole plate carries half an LSB. Arrays that met mim_ratio (the LSB within 2 % of half a unit plate to plate) left the LSB step 13 % to 27 % short, and the comparator's trim DNL on them was 0.57 LSB to 0.81 LSB at every corner. Arrays whose LSB stepped right were 7 % to 10 % over half a unit plate to plate and failed mim_ratio.
      - blocks trim_dnl after extraction

@@ -75,6 +75,9 @@ proc reach::mim_check {p} {
         if {$top eq $bottom} {
             reach::fail $who "group $name has both plates on $top"
         }
+        if {$top eq $dummy} {
+            reach::fail $who "group $name has its top plate on the dummy net $dummy"
+        }
     }
     if {[catch {dict size $spines}]} {
         reach::fail $who "spines must be a table of top net and side"

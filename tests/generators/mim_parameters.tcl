@@ -84,7 +84,7 @@ run_cases scratch_mim {
         dummy_with_side     "a dummy site takes no side"                       {map {{-< B>} {A< B>}}}
         group_one_net       "group A must give a top and a bottom net"         {groups {A {T} B {T Y}}}
         group_same_nets     "group A has both plates on T"                     {groups {A {T T} B {T Y}}}
-        top_dummy_inside    "unit at row 2 column 2 cannot reach the ring on TopMetal1" {rows 3 columns 3 map {{A< A< B>} {A< F B>} {A< A< B>}} groups {A {T X} B {T Y} F {VSS Z}} sheets {Z}}
+        group_top_dummy     "group A has its top plate on the dummy net VSS"   {groups {A {VSS X} B {T Y}}}
         sheets_garbled      "sheets entry 'X-Y' is not a net name"            {sheets {X-Y}}
         bars_garbled        "bars entry '+A' is not a group name or =net"      {bars {+A}}
         via_site_side       "site '=T<' is not a group name"                   {map {{=T< B>} {A< B>}}}
@@ -113,7 +113,7 @@ run_cases scratch_mim {
             {unit 1.2 rows 2 columns 3 map {{A B -} {C> F F}} groups {A {T M} B {S M} C {T X} F {T VSS}} spines {T bottom} origin {5 -3}}
             {T S} {M X VSS}
         sheets_vias_shields
-            {unit 1.15 rows 3 columns 3 map {{A A =T} {:X :X .} {F F F}} groups {A {T X} F {VSS T}} sheets {X T} bars {A =T}}
+            {unit 1.15 rows 3 columns 3 map {{A A =T} {:X :X .} {F F F}} groups {A {T X} F {T VSS}} sheets {X T} bars {A =T}}
             T {X VSS}
     } {
         accepted $name $parameters $tops $bottoms

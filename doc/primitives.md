@@ -53,7 +53,7 @@ The reference units sit at evenly spaced places of the row, rounded away from it
 
 ## 4 Unit MIM array
 
-`reach::mim_array` draws a rows by columns array of equal cap_cmim units from the PDK's Magic generator, with a ring of dummy units around it, and connects each unit to the nets that a small map assigns to it. It takes the parameters below.
+`reach::mim_array` draws a rows by columns array of cap_cmim units from the PDK's Magic generator, all of one size unless a group is given a smaller one, with a ring of dummy units around it, and connects each unit to the nets that a small map assigns to it. It takes the parameters below.
 
 | Parameter | Values                       | Meaning |
 |-----------|------------------------------|---------|
@@ -73,7 +73,7 @@ The reference units sit at evenly spaced places of the row, rounded away from it
 
 The top plates run on TopMetal1 down each column and are joined by a spine in the zone above or below the array. Each bottom plate takes one Metal5 stub of the same shape to a track beside its column, and the tracks meet in nested Metal5 wires in the zones, so every unit of a group sees the same wiring. The two plates of a series pair meet plate to plate. The dummy ring closes on both metals, tied together by TopVia1. The site pitch is 3.44 um by 2.59 um, widened to 3.28 um between rows where a column's top net changes. A map that the routing cannot draw is refused with the reason (more than two bottom nets on one track, bottom nets that cross in a zone, a top net left in pieces, a dummy that cannot reach the ring).
 
-Three kinds of site hold no unit. A via site (`=net`) holds a TopMetal1 pad and a Metal5 pad of its net joined by TopVia1, and takes a net from one plate layer to the other. A shield site (`:net`) holds only a Metal5 plate of a sheet net. An empty site (`.`) holds nothing, and sheet bridges and bars cross it to the next site of their net. Top plates of one net join down a column across sites that hold no top plate. A sheet net or a net with a via site must end in one piece over both metals, and a map that leaves it in pieces is refused. With no stub in the map the columns close up to 3.28 um, the plate and TopMetal1 spaces, and two rows need the TopMetal1 space of 3.28 um only where both hold top plates of different nets in one column; elsewhere they lie 2.59 um apart.
+Three kinds of site hold no unit. A via site (`=net`) holds a TopMetal1 pad and a Metal5 pad of its net joined by TopVia1, and takes a net from one plate layer to the other. A shield site (`:net`) holds only a Metal5 plate of a sheet net. An empty site (`.`) holds nothing, and sheet bridges cross it to the next site of their net. Top plates of one net join down a column across sites that hold no top plate. A sheet net or a net with a via site must end in one piece over both metals, and a map that leaves it in pieces is refused. With no stub in the map the columns close up to 3.28 um, the plate and TopMetal1 spaces, and two rows need the TopMetal1 space of 3.28 um only where both hold top plates of different nets in one column; elsewhere they lie 2.59 um apart.
 
 The smallest unit is 1.15 um, not the 1.14 um of rule MIM.a. A 1.14 um square is 1.2996 um2, under the 1.30 um2 of rule MIM.f, which both the KLayout deck and Magic's rules apply, and a unit centred on a site must lie on a 10 nm grid to keep its plate edges on the 5 nm grid. The PDK generator insets the Vmim cut 0.2 um inside the MIM, which leaves a unit under 1.54 um with no cut, so the array sets that inset to zero; the GDS cut border still keeps every cut 0.36 um inside the MIM edge (MIM.d).
 
