@@ -217,7 +217,7 @@ The trim bench of the same run is given below in mV, as in Section 4, with the c
 | ff_cold | 1.35 | 1.44 | 2.88 | 6.06 | 11.44 | 1.75 | 0.30 | 20.2 | 7, -8 |
 | ff_hot  | 1.48 | 1.50 | 3.06 | 6.50 | 12.44 | 1.88 | 0.27 | 22.2 | 7, -8 |
 
-Both searches end on the right code at every corner (search error 0 LSB). Against Section 4 the mean step fell by 20 % to 25 %, because each switched unit now loses a fifth of its capacitance to the shields while its plate net is tied to its node, and the DNL rose from about 0.16 LSB to about 0.27 LSB, with bit 0 about 10 % above half of bit 1. On the earlier arrays of the primitive guide, Section 11, the same bench gave a DNL of 0.68 LSB to 0.81 LSB at every corner (attempt 2, 10 fixed units) and 0.57 LSB to 0.69 LSB (attempt 5), because their LSB stepped short (finding P13).
+Both searches end on the right code at every corner (search error 0 LSB). Against Section 4 the mean step fell by 22 % to 25 %. Each switched unit loses a fifth of its capacitance to the shields while its plate net is tied to its node, and the array adds 4.3 fF to P and Q at code zero against the schematic of Section 4 (25.97 fF against 21.7 fF for ten units), in spite of the smaller fixed count. The DNL rose from about 0.16 LSB to about 0.27 LSB, and bit 0 lies within 5 % of half of bit 1 at every corner, which is about the 0.0625 mV resolution of the search. On the earlier arrays of the primitive guide, Section 11, the same bench gave a DNL of 0.68 LSB to 0.81 LSB at every corner (attempt 2, 10 fixed units) and 0.57 LSB to 0.69 LSB (attempt 5), because their LSB stepped short (finding P13).
 
 At schematic level the same schematic has none of the array's loss and wiring, so its steps are up to 2.2 times those above. `signoff run signoff/comparator.toml` on the same tree gives a largest step of 2.63 mV to 4.19 mV (over the 2.5 mV of trim_step_max at every corner) and 31 of 280 trimmed samples outside +-3 mV (worst -4.06 mV at ff_hot), and both stand on `signoff/pending` as rows of the schematic. Its decision takes at most 3.89 ns (ss_cold), its DNL is at most 0.43 LSB and every other row holds. The LSB-doubled fault entry aimed at trim_step_max can catch nothing while the clean schematic misses that row, and stands on `signoff/pending` too; the same patch is caught by trim_dnl. The comparator's own configuration moves to the extracted netlists once the block is laid out.
 
