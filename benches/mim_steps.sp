@@ -89,7 +89,7 @@ let omega = 2*pi*1e6
 
 * transfer of each side, its steps against the mean step
 let worst = 0
-let step_max = 0
+let step_max = -1
 let step_min = 1
 foreach side p q
   let first = abs(i(v{$side}0))/omega

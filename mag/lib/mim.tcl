@@ -152,7 +152,7 @@ proc reach::mim_check {p} {
 # Sites keyed by "row column", row 0 at the bottom.  Units on the dummy net
 # hang on their neighbours and take no stub; every other unit takes one
 # stub, to the side named in the map or else the outer side of its half.
-proc reach::mim_sites {map groups dummy columns {sheets {}} {unit 0} {sizes {}}} {
+proc reach::mim_sites {map groups dummy columns sheets unit sizes} {
     set sites [dict create]
     set rows [llength $map]
     foreach line $map index [lsearch -all $map *] {
@@ -938,11 +938,10 @@ proc reach::mim_bottom_dummies {state} {
 proc reach::mim_sheets {state} {
     set who reach::mim_array
     dict with state {}
-    namespace upvar ::reach::mim wire wire via_pad pad
+    namespace upvar ::reach::mim wire wire via_pad pad plate_margin margin
 
     # Plates of a sheet net join their neighbours by short Metal5 bridges
     # as narrow as a track, so a plate gains little edge over its neighbour.
-    namespace upvar ::reach::mim plate_margin margin
     set extent [dict create]
     dict for {key site} $sites {
         if {[dict get $site via]} {

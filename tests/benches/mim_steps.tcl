@@ -3,6 +3,7 @@
 #------------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] deck.tcl]
+source [file join $root mag lib common.tcl]
 
 set work [file join $root build tests mim_steps]
 file mkdir $work
@@ -96,31 +97,19 @@ proc expected {values} {
 
 # Limits of one own row from a configuration, as {min max}
 proc row_limits {path row} {
-    set blocks {}
-    foreach line [split [read_file $path] \n] {
+    set spec 0
+    set fields {}
+    foreach line [concat [split [read_file $path] \n] {{[end]}}] {
         if {[regexp {^\s*\[} $line]} {
-            lappend blocks [expr {[string trim $line] eq "\[\[spec\]\]" ? "spec" : "other"}]
-        } elseif {[llength $blocks] && [regexp {^\s*(\w+)\s*=\s*(.*?)\s*$} $line -> key value]} {
-            lappend blocks [list $key [string trim $value \"]]
-        }
-    }
-    set low ""
-    set high ""
-    set found 0
-    foreach entry [concat $blocks other] {
-        if {$entry in {spec other}} {
-            if {$found} { return [list $low $high] }
-            set low ""
-            set high ""
-            set kind $entry
-            continue
-        }
-        lassign $entry key value
-        if {$kind ne "spec"} continue
-        switch $key {
-            name { set found [expr {$value eq $row}] }
-            min  { set low $value }
-            max  { set high $value }
+            if {$spec && [dict exists $fields name] && [dict get $fields name] eq $row} {
+                return [lmap key {min max} {
+                    expr {[dict exists $fields $key] ? [dict get $fields $key] : ""}
+                }]
+            }
+            set spec [expr {[string trim $line] eq "\[\[spec\]\]"}]
+            set fields {}
+        } elseif {[regexp {^\s*(\w+)\s*=\s*(.*?)\s*$} $line -> key value]} {
+            dict set fields $key [string trim $value \"]
         }
     }
     error "no row $row in $path"
@@ -182,16 +171,6 @@ foreach {name omit garble} {missing_cell 1 0 garbled_value 0 1} {
 # Extracted array by hand
 #------------------------------------------------------------------------------
 
-# A SPICE number with its scale suffix, or an error
-proc spice_number {text} {
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
-    if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(t|g|meg|k|m|u|n|p|f|a)?$} $text -> value suffix]} {
-        error "'$text' is not a number"
-    }
-    if {$suffix eq ""} { return [expr {double($value)}] }
-    return [expr {$value * [dict get $scales [string tolower $suffix]]}]
-}
-
 # Capacitors of a flat extracted subcircuit as {a b farads}.  cap_cmim units
 # take the SG13G2 Process Specification, section 2.12 MIM Capacitor:
 # 1.5 fF/um2 of area and 40 aF/um of perimeter.  Every other line must be
@@ -224,14 +203,14 @@ proc extracted_caps {path cell} {
                     [expr {1.5e-15 * $l * $w + 40e-18 * 2 * ($l + $w)}]]
             }
             {^c} {
-                if {[llength $words] != 4 || [catch {spice_number [lindex $words 3]} value]} {
+                if {[llength $words] != 4 || [catch {reach::spice_value [lindex $words 3]} value]} {
                     error "unexpected capacitor line '$line'"
                 }
                 lappend caps [list {*}[lrange $words 1 2] $value]
             }
             {^r} {
                 lassign [lrange $words 1 3] a b text
-                if {[llength $words] != 4 || [catch {spice_number $text} value]} {
+                if {[llength $words] != 4 || [catch {reach::spice_value $text} value]} {
                     error "unexpected resistor line '$line'"
                 }
                 if {$b eq "0" && $value < 1.0} {
@@ -322,7 +301,7 @@ proc hand_transfer {caps grounds side code} {
 # The hand arithmetic itself on a stand-in, before it judges the extraction
 set path [file join $work stand_in.spice]
 set values [dict merge $defaults {gp3 3 mp 0.2 xp23 0.6 gp0 0.1}]
-write_file $path [string map {f e-15} [regsub -all {([0-9.]+)f} [stand_in $values] {\1e-15}]]
+write_file $path [stand_in $values]
 set problems {}
 lassign [extracted_caps $path mim_trim] ports caps grounds
 foreach code {0 7 8 15} {
