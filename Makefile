@@ -43,22 +43,24 @@ build/gds/%.gds: mag/%.tcl spice/%.spice $(LIBRARY)
 
 # Co-simulation libraries.  The bench sequencer carries the state machine
 # inside it, because ngspice takes one d_cosim library a deck.
-build/cosim/trim_search.so: rtl/trim_search.v
+build/cosim/trim_search.so: rtl/trim_search.v rtl/trim_decode.v
 	@rm -rf build/cosim/trim_search $@
 	@mkdir -p build/cosim/trim_search
 	@echo "vlnggen trim_search"
-	@cd build/cosim/trim_search && ngspice vlnggen ../../../rtl/trim_search.v >vlnggen.txt 2>&1 || \
-	    { cat vlnggen.txt; exit 1; }
+	@cd build/cosim/trim_search && ngspice vlnggen ../../../rtl/trim_search.v ../../../rtl/trim_decode.v \
+	    >vlnggen.txt 2>&1 || { cat vlnggen.txt; exit 1; }
 	@cp build/cosim/trim_search/trim_search.so $@
 
 # Bench sequencers, each with the successive approximation and the state
 # machine in it
-build/cosim/%.so: benches/%.v benches/trip_sar.v rtl/trim_search.v
+SEQUENCER = benches/trip_sar.v rtl/trim_search.v rtl/trim_decode.v
+
+build/cosim/%.so: benches/%.v $(SEQUENCER)
 	@rm -rf build/cosim/$* $@
 	@mkdir -p build/cosim/$*
 	@echo "vlnggen $*"
-	@cd build/cosim/$* && ngspice vlnggen ../../../benches/$*.v ../../../benches/trip_sar.v \
-	    ../../../rtl/trim_search.v >vlnggen.txt 2>&1 || { cat vlnggen.txt; exit 1; }
+	@cd build/cosim/$* && ngspice vlnggen ../../../benches/$*.v \
+	    $(SEQUENCER:%=../../../%) >vlnggen.txt 2>&1 || { cat vlnggen.txt; exit 1; }
 	@cp build/cosim/$*/$*.so $@
 
 # One line a cell in the form the test runner reads

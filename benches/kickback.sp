@@ -15,7 +15,7 @@ Vplus    source_p 0 sin({vcm} 10m 10.7meg)
 Vminus   source_n 0 sin({vcm} -10m 10.7meg)
 Rplus    source_p inp 330
 Rminus   source_n inn 330
-Xdut     supply 0 clock inp inn 0 0 0 0 0 out outb comparator
+Xdut     supply 0 clock inp inn 0 0 0 0 0 0 0 0 out outb comparator
 Cout     out    0 10f
 Coutb    outb   0 10f
 
@@ -25,7 +25,10 @@ op
 let level = v(supply) / 2
 set half = "$&level"
 destroy all
-tran 50p 530n
+* The peak of a kick is only found with a tight relative tolerance, and
+* the timepoints are then left to the truncation error, at most 1 ns apart.
+option trtol=1 reltol=1e-5
+tran 50p 530n 0 1n
 let excursion_p = 1000 * abs(v(inp) - v(source_p))
 let excursion_n = 1000 * abs(v(inn) - v(source_n))
 meas tran rising when v(clock)=$half rise=2

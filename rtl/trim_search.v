@@ -11,6 +11,8 @@ module trim_search #(
     input  wire       START,
     input  wire       DECISION,
     output reg  [4:0] TRIM,
+    output wire [3:0] TRIMP,
+    output wire [3:0] TRIMQ,
     output reg        DONE
 );
 
@@ -34,6 +36,11 @@ module trim_search #(
             trim_search_votes_must_be_odd check ();
         end
     endgenerate
+
+    // The enables follow the code through one gate. A glitch where the sign
+    // and a magnitude bit change together falls on the falling edge, while
+    // the reset switches hold P and Q at VSS.
+    trim_decode decode (.TRIM(TRIM), .TRIMP(TRIMP), .TRIMQ(TRIMQ));
 
     reg [2:0]       step;
     reg [WIDTH-1:0] count;

@@ -1,12 +1,13 @@
 *------------------------------------------------------------------------------
-* comparator.spice: clocked StrongARM comparator with 5-bit offset trim
+* comparator.spice: clocked StrongARM comparator with capacitive offset trim
 *------------------------------------------------------------------------------
 
 * The input pair, the NMOS latch pair and the trim capacitors are the
 * primitive cells pair_pmos_input, pair_nmos_min and mim_trim.  P and Q and
 * the latch outputs XA and XB sit at VSS while CLK is low.
 
-.subckt comparator VDD VSS CLK INP INN TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] OUT OUTB
+.subckt comparator VDD VSS CLK INP INN TRIMP[3] TRIMP[2] TRIMP[1] TRIMP[0]
++ TRIMQ[3] TRIMQ[2] TRIMQ[1] TRIMQ[0] OUT OUTB
 
 * clock buffer: CLKI follows CLK, CLKB is its slow-edged inverse
 XC1    CLKN  CLK   VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
@@ -42,45 +43,42 @@ XLB2   OUTB  OUT   VDD  VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XLB3   OUTB  XAN   LB   VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 XLB4   LB    OUT   VSS  VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 
-* trim capacitors: a used plate is switched to VSS and an unused one to its
-* own node.  The NMOS alone ties an unused plate to P or Q up to VDD less a
-* threshold, beyond the level at which the latch has decided.
+* trim capacitors: an enabled group has its plate switched to VSS, and
+* every other group its plate tied to its own node through the switch that
+* the group's inverter drives.  The NMOS alone ties an unused plate to P or
+* Q up to VDD less a threshold, beyond the level at which the latch has
+* decided.
 Xcaps  P Q PS0 PS1 PS2 PS3 QS0 QS1 QS2 QS3 VSS mim_trim
-XSEL1  SELQ  TRIM[4] VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XSEL2  SELQ  TRIM[4] VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-XPG0   PN0 PF0 TRIM[4] TRIM[0] VDD VSS comparator_select
-XPG1   PN1 PF1 TRIM[4] TRIM[1] VDD VSS comparator_select
-XPG2   PN2 PF2 TRIM[4] TRIM[2] VDD VSS comparator_select
-XPG3   PN3 PF3 TRIM[4] TRIM[3] VDD VSS comparator_select
-XQG0   QN0 QF0 SELQ    TRIM[0] VDD VSS comparator_select
-XQG1   QN1 QF1 SELQ    TRIM[1] VDD VSS comparator_select
-XQG2   QN2 QF2 SELQ    TRIM[2] VDD VSS comparator_select
-XQG3   QN3 QF3 SELQ    TRIM[3] VDD VSS comparator_select
-XPS0   PS0  PN0  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XPT0   PS0  PF0  P    VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XPS1   PS1  PN1  VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XPT1   PS1  PF1  P    VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XPS2   PS2  PN2  VSS  VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XPT2   PS2  PF2  P    VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XPS3   PS3  PN3  VSS  VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
-XPT3   PS3  PF3  P    VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
-XQS0   QS0  QN0  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XQT0   QS0  QF0  Q    VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XQS1   QS1  QN1  VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XQT1   QS1  QF1  Q    VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XQS2   QS2  QN2  VSS  VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XQT2   QS2  QF2  Q    VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XQS3   QS3  QN3  VSS  VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
-XQT3   QS3  QF3  Q    VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
-.ends
-
-* Selection of one trim group: ON when both SEL and BIT are high, OFF its
-* inverse.
-.subckt comparator_select ON OFF SEL BIT VDD VSS
-XN1    N1    SEL   VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XN2    OFF   BIT   N1   VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XN3    OFF   SEL   VDD  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-XN4    OFF   BIT   VDD  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-XN5    ON    OFF   VSS  VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XN6    ON    OFF   VDD  VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XPN0   PF0  TRIMP[0] VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XPI0   PF0  TRIMP[0] VDD  VDD  sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XPS0   PS0  TRIMP[0] VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XPT0   PS0  PF0      P    VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XPN1   PF1  TRIMP[1] VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XPI1   PF1  TRIMP[1] VDD  VDD  sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XPS1   PS1  TRIMP[1] VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XPT1   PS1  PF1      P    VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XPN2   PF2  TRIMP[2] VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XPI2   PF2  TRIMP[2] VDD  VDD  sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XPS2   PS2  TRIMP[2] VSS  VSS  sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XPT2   PS2  PF2      P    VSS  sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XPN3   PF3  TRIMP[3] VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XPI3   PF3  TRIMP[3] VDD  VDD  sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XPS3   PS3  TRIMP[3] VSS  VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
+XPT3   PS3  PF3      P    VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
+XQN0   QF0  TRIMQ[0] VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XQI0   QF0  TRIMQ[0] VDD  VDD  sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XQS0   QS0  TRIMQ[0] VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XQT0   QS0  QF0      Q    VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XQN1   QF1  TRIMQ[1] VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XQI1   QF1  TRIMQ[1] VDD  VDD  sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XQS1   QS1  TRIMQ[1] VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XQT1   QS1  QF1      Q    VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XQN2   QF2  TRIMQ[2] VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XQI2   QF2  TRIMQ[2] VDD  VDD  sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XQS2   QS2  TRIMQ[2] VSS  VSS  sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XQT2   QS2  QF2      Q    VSS  sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XQN3   QF3  TRIMQ[3] VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XQI3   QF3  TRIMQ[3] VDD  VDD  sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XQS3   QS3  TRIMQ[3] VSS  VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
+XQT3   QS3  QF3      Q    VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
 .ends

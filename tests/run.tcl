@@ -19,6 +19,7 @@ set tests {
     mim_parameters    {magic tests/generators/mim_parameters.tcl}
     mim_unit          {tclsh tests/benches/mim_unit.tcl}
     mim_steps         {tclsh tests/benches/mim_steps.tcl}
+    bench_clock       {tclsh tests/benches/bench_clock.tcl}
     comparator        {tclsh tests/benches/comparator.tcl}
     trim_post         {tclsh tests/benches/trim_post.tcl}
     dnl_sweep         {tclsh tests/benches/dnl_sweep.tcl}

@@ -16,8 +16,9 @@ set clock  3.84e6
 
 # Stand-in values: offset and trim step in mV, delays in ns at codes 0, +15
 # and -15, kicks in fF (INP rise, INP fall, INN rise, INN fall), load in
-# ohm (0 for none), phase and per-code currents in uA, and a capacitor in
-# fF that is charged from VDD while CLK is high and emptied while it is low.
+# ohm (0 for none), phase and per-code currents in uA, a capacitor in fF
+# that is charged from VDD while CLK is high and emptied while it is low,
+# and whether the inverter outputs XAN and XBN ever show a decision.
 set defaults {
     offset   0
     step     2
@@ -30,6 +31,7 @@ set defaults {
     active   0
     per_code 0
     switched 0
+    decides  1
 }
 
 #------------------------------------------------------------------------------
@@ -51,10 +53,16 @@ proc stand_in {values garble} {
     dict with values {}
     set half "v(half,VSS)"
     set ramp [expr {$garble ? "onep" : "1p"}]
-    set text ".subckt comparator VDD VSS CLK INP INN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OUT OUTB\n"
+    set text ".subckt comparator VDD VSS CLK INP INN TRIMP3 TRIMP2 TRIMP1 TRIMP0\
+        TRIMQ3 TRIMQ2 TRIMQ1 TRIMQ0 OUT OUTB\n"
     append text "Bhalf   half   VSS V = v(VDD,VSS) / 2\n"
-    append text "Bcode   code   VSS V = (v(TRIM4,VSS) > $half ? 1 : -1) * (8 * (v(TRIM3,VSS) > $half)\
-        + 4 * (v(TRIM2,VSS) > $half) + 2 * (v(TRIM1,VSS) > $half) + (v(TRIM0,VSS) > $half))\n"
+    set weights {}
+    foreach side {P Q} sign {+ -} {
+        foreach bit {3 2 1 0} {
+            append weights " $sign [expr {1 << $bit}] * (v(TRIM$side$bit,VSS) > $half)"
+        }
+    }
+    append text "Bcode   code   VSS V =$weights\n"
     append text "Bdecide decide VSS V = v(INP,INN) > ${offset}m - ${step}m * v(code,VSS) ? 1 : 0\n"
 
     # sample and hold
@@ -63,6 +71,11 @@ proc stand_in {values garble} {
     append text "Bslave  VSS slave  I = v(CLK,VSS) > $half ? v(master,slave) : 0\n"
     append text "Cslave  slave  VSS 1p\nRslave  slave  VSS 1T\n"
     append text "Btarget target VSS V = v(slave,VSS) > 0.5 ? 1 : 0\n"
+
+    # inverter outputs, both high in reset and one low from the rising edge
+    set shows [expr {$decides ? "(v(CLK,VSS) > $half)" : "0"}]
+    append text "Bxan    xan  VSS V = v(VDD,VSS) * (1 - $shows * (v(slave,VSS) < 0.5))\n"
+    append text "Bxbn    xbn  VSS V = v(VDD,VSS) * (1 - $shows * (v(slave,VSS) > 0.5))\n"
 
     # delayed output
     append text "Bramp   VSS ramp I = 0.693147 * 1p * v(target,ramp) /\
@@ -134,9 +147,11 @@ proc max_of {values} {
 # Offset
 #------------------------------------------------------------------------------
 
-# The 9-bit search of +-32 mV ends within 0.0625 mV of the trip point.
+# The first search ends within 0.25 mV of the trip point over +-16 mV, and
+# within 0.125 mV over +-32 mV when it ends on an edge of the first window.
 # The trim search then takes the largest magnitude that keeps the sign of
-# the offset, and the 7-bit search of +-8 mV finds what is left.
+# the offset, and the second search finds what is left within 0.125 mV,
+# over -0.5 mV to 3.5 mV on the side of the offset and then over +-8 mV.
 proc search_code {offset step} {
     if {$offset == 0} { return 0 }
     set magnitude [expr {min(15, int(ceil(abs($offset) / $step)) - 1)}]
@@ -152,14 +167,18 @@ set offset_cases {
     offset_range_edge    -31.7  2.0
     offset_inside_high   31.7   2.5
     offset_inside_low    -31.7  2.5
+    offset_first_wide    20.3   3
+    offset_second_wide   9.6    5
+    offset_second_below  -9.6   5
+    offset_first_edge    15.9   5
 }
 foreach {name offset step} $offset_cases {
     lassign [run_deck $name offset [dict create offset $offset step $step]] status figures
     set problems {}
     set code [search_code $offset $step]
-    check $figures vos_mv $offset 0.0626 0
+    check $figures vos_mv $offset 0.2501 0
     check $figures trim_code $code 0 0
-    check $figures vos_trimmed_mv [expr {$offset - $step * $code}] 0.0626 0
+    check $figures vos_trimmed_mv [expr {$offset - $step * $code}] 0.1251 0
     bench_verdict $name $status $problems
 }
 
@@ -281,7 +300,7 @@ foreach {name values} $current_cases {
 # step and the six printed digits, and the searches end on +7 and -8 of a
 # linear trim.
 set trim_lines {^(trip at code -?\d+|search from \S+ mV): (.*)$}
-set sweep_on   {{.param sweep        = 0} {.param sweep        = 1}}
+set sweep_on   {{.param sweep = 0} {.param sweep = 1}}
 
 proc trim_codes {sweep} {
     if {!$sweep} {
@@ -349,6 +368,24 @@ foreach bench {offset decision kickback current} {
 }
 foreach {name omit garble} {missing_trim 1 0 garbled_trim 0 1} {
     lassign [run_deck $name trim {} $omit $garble $trim_lines] status figures
+    no_figure $name $figures
+}
+
+# A comparator whose latch never shows a decision stalls the bench clock,
+# and the bench must say so rather than stop for another reason.
+set stalled "a decision did not settle within the longest evaluation phase"
+foreach {name bench pattern} [list offset_stalled offset {} trim_stalled trim $trim_lines] {
+    lassign [run_deck $name $bench {decides 0} 0 0 {^(error): (.*)$}] status errors
+    set said [expr {[dict exists $errors error] ? [dict get $errors error] : "no error line"}]
+    if {$said ne $stalled} {
+        verdict $name "said '$said'"
+        continue
+    }
+    if {$pattern eq ""} {
+        lassign [run_deck $name $bench {decides 0}] status figures
+    } else {
+        lassign [run_deck $name $bench {decides 0} 0 0 $pattern] status figures
+    }
     no_figure $name $figures
 }
 exit 0

@@ -8,7 +8,8 @@ cd $root
 set work [expr {[llength $argv] ? [lindex $argv 0] : "build/tests/rtl"}]
 file mkdir $work
 
-set sources {rtl/trim_search.v tests/rtl/comparator_model.v tests/rtl/trim_search_test.v}
+set machine {rtl/trim_search.v rtl/trim_decode.v}
+set sources [list {*}$machine tests/rtl/comparator_model.v tests/rtl/trim_search_test.v]
 
 # Name and iverilog options of each build of the testbench
 set builds {
@@ -87,11 +88,19 @@ foreach {name votes words} {
     votes_zero_refused 0 trim_search_votes_must_be_odd
 } {
     lassign [run iverilog -g2005 -P trim_search.VOTES=$votes -o [file join $work refused.vvp] \
-        rtl/trim_search.v] status output
+        {*}$machine] status output
+    set others {}
+    foreach line [split $output \n] {
+        if {[string match "*error:*" $line] && [string first $words $line] < 0} {
+            lappend others $line
+        }
+    }
     if {!$status} {
         verdict $name "VOTES=$votes compiled"
     } elseif {[string first $words $output] < 0} {
         verdict $name "message lacks '$words': [first_line $output]"
+    } elseif {[llength $others]} {
+        verdict $name "another error as well: [lindex $others 0]"
     } else {
         verdict $name ""
     }
@@ -99,8 +108,8 @@ foreach {name votes words} {
 
 foreach votes {default 1 3 15} {
     set options [expr {$votes eq "default" ? {} : [list -GVOTES=$votes]}]
-    lassign [run verilator --lint-only -Wall --Mdir [file join $work lint] {*}$options \
-        rtl/trim_search.v] status output
+    lassign [run verilator --lint-only -Wall --Mdir [file join $work lint] --top-module trim_search \
+        {*}$options {*}$machine] status output
     if {$status} {
         verdict lint_votes_$votes "verilator: [first_line $output]"
     } else {

@@ -27,51 +27,76 @@ module trim_search_test;
                AWAY     = 4,
                RESIDUAL = 5,
                WINDOW   = 6,
-               HELD     = 7;
+               HELD     = 7,
+               SIDES    = 8,
+               SUM      = 9,
+               UNKNOWN  = 10;
+
+    // Rules of the decode
+    localparam ONE_SIDE   = 0,
+               SIGNED_SUM = 1,
+               SIGN_ON_P  = 2;
 
     reg        CLK;
     reg        START;
     wire       decision;
     wire [4:0] trim;
+    wire [3:0] trimp;
+    wire [3:0] trimq;
     wire       done;
-    wire [4:0] applied;
+    wire [3:0] applied_p;
+    wire [3:0] applied_q;
 
     trim_search #(.VOTES(VOTES)) search (
-        .CLK(CLK), .START(START), .DECISION(decision), .TRIM(trim), .DONE(done)
+        .CLK(CLK), .START(START), .DECISION(decision),
+        .TRIM(trim), .TRIMP(trimp), .TRIMQ(trimq), .DONE(done)
     );
 
-    comparator_model model (.CLK(CLK), .TRIM(applied), .OUT(decision));
+    comparator_model model (.CLK(CLK), .TRIMP(applied_p), .TRIMQ(applied_q), .OUT(decision));
 
 `ifdef LATE_CODE
-    // Code reaches the model 1 ns after the rising edge, as it would from a
-    // state machine on the rising edge. The checks must see the fault.
-    reg [4:0] late;
-    always @(posedge CLK) late <= #1 trim;
-    assign applied = late;
+    // Enables reach the model 1 ns after the rising edge, as they would from
+    // a state machine on the rising edge. The checks must see the fault.
+    reg [3:0] late_p;
+    reg [3:0] late_q;
+    always @(posedge CLK) begin
+        late_p <= #1 trimp;
+        late_q <= #1 trimq;
+    end
+    assign applied_p = late_p;
+    assign applied_q = late_q;
 `else
-    assign applied = trim;
+    assign applied_p = trimp;
+    assign applied_q = trimq;
 `endif
 
-    // Model driven directly, to show it keeps the code of the rising edge
+    // Model driven directly, to show it keeps the enables of the rising edge
     reg        probe_clock;
-    reg  [4:0] probe_code;
+    reg  [3:0] probe_p;
+    reg  [3:0] probe_q;
     wire       probe_out;
-    comparator_model probe (.CLK(probe_clock), .TRIM(probe_code), .OUT(probe_out));
+    comparator_model probe (.CLK(probe_clock), .TRIMP(probe_p), .TRIMQ(probe_q), .OUT(probe_out));
 
     // Default parameter
     wire [4:0] plain_trim;
+    wire [3:0] plain_trimp;
+    wire [3:0] plain_trimq;
     wire       plain_done;
     trim_search plain (
-        .CLK(1'b0), .START(1'b0), .DECISION(1'b0), .TRIM(plain_trim), .DONE(plain_done)
+        .CLK(1'b0), .START(1'b0), .DECISION(1'b0),
+        .TRIM(plain_trim), .TRIMP(plain_trimp), .TRIMQ(plain_trimq), .DONE(plain_done)
     );
 
     initial CLK = 1'b0;
     always #(PERIOD / 2) CLK = !CLK;
 
-    // The code may change only while CLK is low
+    // Code and enables may change only while CLK is low
     integer early_changes;
+    integer early_enables;
     initial early_changes = 0;
+    initial early_enables = 0;
     always @(trim) if (CLK !== 1'b0) early_changes = early_changes + 1;
+    always @(trimp or trimq) if (CLK !== 1'b0) early_enables = early_enables + 1;
 
     //--------------------------------------------------------------------------
     // Reference
@@ -144,8 +169,9 @@ module trim_search_test;
             repeat (hold) begin
                 @(negedge CLK);
                 #1;
-                if (trim !== 5'd0 || done !== 1'b0) begin
-                    $sformat(problem, "code %b, DONE %b while START is high", trim, done);
+                if (trim !== 5'd0 || trimp !== 4'd0 || trimq !== 4'd0 || done !== 1'b0) begin
+                    $sformat(problem, "code %b, enables P %b Q %b, DONE %b while START is high",
+                             trim, trimp, trimq, done);
                     kind = TIMING;
                 end
             end
@@ -170,6 +196,7 @@ module trim_search_test;
         input integer wanted;
         reg     [4:0] expected;
         reg     [3:0] size;
+        reg     [7:0] enables;
         real    residual, step;
         integer index;
         begin
@@ -201,11 +228,14 @@ module trim_search_test;
             end
 
             for (index = 0; index < STEPS && problem == ""; index = index + 1) begin
-                if (index < VOTES && model.used[index] !== 5'd0) begin
-                    $sformat(problem, "decision %0d used code %b, not zero", index, model.used[index]);
+                enables = model.used[index];
+                if (index < VOTES && enables !== 8'd0) begin
+                    $sformat(problem, "decision %0d used enables P %b Q %b, not zero",
+                             index, enables[7:4], enables[3:0]);
                     kind = WINDOW;
-                end else if (model.used[index] !== model.used[index - index % VOTES]) begin
-                    $sformat(problem, "decision %0d used code %b within a step", index, model.used[index]);
+                end else if (enables !== model.used[index - index % VOTES]) begin
+                    $sformat(problem, "decision %0d used enables P %b Q %b within a step",
+                             index, enables[7:4], enables[3:0]);
                     kind = WINDOW;
                 end
             end
@@ -373,13 +403,111 @@ module trim_search_test;
     endtask
 
     //--------------------------------------------------------------------------
+    // Decode
+    //--------------------------------------------------------------------------
+
+    // The code is forced onto the register of the search while CLK is low,
+    // so the decode is checked on the instance that drives the model.
+    reg [4:0] forced_code;
+
+    // Weighted sum of the enables, P minus Q, in LSB
+    function integer enable_sum;
+        input [3:0] on_p;
+        input [3:0] on_q;
+        integer bit_index;
+        begin
+            enable_sum = 0;
+            for (bit_index = 0; bit_index < 4; bit_index = bit_index + 1) begin
+                if (on_p[bit_index]) enable_sum = enable_sum + (1 << bit_index);
+                if (on_q[bit_index]) enable_sum = enable_sum - (1 << bit_index);
+            end
+        end
+    endfunction
+
+    task check_enables;
+        input [4:0]   code;
+        input integer rule;
+        integer magnitude, signed_code, difference;
+        reg     [3:0] wanted_p, wanted_q;
+        begin
+            magnitude   = code[3:0];
+            signed_code = code[4] ? magnitude : -magnitude;
+            difference  = enable_sum(trimp, trimq);
+            wanted_p    = code[4] ? code[3:0] : 4'd0;
+            wanted_q    = code[4] ? 4'd0 : code[3:0];
+
+            if (^{trimp, trimq} === 1'bx) begin
+                $sformat(problem, "code %b gives unknown enables P %b Q %b", code, trimp, trimq);
+                kind = UNKNOWN;
+            end else if (rule == ONE_SIDE && trimp != 4'd0 && trimq != 4'd0) begin
+                $sformat(problem, "code %b enables P %b and Q %b together", code, trimp, trimq);
+                kind = SIDES;
+            end else if (rule == SIGNED_SUM && difference != signed_code) begin
+                $sformat(problem, "code %b gives P %b Q %b, a sum of %0d, not %0d",
+                         code, trimp, trimq, difference, signed_code);
+                kind = SUM;
+            end else if (rule == SIGN_ON_P && (trimp != wanted_p || trimq != wanted_q)) begin
+                $sformat(problem, "code %b gives P %b Q %b, not P %b Q %b",
+                         code, trimp, trimq, wanted_p, wanted_q);
+                kind = SIDES;
+            end
+        end
+    endtask
+
+    // Every code in turn
+    task case_decode;
+        input [8*48-1:0] label;
+        input integer    rule;
+        integer code;
+        begin
+            name    = label;
+            problem = "";
+            kind    = NONE;
+            @(negedge CLK);
+            forced_code = 5'd0;
+            force search.TRIM = forced_code;
+            for (code = 0; code < 32 && problem == ""; code = code + 1) begin
+                forced_code = code[4:0];
+                #1 check_enables(forced_code, rule);
+            end
+            release search.TRIM;
+            verdict(NONE);
+        end
+    endtask
+
+    // Two codes, each checked against every rule
+    task case_decode_codes;
+        input [8*48-1:0] label;
+        input [4:0]      first, second;
+        input integer    fault;
+        integer rule;
+        begin
+            name    = label;
+            problem = "";
+            kind    = NONE;
+            @(negedge CLK);
+            forced_code = first;
+            force search.TRIM = forced_code;
+            for (rule = ONE_SIDE; rule <= SIGN_ON_P && problem == ""; rule = rule + 1) begin
+                forced_code = first;
+                #1 check_enables(forced_code, rule);
+                forced_code = second;
+                #1 if (problem == "") check_enables(forced_code, rule);
+            end
+            release search.TRIM;
+            verdict(fault);
+        end
+    endtask
+
+    //--------------------------------------------------------------------------
     // Cases
     //--------------------------------------------------------------------------
 
     initial begin
         START       = 1'b0;
         probe_clock = 1'b0;
-        probe_code  = 5'd0;
+        probe_p     = 4'd0;
+        probe_q     = 4'd0;
         #(PERIOD);
 
 `ifdef LATE_CODE
@@ -472,18 +600,18 @@ module trim_search_test;
             noise_run(400, 0, 0);
         verdict(NONE);
 
-        // The probe decides high at all ones, then sees code 0 at the
-        // rising edge and all ones 1 ns later. Its decision must follow
-        // code 0 until the next rising edge.
+        // The probe decides high with every group of P enabled, then sees
+        // no enable at the rising edge and all of P 1 ns later. Its decision
+        // must follow no enable until the next rising edge.
         name = "model_code_at_rise";
         problem = "";
         probe.offset = 9.0;
-        probe_code = 5'b11111;
+        probe_p = 4'b1111;
         #10 probe_clock = 1'b1;
         #(PERIOD / 2) probe_clock = 1'b0;
-        probe_code = 5'd0;
+        probe_p = 4'd0;
         #(PERIOD / 2) probe_clock = 1'b1;
-        #1 probe_code = 5'b11111;
+        #1 probe_p = 4'b1111;
         #(PERIOD / 2 - 1) probe_clock = 1'b0;
         #(PERIOD / 2 - 1);
         if (probe_out !== 1'b0)
@@ -496,8 +624,9 @@ module trim_search_test;
 
         name = "code_changes_on_fall";
         problem = "";
-        if (early_changes != 0)
-            $sformat(problem, "code changed %0d times while CLK was high", early_changes);
+        if (early_changes != 0 || early_enables != 0)
+            $sformat(problem, "code changed %0d times and enables %0d times while CLK was high",
+                     early_changes, early_enables);
         verdict(NONE);
 
         name = "default_votes";
@@ -505,6 +634,17 @@ module trim_search_test;
         if (plain.VOTES != 15)
             $sformat(problem, "default VOTES is %0d, not 15", plain.VOTES);
         verdict(NONE);
+
+        // Decode of the code held in the search
+        case_decode("decode_one_side", ONE_SIDE);
+        case_decode("decode_signed_sum", SIGNED_SUM);
+        case_decode("decode_sign_on_p", SIGN_ON_P);
+        case_decode_codes("decode_lsb_both_signs", 5'b10001, 5'b00001, NONE);
+        case_decode_codes("decode_msb_both_signs", 5'b01000, 5'b11000, NONE);
+
+        // Garbled codes must be reported, never read as zero
+        case_decode_codes("decode_unknown_sign", 5'b10000, 5'bx0110, UNKNOWN);
+        case_decode_codes("decode_floating_bit", 5'b11z01, 5'b10000, UNKNOWN);
 `endif
 
         $display("# end of cases");
