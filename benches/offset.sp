@@ -57,8 +57,11 @@ Coutb    outb   0 10f
 
 .control
 set num_threads=1
+* XSPICE lowers the truncation tolerance to 1 for its bridges; the default
+* of 7 is kept, because the 60 ps step bounds the analog time points.
+set xtrtol=7
 stop when v(finished) > 0.5
-tran 50p 600n
+tran 60p 600n
 let last = length(time) - 1
 let done = v(finished)[last]
 if done < 0.5

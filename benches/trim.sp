@@ -64,8 +64,11 @@ Bcode    code   0 v = (2*v(g4) - 1) * (8*v(g3) + 4*v(g2) + 2*v(g1) + v(g0))
 
 .control
 set num_threads=1
+* XSPICE lowers the truncation tolerance to 1 for its bridges; the default
+* of 7 is kept, because the 60 ps step bounds the analog time points.
+set xtrtol=7
 stop when v(finished) > 0.5
-tran 50p 12u
+tran 60p 12u
 let last = length(time) - 1
 let done = v(finished)[last]
 let stalled_flag = v(stalled)[last]

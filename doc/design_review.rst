@@ -11,9 +11,9 @@ Clocked Comparator: Design Review
 1 Design
 --------
 
-The comparator cuts the limited 10.7 MHz IF of the UHF proximity-link receiver to one bit at 3.84 MHz, behind the 330 Ohm termination of the IF filter. It is a StrongARM latch with a PMOS input pair in IHP SG13G2 at 1.2 V. The integration nodes P and Q are reset to VSS while CLK is low, and an SR latch holds each decision for a full clock period. A 5-bit sign-and-magnitude trim switches MIM capacitance onto P or Q, and a Verilog state machine searches the code while the radio mutes the IF. The layout will be drawn from Magic Tcl primitives (matched pair, current mirror, MIM array and guard ring), which the limiting amplifier of the next release will reuse.
+The comparator cuts the limited 10.7 MHz IF of the UHF proximity-link receiver to one bit at 3.84 MHz, behind the 330 Ohm termination of the IF filter. It is a StrongARM latch with a PMOS input pair in IHP SG13G2 at 1.2 V. The integration nodes P and Q are reset to VSS while CLK is low, and an SR latch holds each decision for a full clock period. A Verilog state machine searches a 5-bit sign-and-magnitude trim code while the radio mutes the IF, and decodes it into eight group enables that switch MIM capacitance onto P or Q. The layout will be drawn from Magic Tcl primitives (matched pair, current mirror, MIM array and guard ring), which the limiting amplifier of the next release will reuse.
 
-The plan of this design is *Clocked Comparator with Offset Trim, IHP SG13G2: Design Plan*, and every section number below refers to it. Findings R1 to R10 are those of *Design review of the comparator plan*, whose failing cases were worked out by hand calculation and small schematic-level ngspice probes, and their fixes are part of the plan. Cases S1 to S4 come from a second review of the plan, and the rule of each goes into the description of the part that it concerns. Findings L1 and L4 come from the review of the layout plan in the same document. Findings P1 to P14 were found here while the primitives, the comparator schematic and its benches were built and characterised. No limit was eased for any of them.
+The plan of this design is *Clocked Comparator with Offset Trim, IHP SG13G2: Design Plan*, and every section number below refers to it. Findings R1 to R10 are those of *Design review of the comparator plan*, whose failing cases were worked out by hand calculation and small schematic-level ngspice probes, and their fixes are part of the plan. Cases S1 to S4 come from a second review of the plan, and the rule of each goes into the description of the part that it concerns. Findings L1, L3 and L4 come from the review of the layout plan in the same document. Findings P1 to P17 were found here while the primitives, the comparator schematic and its benches were built and characterised. No limit was eased for any of them.
 
 ----------
 2 Findings
@@ -181,11 +181,32 @@ The findings, their severity, their fixes and the bench or row that will cover e
      - Fixed count 4 a node, derived on the extracted array against the decision time at ss_cold and the largest step at ff_hot. The schematic carries it, so its own figures at schematic level have no wiring behind them (``doc/sizing.md`` Section 9).
      - The decision, trim and offset benches on the extracted array at 7 corners (``doc/sizing.md`` Section 9)
 
+   * - L3
+     - The schematic-level CI run cost about 485 reference units held to two cores (108 minutes of wall time on the slower machine), and the extracted netlists of the layout add 10 % to 30 % a decision, its DRC, LVS and extraction and the rebuild of the fault copies. Every landing with the layout would have ended CI past 60 minutes.
+     - CI over its time limit on every landing
+     - The trim decode moved into the state machine's RTL (P15). The offset and trim benches run a self-timed clock with a 3.5 ns reset phase (P16), approximations chained without load periods, narrower windows and mirrored windows for the negative trim codes. The current and kickback benches are stepped by the truncation error (P17), and the decision bench runs shorter transients (``doc/sizing.md`` Section 10).
+     - CIROW
+   * - P15
+     - The sign-and-magnitude decoder was 50 of the 111 transistors of the block and static in almost every decision, yet it took about a quarter of every transient: the nominal offset run at tt took 15.5 CPU s with it and 11.5 CPU s without it.
+     - blocks the CI cost, before and after extraction
+     - The decode is ``rtl/trim_decode.v`` inside the trim state machine, which drives TRIMP[3:0] and TRIMQ[3:0]. The block takes the eight enables and keeps an inverter a group for the switch to the node: 77 transistors, three more pins, eight inverters in place of eight select cells and the sign inverter in the logic rows. This departs from the five trim pins of Section 3.2 of the plan.
+     - The Icarus tests drive the comparator model from the enables and check every code for one side only, the signed sum and a swapped decode (``tests/rtl/``); the offset and trim benches at 7 corners (``doc/sizing.md`` Sections 10.1 and 10.6)
+   * - P16
+     - A bench clock written as Verilog delays and co-simulated by Verilator lost step with the analog solver after a rejected time step ("XSPICE time is behind vtime" in 3 of 56 offset runs and 2 of 7 trim runs), because the co-simulated model cannot take a step back. The figures of such a run are not to be trusted.
+     - wrong figures with no error
+     - The self-timed clock is built from XSPICE gates in ``benches/bench_clock.spice``, which take part in the solver's step control. The sequencers keep no delays.
+     - ``tests/benches/bench_clock.tcl`` on written stand-in decisions, including one just inside and one just past the 10 ns limit; the stalled cases of ``tests/benches/comparator.tcl``
+   * - P17
+     - The kickback bench at a 50 ps step and the default tolerance read the kick of the rising edge up to 0.28 mV low (2.28 mV against 2.56 mV at tt_cold for a 25 ps step with reltol=1e-5).
+     - understates kickback
+     - reltol=1e-5, trtol=1 and time points at most 1 ns apart, within 0.06 mV of the 25 ps run at every corner and four times cheaper (``doc/sizing.md`` Section 10.5).
+     - Row kickback at 7 corners: 3.16 mV at ff_cold, the worst
+
 ------------
 3 Work items
 ------------
 
-The foundation, the mirror and MIM array work, the comparator schematic and the trim search are built. They contain the repository, the Makefile and CI, the matched-pair, current-mirror, MIM-array and guard-ring Magic Tcl generators, their cells signed off alone in signoff/primitives.toml, the guard-ring check, the primitive benches, the comparator schematic with its decision, offset, current, kickback and trim benches, the trim state machine with its Icarus tests, the co-simulated offset and trim benches and the two faults of the trim. The held-code temperature study of S3 and the comparator layout are not built, so every comparator figure above is a schematic-level one. The work items are built in the following order.
+The foundation, the mirror and MIM array work, the comparator schematic and the trim search are built. They contain the repository, the Makefile and CI, the matched-pair, current-mirror, MIM-array and guard-ring Magic Tcl generators, their cells signed off alone in signoff/primitives.toml, the guard-ring check, the primitive benches, the comparator schematic with its decision, offset, current, kickback and trim benches, the trim state machine with its Icarus tests, the co-simulated offset and trim benches, the two faults of the trim and the CI cost work with the trim decode in the state machine. The held-code temperature study of S3 and the comparator layout are not built, so every comparator figure above is a schematic-level one. The work items are built in the following order.
 
 ======================  ========================================================================================
 Work item               Contents
@@ -194,6 +215,7 @@ foundation              repository, Makefile, CI, pair and guard-ring generators
 mirror and MIM array    mirror and MIM array generators, guard-ring check, pair mismatch bench
 comparator schematic    schematic, sizing study over 7 corners, decision, current, kickback and offset benches
 trim search             rtl/trim_search.v, Icarus tests, co-simulated offset and trim benches, faults
+CI cost                 trim decode in the state machine, self-timed bench clock, cheaper benches, 2-core run
 comparator layout       layout, extraction and full signoff
 hand-over               LEF, behavioural model, datasheet
 ======================  ========================================================================================

@@ -1,6 +1,6 @@
 # reach-cells
 
-reach-cells is a clocked comparator for the IHP SG13G2 process, together with the layout primitives it is built from. The comparator cuts the limited IF of a UHF proximity-link receiver to one bit, as in "A Microtransceiver for UHF Proximity Links Including Mars Surface-to-Orbit Applications", Section III.F. It is a StrongARM latch with a PMOS input pair and an SR hold stage. Its offset is trimmed by switching unit MIM capacitors onto one integration node or the other, and the trim search is a Verilog state machine that is co-simulated with the transistor-level circuit in ngspice through d_cosim.
+reach-cells is a clocked comparator for the IHP SG13G2 process, together with the layout primitives it is built from. The comparator cuts the limited IF of a UHF proximity-link receiver to one bit, as in "A Microtransceiver for UHF Proximity Links Including Mars Surface-to-Orbit Applications", Section III.F. It is a StrongARM latch with a PMOS input pair and an SR hold stage. Its offset is trimmed by switching groups of unit MIM capacitors onto one integration node or the other. The trim search is a Verilog state machine that decodes its code into the eight group enables of the block, and it is co-simulated with the transistor-level circuit in ngspice through d_cosim.
 
 The primitives are Magic Tcl procedures that draw into the current edit cell and return the positions of their terminals. The library contains a matched pair with dummies (interdigitated or common centroid), a current mirror, a unit cap_cmim array and a guard ring. Devices are placed with the PDK's Magic device generators for sg13_lv_nmos, sg13_lv_pmos and cap_cmim, and every primitive is also drawn and signed off as a cell of its own, so the next blocks (first a differential IF limiting amplifier) can reuse them.
 

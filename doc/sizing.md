@@ -10,7 +10,7 @@ The comparator (`spice/comparator.spice`) is a StrongARM latch with a PMOS input
 
 The clock buffer is two small inverters followed by a slow inverter at 1.5 um length. Its output CLKB drives the tail switch and all four reset switches, so both clock edges that move P and Q are controlled (finding R4). The tail switch is 16 um wide. Its gate loads CLKB and slows both edges, and it keeps the source of the pair close to VDD during integration.
 
-The trim is sign and magnitude. TRIM[4] selects the node that receives capacitance (high puts it on P, which moves the trip point negative), and TRIM[3:0] selects binary groups of the trim array `mim_trim`: 4, 2 and 1 units, and the LSB as a series pair of units (R7). A used group has its lower plate switched to VSS. An unused group has its lower plate switched to its own node, P or Q, so that it adds no capacitance and never floats (R10). The two switches of a group are NMOS devices scaled with its weight, 0.15 um, 0.3 um, 0.6 um and 1.2 um for bits 0 to 3, so that the gate capacitance that an unused group's switch adds to its node also scales with the weight. The switch to the node passes P or Q up to about VDD less a threshold, beyond the level at which the latch has decided. A NAND gate and an inverter for each group decode the code.
+The trim adds capacitance to one node or the other in binary groups of the trim array `mim_trim`: 4, 2 and 1 units, and the LSB as a series pair of units (R7). The block takes one enable a group and side, TRIMP[3:0] for P and TRIMQ[3:0] for Q. The trim state machine still searches a sign-and-magnitude code, in which a positive code puts its magnitude on P and moves the trip point negative, and decodes it into the enables in its own RTL (`rtl/trim_decode.v`, Section 10). A used group has its lower plate switched to VSS. An unused group has its lower plate switched to its own node, P or Q, so that it adds no capacitance and never floats (R10). The two switches of a group are NMOS devices scaled with its weight, 0.15 um, 0.3 um, 0.6 um and 1.2 um for bits 0 to 3, so that the gate capacitance that an unused group's switch adds to its node also scales with the weight. The switch to the node passes P or Q up to about VDD less a threshold, beyond the level at which the latch has decided. An enable drives the switch to VSS directly and, through an inverter of its own, the switch to the node.
 
 An earlier trim left unused plates floating during the decision and reset them on the internal clock each cycle. Its reset pulled each floating plate down from about 1 V while P and Q were still high, which kicked back about 6.5 mV at tt on the falling clock edge, and its single-bit weights were 2.3 LSB apart instead of 2 because a floating plate still couples through its parasitic capacitance. Both were measured on a parameterised copy of the schematic under `build/dev/`, which is not committed.
 
@@ -31,7 +31,7 @@ The devices of the comparator are listed below, all of them sg13_lv_nmos, sg13_l
 | NAND latch | XLA1 to XLB4 | NMOS, PMOS | 0.6 / 0.13 |
 | Trim capacitors | Xcaps (mim_trim) | cap_cmim | 1.22 x 1.22 units: 4 fixed a node, groups of 4, 2, 1; a series pair of 1.15 x 1.15 units (Section 9) |
 | Trim switches, bits 0 to 3 | XPS0 to XQT3 | NMOS | 0.15, 0.3, 0.6, 1.2 / 0.13 |
-| Trim decoder | XSEL1, XSEL2, comparator_select | NMOS, PMOS | 0.3 / 0.13 |
+| Trim enable inverters | XPN0 to XQI3 | NMOS, PMOS | 0.3 / 0.13 |
 
 ## 3 Results over the corners
 
@@ -121,6 +121,8 @@ The wider tail switch loads CLKB more, which slows its edges to 1.1 ns to 2.4 ns
 The offset samples draw every mismatch term of the PDK's model: threshold and mobility for each device by its area, and the 2 nm length and 4 nm width errors for every drawn device regardless of area (R6). At ff and 125 C the sigma is 6.82 mV, inside the 10 mV limit but 0.82 mV above the 6 mV design target. The input pair alone gives 4.27 mV there (40 samples of the pair bench of the primitive guide), so about 5.3 mV comes from the rest, mainly the latch devices (two NMOS fingers of 0.3 um by 0.13 um and one PMOS of 0.5 um by 0.13 um a side), whose own mismatch is divided by the small gain of the integration phase at that corner. Larger latch devices would lower it at some cost in decision time, and this is left open for the layout work, where the decision time after extraction decides how much can be spent.
 
 ## 6 Trim search in the offset bench
+
+This section and the next give the benches and their figures at the commits named. Their windows and clock were changed to cut the CPU cost, as Section 10 describes.
 
 The offset bench (`benches/offset.sp`) now holds the whole calibration of one sample in one transient (R1). A bench sequencer (`benches/trip_search.v`), co-simulated through d_cosim with the state machine of `rtl/trim_search.v` inside it, first finds the trip point at code zero by a successive approximation of 0.125 mV steps, then releases the state machine with the input at zero, and after DONE finds the trip point again at the code found. The first approximation covers +-32 mV in 9 decisions and the second +-8 mV in 7; both were 10 decisions over +-64 mV until commit 0aebe01, and a trip point on the edge of a window gives no figure. The input is an ideal source that the sequencer sets; the sequencer and the ideal source stay in `benches/`. The clock runs at 12 ns, which leaves 6 ns for a decision and 6 ns for reset, and the state machine takes one decision a step. The library is built by `make` into `build/cosim/` with `ngspice vlnggen`.
 
@@ -221,6 +223,99 @@ Both searches end on the right code at every corner (search error 0 LSB). Agains
 
 At schematic level the same schematic has none of the array's loss and wiring, so its steps are up to 2.2 times those above. `signoff run signoff/comparator.toml` on the same tree gives a largest step of 2.63 mV to 4.19 mV (over the 2.5 mV of trim_step_max at every corner) and 31 of 280 trimmed samples outside +-3 mV (worst -4.06 mV at ff_hot), and both stand on `signoff/pending` as rows of the schematic. Its decision takes at most 3.89 ns (ss_cold), its DNL is at most 0.43 LSB and every other row holds. The LSB-doubled fault entry aimed at trim_step_max can catch nothing while the clean schematic misses that row, and stands on `signoff/pending` too; the same patch is caught by trim_dnl. The comparator's own configuration moves to the extracted netlists once the block is laid out.
 
-## 10 Open points
+## 10 CI cost
+
+The sign-off runs of the comparator made up most of the cost of CI. A clean clone at commit c680794 cost about 485 reference units held to two cores (Design Plan, Section 8), where one unit is the CPU time of the nominal offset run at tt on the schematic at that commit (`signoff sim signoff/comparator.toml offset --schematic --corner tt --samples 0`). The cost was brought under 200 units by one design change and by changes to the benches. Each is described below with its effect on CPU time and on the figures. This machine's speed drifted during the work (the reference run took 15.7 to 26.6 CPU seconds on different runs), so every cost in units is divided by reference runs made beside it.
+
+### 10.1 Trim decode in the state machine
+
+The sign-and-magnitude decode took 50 of the 111 transistors of the block (an inverter for the sign and a select cell of six transistors a group and side). They are static in almost every decision, yet every transient evaluated them at every time point. The decode now lives in the trim state machine as `rtl/trim_decode.v`, instantiated by `rtl/trim_search.v`, which drives TRIMP[3:0] and TRIMQ[3:0] beside its code. The enables follow the registered code through one gate, so a glitch where the sign and a magnitude bit change together lasts a gate delay and falls in the reset phase, while the reset switches hold P and Q at VSS. The block keeps one inverter a group and side for its switch to the node. The decision is compared below.
+
+| | Decode in the block | Decode in the state machine |
+|---|---|---|
+| Transistors in the block | 111 | 77 |
+| Trim pins | TRIM[4:0] | TRIMP[3:0], TRIMQ[3:0] |
+| Logic rows of the layout | 8 select cells of 6 transistors and an inverter | 8 inverters |
+| Nominal offset run at tt, bench of commit ccc9dc7 | 15.5 CPU s | 11.5 CPU s |
+| Digital side | code register | code register and 8 two-input gates |
+
+The CPU times are of `signoff sim ... offset --schematic --corner tt --samples 0` on working copies of the schematic and the 12 ns offset bench under `build/dev/`, run one after the other on this machine at commit ccc9dc7. The saving (26 %) applies to every transient of the comparator, after extraction too. The box loses 34 transistors of logic rows and gains three pins on its edge. The decode is tested through the search by the Icarus tests (`tests/rtl/`), which drive the comparator model from the enables and check every code for one side only, the signed sum and a swapped decode.
+
+The design change also changes the order of the devices in the netlist, and the kit draws mismatch in that order, so the trim switches of each fixed-seed sample now carry other draws. The mismatch samples of the offset rows are therefore new draws of those devices, and their figures are compared as statistics in Section 10.5.
+
+### 10.2 Self-timed bench clock
+
+The co-simulated benches ran a 12 ns clock at every corner, 6 ns for a decision and 6 ns for reset. A decision near the trip point takes 1.5 ns to 3.5 ns from the clock edge to XA and XB apart (ss_cold slowest), and most of each period was simulated at the 50 ps step without anything happening. The clock of the offset and trim benches now comes from `benches/bench_clock.spice`. It rises at 2 ns, falls 0.1 ns after the NAND latch holds the decision that XA and XB have made (an inverter output low and OUT past half of VDD on the same side), and rises again 3.5 ns after it falls. A decision that has not settled 10 ns after the edge ends the phase anyway and sets a flag, and the bench then prints an error in place of its figures.
+
+The reset phase was chosen on 8 mismatch samples a corner (56 runs), against the bench it replaced.
+
+| Reset phase | Trip points one step away | Against |
+|---|---|---|
+| 3 ns (12 ns bench, 6 ns evaluation) | 12 of 56 | 6 ns |
+| 4 ns (12 ns bench) | 3 of 56 | 6 ns |
+| 4.5 ns and 5 ns (12 ns bench) | 1 of 56 | 6 ns |
+| 20 ns (12 ns bench) | 3 of 56 | 6 ns |
+| 3.5 ns (self-timed) | 3 of 56 | 4 ns |
+| 3 ns (self-timed) | 7 of 56 | 4 ns |
+
+No trip point moved by more than one step in any of these runs. The ones that move are samples whose trip point lies within a few microvolts of the edge of a step, and a 20 ns reset moves as many as a 4 ns one. A fixed evaluation phase of 3 ns kept every figure at tt and ff but lost the decisions at ss_cold, where 4 ns still moved one trip point, so a fixed period would have had to follow the corner. The self-timed phase follows each decision instead, after extraction too.
+
+The clock is built from XSPICE gates and not in the co-simulated Verilog. A first version with Verilog delays, built by Verilator with its timing support, lost step with the analog solver when a time step was rejected after the model had moved on ("XSPICE time is behind vtime" in 3 of 56 offset runs and 2 of 7 trim runs), because a co-simulated model cannot take a step back. The gates of XSPICE can. `tests/benches/bench_clock.tcl` checks the edges against a written stand-in decision: the first rise, the fall 0.1 ns after the decision, the reset phase, a decision that clears late, a decision 20 ps inside and 20 ps past the 10 ns limit, none at all, and a garbled parameter.
+
+### 10.3 Offset bench
+
+The offset bench (`benches/offset.sp`, sequencer `benches/trip_search.v`) keeps the trim search of Section 6 between two successive approximations, with narrower windows.
+
+| Search | Window | Step | Decisions | Before |
+|---|---|---|---|---|
+| Trip point at code zero | +-16 mV, then +-32 mV if it ends on an edge | 0.5 mV, then 0.25 mV | 6 | 9 over +-32 mV in 0.125 mV |
+| Trim search | | | 5 | 5 and a start period |
+| Trip point at the code found | -0.5 mV to 3.5 mV on the side of the offset, then +-8 mV | 0.25 mV | 4 | 7 over +-8 mV in 0.125 mV |
+
+Each approximation is loaded on the same edge that ends the step before it, which saves the load period of each. The first window starts at time zero. The residual after a right search lies between zero and one step on the side of the original offset (Section 6), so the second window needs no more than one step. The step edges of both windows fall on the limits of the rows (the 1 mV of systematic_offset and the 3 mV of offset_trimmed), so coarser steps change no verdict, and a step of 0.5 mV adds about 0.14 mV rms to a sample, which moves a sigma of 4 mV by less than 0.003 mV. The untrimmed offset needs no finer step (Design Plan, Section 8). A sample now takes 15 decisions against 25. Each figure is printed as the middle of its step.
+
+The bench was compared with the bench of commit ccc9dc7 on the same schematic (the 12 ns bench run on a working copy with the decode in the deck) for all 280 mismatch samples of the 7 corners. The trim code was the same in every sample. The untrimmed step of the new bench held the step of the old one in 278 samples and lay next to it in 2. The trimmed step held the old one in 276 and lay next to it in 4. No figure moved by more than the step of the old search.
+
+### 10.4 Trim bench
+
+The trim bench (`benches/trim.sp`, sequencer `benches/trim_steps.v`) keeps the codes, the 0.0625 mV step and the two searches of Section 7. Each approximation is loaded on the edge that ends the step before it. The trip point at code zero is searched over +-4 mV and not over the whole range. A negative code whose positive twin was measured is searched over +-1 mV around the mirror image of that twin about code zero (5 decisions), because the schematic is symmetric about P and Q. A window that ends on an edge is searched again beside that edge before the whole range, which saves 4 decisions on each miss of the LSB-doubled fault. The first search is released on the edge that ends the last trip point. Against the bench of commit ccc9dc7 on the same schematic (7 corners, 16 trip points each), 20 of 112 trip points moved by one step of 0.0625 mV and none by more. The largest step was the same at every corner, the DNL moved by at most 0.003 LSB, and both searches ended on +7 and -8 at every corner. The LSB-doubled fault is still caught (trim_dnl from 1.29 LSB to 1.43 LSB), and so is the inverted sense (search error 23 LSB at every corner).
+
+### 10.5 Decision, current and kickback benches
+
+The decision bench now ends each bisection transient at 9 ns (7 ns after the edge, against 4.3 ns for the slowest decision seen) and times its decisions with a 30 ns clock, 10 ns high and 20 ns low. The decision time depends on the length of the reset phase before it, not on that of the evaluation phase: a 20 ns period moved a decision by 0.020 ns at ss_hot, and 10 ns high with 20 ns low gave every trip point and every time of the 40 ns bench to 1e-5 ns. The current bench leaves its time points to the truncation error, at most 0.5 ns apart, with trtol=1 and reltol=1e-5; its figure moved by at most 0.09 % at every corner (a fixed 25 ps step moves it by 0.05 %).
+
+The kickback bench was found unsettled at its 50 ps step. The rising-edge kick moved by 0.07 mV with a 25 ps step and by up to 0.28 mV with reltol=1e-5, so no cheaper setting could hold the figures of the old bench. It now runs with trtol=1, reltol=1e-5 and time points at most 1 ns apart, which lands within 0.06 mV of a run at a fixed 25 ps step with reltol=1e-5 at every corner. The rising-edge kick in mV of the three settings is given below (`signoff sim` of working copies of the deck at this commit).
+
+| Corner | 50 ps, before | 1 ns, reltol 1e-5, now | 25 ps, reltol 1e-5 |
+|---|---|---|---|
+| tt      | 2.155 | 2.086 | 2.118 |
+| tt_cold | 2.277 | 2.504 | 2.561 |
+| tt_hot  | 1.565 | 1.515 | 1.509 |
+| ss_cold | 1.794 | 1.859 | 1.873 |
+| ss_hot  | 1.294 | 1.269 | 1.272 |
+| ff_cold | 3.272 | 3.162 | 3.158 |
+| ff_hot  | 2.112 | 2.138 | 2.135 |
+
+The falling-edge kick agreed within 0.02 mV in every setting. The worst kick stays at ff_cold, 3.16 mV against the 5 mV of the kickback row.
+
+### 10.6 Figures after the change
+
+The figures of `signoff run signoff/comparator.toml` at commit ccc9dc7 (before) and at commit d75ca2a (after) are given below, 40 samples a corner for the offset. The design change of Section 10.1 draws new mismatch for the trim switches, so the offset figures are compared as statistics of the samples. The systematic offset is the middle of a step of 0.5 mV now, against 0.125 mV before.
+
+| Corner | Sigma (mV) | Worst untrimmed (mV) | Trimmed (mV) | Outside +-3 mV | Systematic (mV) |
+|---|---|---|---|---|---|
+TABLE1
+
+| Corner | Decision (ns) | Current (uA) | Kick, rising edge (mV) | Largest step (mV) | DNL (LSB) | Searches |
+|---|---|---|---|---|---|---|
+TABLE2
+
+Every row holds or misses at schematic level as it did before. offset_trimmed still misses on the schematic (29 samples of 280 outside +-3 mV, against 31) and trim_step_max too (4.19 mV at tt_hot), both for the reason given in Section 9, and every other row holds at every corner.
+
+### 10.7 Cost of the run
+
+CIRUN
+
+## 11 Open points
 
 With the extracted trim array in place the decision time has 5 % margin at ss_cold and the largest trim step 25 % at ff_hot (Section 9). Wiring on P, Q, XA and XB will slow the decision further once the block is laid out, and lower the trim step, so the fixed count will be derived again on the extracted block. The offset sigma at ff_hot misses its design target by 0.82 mV (Section 5). The edges of CLKB exceed 2 ns at the hot corners (Section 4). The input pair cell now puts about 3 fF less wiring on each drain than the routing it replaced (the primitive guide, Section 8), so the extracted P and Q will be lighter than that routing would have made them, which helps the decision time and raises the trim step.
