@@ -57,7 +57,7 @@ Coutb    outb   0 10f
 
 .control
 set num_threads=1
-* XSPICE lowers the truncation tolerance to 1 for its bridges; the default
+* XSPICE lowers the truncation tolerance to 1 for its bridges.  The default
 * of 7 is kept, because the 60 ps step bounds the analog time points.
 set xtrtol=7
 stop when v(finished) > 0.5

@@ -1,8 +1,9 @@
 * trim.sp: trip points over the trim codes and two trim searches
 *------------------------------------------------------------------------------
 
-* sweep = 1 selects every code and no search; slow = 1 stretches each reset
-* phase to that of a 3.84 MHz clock, so the off switches leak through it.
+* sweep = 1 selects every code and no search.  slow = 1 stretches each
+* reset phase to that of a 3.84 MHz clock, so the off switches leak through
+* it.
 .param sweep = 0
 .param slow  = 0
 .param lsb   = 0.0625m
@@ -64,7 +65,7 @@ Bcode    code   0 v = (2*v(g4) - 1) * (8*v(g3) + 4*v(g2) + 2*v(g1) + v(g0))
 
 .control
 set num_threads=1
-* XSPICE lowers the truncation tolerance to 1 for its bridges; the default
+* XSPICE lowers the truncation tolerance to 1 for its bridges.  The default
 * of 7 is kept, because the 60 ps step bounds the analog time points.
 set xtrtol=7
 stop when v(finished) > 0.5

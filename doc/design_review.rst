@@ -185,12 +185,12 @@ The findings, their severity, their fixes and the bench or row that will cover e
      - The schematic-level CI run cost about 485 reference units held to two cores (108 minutes of wall time on the slower machine), and the extracted netlists of the layout add 10 % to 30 % a decision, its DRC, LVS and extraction and the rebuild of the fault copies. Every landing with the layout would have ended CI past 60 minutes.
      - CI over its time limit on every landing
      - The trim decode moved into the state machine's RTL (P15). The offset and trim benches run a self-timed clock with a 3.5 ns reset phase (P16), approximations chained without load periods, narrower windows and mirrored windows for the negative trim codes. The current and kickback benches are stepped by the truncation error (P17), and the decision bench runs shorter transients (``doc/sizing.md`` Section 10).
-     - CIROW
+     - The CI run of a clean clone of commit bacad80 held to two cores with an empty HOME: 26 min 3 s of wall time and 2,707 CPU s, 128 reference units (119 to 149 over six reference runs beside it), 855 passed and 0 failed (``doc/sizing.md`` Section 10.8)
    * - P15
      - The sign-and-magnitude decoder was 50 of the 111 transistors of the block and static in almost every decision, yet it took about a quarter of every transient: the nominal offset run at tt took 15.5 CPU s with it and 11.5 CPU s without it.
      - blocks the CI cost, before and after extraction
      - The decode is ``rtl/trim_decode.v`` inside the trim state machine, which drives TRIMP[3:0] and TRIMQ[3:0]. The block takes the eight enables and keeps an inverter a group for the switch to the node: 77 transistors, three more pins, eight inverters in place of eight select cells and the sign inverter in the logic rows. This departs from the five trim pins of Section 3.2 of the plan.
-     - The Icarus tests drive the comparator model from the enables and check every code for one side only, the signed sum and a swapped decode (``tests/rtl/``); the offset and trim benches at 7 corners (``doc/sizing.md`` Sections 10.1 and 10.6)
+     - The Icarus tests drive the comparator model from the enables and check every code for one side only, the signed sum and a swapped decode (``tests/rtl/``); the offset and trim benches at 7 corners (``doc/sizing.md`` Sections 10.1 and 10.7)
    * - P16
      - A bench clock written as Verilog delays and co-simulated by Verilator lost step with the analog solver after a rejected time step ("XSPICE time is behind vtime" in 3 of 56 offset runs and 2 of 7 trim runs), because the co-simulated model cannot take a step back. The figures of such a run are not to be trusted.
      - wrong figures with no error
@@ -199,7 +199,7 @@ The findings, their severity, their fixes and the bench or row that will cover e
    * - P17
      - The kickback bench at a 50 ps step and the default tolerance read the kick of the rising edge up to 0.28 mV low (2.28 mV against 2.56 mV at tt_cold for a 25 ps step with reltol=1e-5).
      - understates kickback
-     - reltol=1e-5, trtol=1 and time points at most 1 ns apart, within 0.06 mV of the 25 ps run at every corner and four times cheaper (``doc/sizing.md`` Section 10.5).
+     - reltol=1e-5, trtol=1 and time points at most 1 ns apart, within 0.06 mV of the 25 ps run at every corner and four times cheaper (``doc/sizing.md`` Section 10.6).
      - Row kickback at 7 corners: 3.16 mV at ff_cold, the worst
 
 ------------

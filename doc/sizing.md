@@ -225,7 +225,7 @@ At schematic level the same schematic has none of the array's loss and wiring, s
 
 ## 10 CI cost
 
-The sign-off runs of the comparator made up most of the cost of CI. A clean clone at commit c680794 cost about 485 reference units held to two cores (Design Plan, Section 8), where one unit is the CPU time of the nominal offset run at tt on the schematic at that commit (`signoff sim signoff/comparator.toml offset --schematic --corner tt --samples 0`). The cost was brought under 200 units by one design change and by changes to the benches. Each is described below with its effect on CPU time and on the figures. This machine's speed drifted during the work (the reference run took 15.7 to 26.6 CPU seconds on different runs), so every cost in units is divided by reference runs made beside it.
+The sign-off runs of the comparator made up most of the cost of CI. A clean clone at commit c680794 cost about 485 reference units held to two cores (Design Plan, Section 8), where one unit is the CPU time of the nominal offset run at tt on the schematic at that commit (`signoff sim signoff/comparator.toml offset --schematic --corner tt --samples 0`). The cost was brought under 200 units by one design change and by changes to the benches. Each is described below with its effect on CPU time and on the figures. This machine's speed drifted during the work (the reference run took 15.7 to 27.7 CPU seconds on different runs), so every cost in units is divided by reference runs made beside it.
 
 ### 10.1 Trim decode in the state machine
 
@@ -274,17 +274,30 @@ The offset bench (`benches/offset.sp`, sequencer `benches/trip_search.v`) keeps 
 
 Each approximation is loaded on the same edge that ends the step before it, which saves the load period of each. The first window starts at time zero. The residual after a right search lies between zero and one step on the side of the original offset (Section 6), so the second window needs no more than one step. The step edges of both windows fall on the limits of the rows (the 1 mV of systematic_offset and the 3 mV of offset_trimmed), so coarser steps change no verdict, and a step of 0.5 mV adds about 0.14 mV rms to a sample, which moves a sigma of 4 mV by less than 0.003 mV. The untrimmed offset needs no finer step (Design Plan, Section 8). A sample now takes 15 decisions against 25. Each figure is printed as the middle of its step.
 
-The bench was compared with the bench of commit ccc9dc7 on the same schematic (the 12 ns bench run on a working copy with the decode in the deck) for all 280 mismatch samples of the 7 corners. The trim code was the same in every sample. The untrimmed step of the new bench held the step of the old one in 278 samples and lay next to it in 2. The trimmed step held the old one in 276 and lay next to it in 4. No figure moved by more than the step of the old search.
+The bench of commit bacad80 (in the CI run of Section 10.8) was compared with the bench of commit ccc9dc7 on the same schematic, the old bench run on a working copy with the decode in its deck, for all 280 mismatch samples of the 7 corners. The trim code was the same in every sample. The untrimmed step of the new bench held the step of the old one in 276 samples and lay next to it in 4. The trimmed step held the old one in 274 and lay next to it in 6. No figure moved by more than the step of the old search.
 
 ### 10.4 Trim bench
 
-The trim bench (`benches/trim.sp`, sequencer `benches/trim_steps.v`) keeps the codes, the 0.0625 mV step and the two searches of Section 7. Each approximation is loaded on the edge that ends the step before it. The trip point at code zero is searched over +-4 mV and not over the whole range. A negative code whose positive twin was measured is searched over +-1 mV around the mirror image of that twin about code zero (5 decisions), because the schematic is symmetric about P and Q. A window that ends on an edge is searched again beside that edge before the whole range, which saves 4 decisions on each miss of the LSB-doubled fault. The first search is released on the edge that ends the last trip point. Against the bench of commit ccc9dc7 on the same schematic (7 corners, 16 trip points each), 20 of 112 trip points moved by one step of 0.0625 mV and none by more. The largest step was the same at every corner, the DNL moved by at most 0.003 LSB, and both searches ended on +7 and -8 at every corner. The LSB-doubled fault is still caught (trim_dnl from 1.29 LSB to 1.43 LSB), and so is the inverted sense (search error 23 LSB at every corner).
+The trim bench (`benches/trim.sp`, sequencer `benches/trim_steps.v`) keeps the codes, the 0.0625 mV step and the two searches of Section 7. Each approximation is loaded on the edge that ends the step before it. The trip point at code zero is searched over +-4 mV and not over the whole range. A negative code whose positive twin was measured is searched over +-1 mV around the mirror image of that twin about code zero (5 decisions), because the schematic is symmetric about P and Q. A window that ends on an edge is searched again beside that edge before the whole range, which saves 4 decisions on each miss of the LSB-doubled fault. The first search is released on the edge that ends the last trip point. The bench of commit bacad80 was compared with the bench of commit ccc9dc7 on the same schematic (7 corners, 16 trip points each). 27 of 112 trip points moved by one step of 0.0625 mV and none by more. The largest step was the same at every corner, the DNL moved by at most 0.003 LSB, and both searches ended on +7 and -8 at every corner.
 
-### 10.5 Decision, current and kickback benches
+### 10.5 Time step of the co-simulated benches
 
-The decision bench now ends each bisection transient at 9 ns (7 ns after the edge, against 4.3 ns for the slowest decision seen) and times its decisions with a 30 ns clock, 10 ns high and 20 ns low. The decision time depends on the length of the reset phase before it, not on that of the evaluation phase: a 20 ns period moved a decision by 0.020 ns at ss_hot, and 10 ns high with 20 ns low gave every trip point and every time of the 40 ns bench to 1e-5 ns. The current bench leaves its time points to the truncation error, at most 0.5 ns apart, with trtol=1 and reltol=1e-5; its figure moved by at most 0.09 % at every corner (a fixed 25 ps step moves it by 0.05 %).
+XSPICE lowers the truncation tolerance (trtol) from 7 to 1 in every deck that holds its bridges, so the offset and trim benches cut their analog steps at every edge more finely than the plain benches do. They now keep the default of 7 and step at most 60 ps, against 50 ps before. The candidates were run against the benches of commit d75ca2a on 8 mismatch samples a corner (56 offset runs) and on the trim bench at 7 corners, and their Newton iterations were counted on the nominal runs at tt, ss_cold and ff_hot.
 
-The kickback bench was found unsettled at its 50 ps step. The rising-edge kick moved by 0.07 mV with a 25 ps step and by up to 0.28 mV with reltol=1e-5, so no cheaper setting could hold the figures of the old bench. It now runs with trtol=1, reltol=1e-5 and time points at most 1 ns apart, which lands within 0.06 mV of a run at a fixed 25 ps step with reltol=1e-5 at every corner. The rising-edge kick in mV of the three settings is given below (`signoff sim` of working copies of the deck at this commit).
+| Setting | Offset runs one step away | Trip points one step away | Largest move | Iterations, offset and trim |
+|---|---|---|---|---|
+| trtol 7, 50 ps | 1 of 56 | 5 of 112 | one step | -9 % |
+| trtol 7, 60 ps (chosen) | 2 of 56 | 7 of 112 | one step | -20 % |
+| trtol 7, 70 ps | 4 of 56 | 13 of 112 | two steps (0.125 mV) | -29 % |
+| trtol 7, 50 ps, 3 ns reset | 1 of 56 | 23 of 112 | one step | -15 % |
+
+The 70 ps step moved a trip point by two steps and was not taken, as a 100 ps step had moved a trimmed offset by three in the study of Section 8.
+
+### 10.6 Decision, current and kickback benches
+
+The decision bench now ends each bisection transient at 9 ns (7 ns after the edge, against 4.3 ns for the slowest decision seen) and times its decisions with a 30 ns clock, 10 ns high and 20 ns low. The decision time depends on the length of the reset phase before it, not on that of the evaluation phase: a 20 ns period moved a decision by 0.020 ns at ss_hot, and 10 ns high with 20 ns low gave every trip point and every time of the 40 ns bench to 1e-5 ns. The current bench leaves its time points to the truncation error, at most 0.5 ns apart, with trtol=1 and reltol=1e-5. Its figure moved by at most 0.09 % at every corner, where a fixed 25 ps step moves it by 0.05 %.
+
+The kickback bench was found unsettled at its 50 ps step. The rising-edge kick moved by 0.07 mV with a 25 ps step and by up to 0.28 mV with reltol=1e-5, so no cheaper setting could hold the figures of the old bench. It now runs with trtol=1, reltol=1e-5 and time points at most 1 ns apart, which lands within 0.06 mV of a run at a fixed 25 ps step with reltol=1e-5 at every corner. The rising-edge kick in mV of the three settings is given below (`signoff sim` of working copies of the deck at commit d75ca2a).
 
 | Corner | 50 ps, before | 1 ns, reltol 1e-5, now | 25 ps, reltol 1e-5 |
 |---|---|---|---|
@@ -298,23 +311,58 @@ The kickback bench was found unsettled at its 50 ps step. The rising-edge kick m
 
 The falling-edge kick agreed within 0.02 mV in every setting. The worst kick stays at ff_cold, 3.16 mV against the 5 mV of the kickback row.
 
-### 10.6 Figures after the change
+### 10.7 Figures after the change
 
-The figures of `signoff run signoff/comparator.toml` at commit ccc9dc7 (before) and at commit d75ca2a (after) are given below, 40 samples a corner for the offset. The design change of Section 10.1 draws new mismatch for the trim switches, so the offset figures are compared as statistics of the samples. The systematic offset is the middle of a step of 0.5 mV now, against 0.125 mV before.
+The figures of `signoff run signoff/comparator.toml` at commit ccc9dc7 (before) and at commit bacad80 (after, in the CI run of Section 10.8) are given below, 40 samples a corner for the offset. The design change of Section 10.1 draws new mismatch for the trim switches, so the offset figures are compared as statistics of the samples. The systematic offset is the middle of a step of 0.5 mV now, against 0.125 mV before.
 
 | Corner | Sigma (mV) | Worst untrimmed (mV) | Trimmed (mV) | Outside +-3 mV | Systematic (mV) |
 |---|---|---|---|---|---|
-TABLE1
+| tt      | 4.63 / 4.60 | 10.81 / 11.25 | -3.81 to 3.31 / -3.38 to 3.62 | 4 / 5 | -0.062 / 0.25 |
+| tt_cold | 4.33 / 4.32 | 10.81 / 11.25 | -3.06 to 2.81 / -3.38 to 2.88 | 1 / 1 | -0.062 / -0.25 |
+| tt_hot  | 6.05 / 6.03 | 13.19 / 13.25 | -3.69 to 3.81 / -3.88 to 4.12 | 7 / 7 | -0.062 / 0.25 |
+| ss_cold | 4.07 / 4.00 | 10.44 / 10.75 | -2.56 to 1.69 / -2.38 to 1.88 | 0 / 0 | -0.062 / 0.25 |
+| ss_hot  | 4.71 / 4.67 | 10.81 / 10.75 | -3.56 to 2.81 / -3.38 to 3.88 | 4 / 3 | -0.062 / -0.25 |
+| ff_cold | 4.76 / 4.75 | 11.06 / 11.25 | -3.69 to 3.69 / -3.62 to 3.38 | 7 / 5 | -0.062 / -0.25 |
+| ff_hot  | 7.50 / 7.53 | 15.44 / 15.25 | -4.06 to 3.81 / -3.62 to 4.12 | 8 / 8 | -0.062 / 0.25 |
 
-| Corner | Decision (ns) | Current (uA) | Kick, rising edge (mV) | Largest step (mV) | DNL (LSB) | Searches |
+| Corner | Decision (ns) | Current (uA) | Kickback (mV) | Largest step (mV) | DNL (LSB) | Searches |
 |---|---|---|---|---|---|---|
-TABLE2
+| tt      | 2.31 / 2.31 | 0.632 / 0.632 | 2.15 / 2.09 | 3.94 / 3.94 | 0.40 / 0.40 | 7, -8 / 7, -8 |
+| tt_cold | 2.38 / 2.38 | 0.600 / 0.601 | 2.27 / 2.50 | 3.44 / 3.44 | 0.42 / 0.42 | 7, -8 / 7, -8 |
+| tt_hot  | 2.39 / 2.39 | 0.778 / 0.770 | 1.56 / 1.51 | 4.19 / 4.19 | 0.37 / 0.37 | 7, -8 / 7, -8 |
+| ss_cold | 3.89 / 3.89 | 0.571 / 0.572 | 1.79 / 1.86 | 2.62 / 2.62 | 0.43 / 0.43 | 7, -8 / 7, -8 |
+| ss_hot  | 3.08 / 3.08 | 0.643 / 0.642 | 1.29 / 1.27 | 4.06 / 4.06 | 0.39 / 0.39 | 7, -8 / 7, -8 |
+| ff_cold | 1.68 / 1.68 | 0.654 / 0.654 | 3.27 / 3.16 | 4.00 / 4.00 | 0.40 / 0.40 | 7, -8 / 7, -8 |
+| ff_hot  | 1.97 / 1.97 | 1.122 / 1.070 | 2.11 / 2.14 | 4.06 / 4.06 | 0.35 / 0.35 | 7, -8 / 7, -8 |
 
-Every row holds or misses at schematic level as it did before. offset_trimmed still misses on the schematic (29 samples of 280 outside +-3 mV, against 31) and trim_step_max too (4.19 mV at tt_hot), both for the reason given in Section 9, and every other row holds at every corner.
+The supply current at ff_hot fell by 0.05 uA and at tt_hot by 0.008 uA, which is the leakage of the decoder that left the block. The kickback moved as Section 10.6 gives. Every row holds or misses at schematic level as it did before. offset_trimmed still misses on the schematic (29 samples of 280 outside +-3 mV, against 31) and trim_step_max too (4.19 mV at tt_hot), both for the reason given in Section 9, and every other row holds at every corner. The faults are caught as before: inverted_sense by the Icarus tests, inverted_sense_search with a search error of 23 LSB at every corner, and lsb_doubled with a DNL of 1.29 LSB to 1.43 LSB. lsb_doubled_step still can catch nothing while the clean schematic misses trim_step_max.
 
-### 10.7 Cost of the run
+### 10.8 Cost of the run
 
-CIRUN
+The reference unit is the CPU time (user and system) of `signoff sim signoff/comparator.toml offset --schematic --corner tt --samples 0` in a clone of commit c680794 after `make views`, run on one core with nothing else running. The whole run was timed on a clean clone of commit bacad80 with the project beside it, as a new user runs it (`/usr/bin/time taskset -c 0,1 bash .ci/run` with an empty HOME), and the reference was run three times before it and three times after it. The results are given below.
+
+| Run | Wall time | CPU s | Reference (CPU s) | Units |
+|---|---|---|---|---|
+| Whole `.ci/run`, commit bacad80, 2 cores | 26 min 3 s | 2,707 | 18.2 to 22.7, median 21.15 | 128 (119 to 149) |
+
+The run passed with 855 tests passed and 0 failed, and both configurations ended SIGNOFF OPEN with every open item on `signoff/pending`. At commit c680794 the same run cost about 485 units and at commit ccc9dc7 about 700 (Design Plan, Section 8).
+
+The stages were then timed one after another on two more clones of commit bacad80, held to the same two cores, with six reference runs between them (21.1 s to 27.7 s, median 25.4 s). Each bench stage is `signoff sim signoff/comparator.toml BENCH --schematic` with the samples that the configuration runs (40 a corner for the offset, none for the others). The faults stage was run as `signoff run signoff/comparator.toml --only faults`, which first repeats the clean spec run on one core, so its figure is that run less the five bench stages. The split is given below in units of the median reference.
+
+| Stage | Runs | Decisions a run | CPU s | Units | Share |
+|---|---|---|---|---|---|
+| `make views` | | | 66 | 2.6 | 2 % |
+| Own tests (`tclsh tests/run.tcl`, with the guard-ring check) | | | 205 | 8.1 | 5 % |
+| `signoff run signoff/primitives.toml` | | | 279 | 11.0 | 7 % |
+| Offset bench | 287 | 15 | 1,735 | 68.3 | 45 % |
+| Trim bench | 7 | | 288 | 11.3 | 7 % |
+| Decision bench | 7 | | 181 | 7.1 | 5 % |
+| Current bench | 7 | | 82 | 3.2 | 2 % |
+| Kickback bench | 7 | | 35 | 1.4 | 1 % |
+| Faults, four entries | 21 and a test | | 1,009 | 39.7 | 26 % |
+| Sum | | | 3,879 | 152.7 | |
+
+The sum of the stages (153 units, 140 to 184 over the six references) lies above the whole run (128 units, 119 to 149). The reference of this machine moved by 30 % within an hour, and the two ranges overlap, so the difference is read as the drift of the machine and not as a cost of the stages. Even the highest of these figures stays under 200 units. A decision of the offset bench now costs about 0.016 units (0.40 CPU s at a reference of 25.4 s), against about 0.040 units (0.43 CPU s at 10.8 s) in the split of Section 8 of the Design Plan. The extracted netlists, expected to cost 10 % to 30 % more a decision, and the comparator's DRC, LVS and extraction are left about 100 units below the 250 that two cores spend in 50 minutes.
 
 ## 11 Open points
 
