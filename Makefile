@@ -6,11 +6,14 @@ MAGIC   = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic
 LIBRARY = $(wildcard mag/lib/*.tcl)
 
 PAIRS   = pair_pmos_input pair_nmos_latch pair_nmos_min pair_pmos_odd \
-          pair_nmos_centroid pair_pmos_long
+          pair_nmos_centroid pair_pmos_long pair_pmos_latch
 RINGS   = guard_ring_ptap guard_ring_ntap
 MIRRORS = mirror_nmos_1x1 mirror_nmos_1x4 mirror_pmos_1x1 mirror_pmos_1x4
 ARRAYS  = mim_4x4 mim_trim
-CELLS   = $(PAIRS) $(RINGS) $(MIRRORS) $(ARRAYS)
+TAILS   = tail_pmos
+LOGIC   = logic_inv logic_inv_long logic_nand2 logic_switch \
+          trim_group_0 trim_group_1 trim_group_2 trim_group_3
+CELLS   = $(PAIRS) $(RINGS) $(MIRRORS) $(ARRAYS) $(LOGIC) $(TAILS)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 COSIM   = build/cosim/trim_search.so build/cosim/trip_search.so build/cosim/trim_steps.so
 CONFIGS = signoff/primitives.toml signoff/comparator.toml
@@ -19,6 +22,7 @@ CONFIGS = signoff/primitives.toml signoff/comparator.toml
 RINGED  = pair_pmos_input:--ground=VSS,--supply=VDD \
           pair_pmos_odd:--ground=VSS,--supply=VDD \
           pair_pmos_long:--ground=VSS,--supply=VDD \
+          pair_pmos_latch:--ground=VSS,--supply=VDD \
           pair_nmos_latch:--ground=VSS \
           pair_nmos_min:--ground=VSS \
           pair_nmos_centroid:--ground=VSS \
@@ -27,19 +31,40 @@ RINGED  = pair_pmos_input:--ground=VSS,--supply=VDD \
           mirror_pmos_1x1:--ground=VSS,--supply=VDD \
           mirror_pmos_1x4:--ground=VSS,--supply=VDD \
           guard_ring_ptap:--ground=VSS \
-          guard_ring_ntap:--supply=VDD
+          guard_ring_ntap:--supply=VDD \
+          tail_pmos:--supply=VDD \
+          comparator:--ground=VSS,--supply=VDD
 
-.PHONY: all views check-rings signoff test clean
+.PHONY: all views check-rings signoff estimate test picture clean
 
 all: views signoff
 
-views: $(LAYOUTS) $(COSIM)
+views: $(LAYOUTS) build/gds/comparator.gds $(COSIM)
 
 build/gds/%.gds: mag/%.tcl spice/%.spice $(LIBRARY)
 	@mkdir -p build/gds build/logs
 	@echo "magic  $*"
 	@$(MAGIC) $< </dev/null >build/logs/$*.magic.txt 2>&1 || \
 	    { grep -i error build/logs/$*.magic.txt; exit 1; }
+
+# The placed comparator reads every cell it places from build/gds and
+# keeps them as instances.  It prints its box and area.
+PLACED  = pair_pmos_input pair_pmos_latch pair_nmos_min tail_pmos mim_trim \
+          logic_inv logic_inv_long logic_nand2 logic_switch \
+          trim_group_0 trim_group_1 trim_group_2 trim_group_3
+
+build/gds/comparator.gds: mag/comparator.tcl spice/comparator.spice $(LIBRARY) \
+        $(PLACED:%=build/gds/%.gds) $(PLACED:%=spice/%.spice)
+	@mkdir -p build/gds build/logs
+	@echo "magic  comparator"
+	@$(MAGIC) $< </dev/null >build/logs/comparator.magic.txt 2>&1 || \
+	    { grep -i error build/logs/comparator.magic.txt; exit 1; }
+	@grep '^comparator: ' build/logs/comparator.magic.txt
+
+# Placement picture for the documents, not part of the build
+picture: build/gds/comparator.gds
+	@test -n "$(PYTHON_EXE)" || { echo "picture: PYTHON_EXE is not set"; exit 1; }
+	@$(PYTHON_EXE) doc/render_layout.py
 
 # Co-simulation libraries.  The bench sequencer carries the state machine
 # inside it, because ngspice takes one d_cosim library a deck.
@@ -80,6 +105,20 @@ check-rings: views
 
 signoff: views
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# Wiring of the placed comparator as capacitors on its schematic, with the
+# trim array as extracted by the primitives' sign-off, and the benches that
+# the wiring moves, the offset bench on the nominal run only.  TERMINALS=FILE
+# runs it on a trial.
+ARRAY   = build/signoff/primitives/netlists/mim_trim.spice
+
+estimate: build/cosim/trim_steps.so build/cosim/trip_search.so
+	@tclsh benches/wiring_estimate.tcl $(or $(TERMINALS),build/comparator/terminals.txt) \
+	    build/estimate $(ARRAY)
+	@status=0; for bench in decision kickback trim offset; do \
+	    signoff sim build/estimate/comparator.toml $$bench --schematic --samples 0 \
+	        -j 2 --out build/estimate/$$bench || status=1; \
+	done; exit $$status
 
 test: views
 	@tclsh tests/run.tcl $(CONFIGS)

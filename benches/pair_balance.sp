@@ -5,7 +5,8 @@
 * terminal held at its DC bias, so the AC current gives the total
 * capacitance of that terminal.  PMOS pairs conduct with the source at VDD
 * and the drains at VDD/4, NMOS pairs with the source at VSS and the drains
-* at VDD/2.  Gates sit at VDD/2.
+* at VDD/2.  Gates sit at VDD/2.  Split sources are driven in turn like the
+* gates and drains, and their imbalance counts towards the worst.
 
 Vsupply  supply  0 {vdd}
 Vmiddle  middle  0 {vdd/2}
@@ -38,6 +39,21 @@ Xga_pmos_long   ga_pmos_long middle low low supply supply 0 pair_pmos_long
 Xgb_pmos_long   middle gb_pmos_long low low supply supply 0 pair_pmos_long
 Xda_pmos_long   middle middle da_pmos_long low supply supply 0 pair_pmos_long
 Xdb_pmos_long   middle middle low db_pmos_long supply supply 0 pair_pmos_long
+
+* PMOS pair with split sources: GA GB DA DB SA SB VDD VSS, biased as the
+* PMOS pairs with both sources at VDD
+Vga_pmos_latch  ga_pmos_latch 0 dc {vdd/2} ac 1
+Vgb_pmos_latch  gb_pmos_latch 0 dc {vdd/2} ac 1
+Vda_pmos_latch  da_pmos_latch 0 dc {vdd/4} ac 1
+Vdb_pmos_latch  db_pmos_latch 0 dc {vdd/4} ac 1
+Vsa_pmos_latch  sa_pmos_latch 0 dc {vdd} ac 1
+Vsb_pmos_latch  sb_pmos_latch 0 dc {vdd} ac 1
+Xga_pmos_latch  ga_pmos_latch middle low low supply supply supply 0 pair_pmos_latch
+Xgb_pmos_latch  middle gb_pmos_latch low low supply supply supply 0 pair_pmos_latch
+Xda_pmos_latch  middle middle da_pmos_latch low supply supply supply 0 pair_pmos_latch
+Xdb_pmos_latch  middle middle low db_pmos_latch supply supply supply 0 pair_pmos_latch
+Xsa_pmos_latch  middle middle low low sa_pmos_latch supply supply 0 pair_pmos_latch
+Xsb_pmos_latch  middle middle low low supply sb_pmos_latch supply 0 pair_pmos_latch
 
 * NMOS pairs: GA GB DA DB S VSS
 Vga_nmos_latch    ga_nmos_latch 0 dc {vdd/2} ac 1
@@ -109,6 +125,18 @@ Vgate_device_pmos_long       gate_device_pmos_long 0 dc {vdd/2}
 Vdrain_device_pmos_long      drain_device_pmos_long 0 dc {vdd/4} ac 1
 Xdevice_pmos_long            drain_device_pmos_long gate_device_pmos_long supply supply sg13_lv_pmos w=0.5u l=1u ng=1 m=4 pre_layout=0
 
+Vgate_a_da_pmos_latch        gate_a_da_pmos_latch 0 dc {vdd/2}
+Vgate_b_da_pmos_latch        gate_b_da_pmos_latch 0 dc {vdd/2}
+Vdrain_da_pmos_latch         drain_da_pmos_latch 0 dc {vdd/4} ac 1
+Xdrain_da_pmos_latch         gate_a_da_pmos_latch gate_b_da_pmos_latch drain_da_pmos_latch low supply supply supply 0 pair_pmos_latch
+Vgate_a_db_pmos_latch        gate_a_db_pmos_latch 0 dc {vdd/2}
+Vgate_b_db_pmos_latch        gate_b_db_pmos_latch 0 dc {vdd/2}
+Vdrain_db_pmos_latch         drain_db_pmos_latch 0 dc {vdd/4} ac 1
+Xdrain_db_pmos_latch         gate_a_db_pmos_latch gate_b_db_pmos_latch low drain_db_pmos_latch supply supply supply 0 pair_pmos_latch
+Vgate_device_pmos_latch      gate_device_pmos_latch 0 dc {vdd/2}
+Vdrain_device_pmos_latch     drain_device_pmos_latch 0 dc {vdd/4} ac 1
+Xdevice_pmos_latch           drain_device_pmos_latch gate_device_pmos_latch supply supply sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 pre_layout=0
+
 Vgate_a_da_nmos_latch        gate_a_da_nmos_latch 0 dc {vdd/2}
 Vgate_b_da_nmos_latch        gate_b_da_nmos_latch 0 dc {vdd/2}
 Vdrain_da_nmos_latch         drain_da_nmos_latch 0 dc {vdd/2} ac 1
@@ -151,7 +179,7 @@ ac lin 1 1meg 1meg
 let omega = 2*pi*1e6
 let worst = -1
 
-foreach cell pmos_input pmos_odd pmos_long nmos_latch nmos_min nmos_centroid
+foreach cell pmos_input pmos_odd pmos_long pmos_latch nmos_latch nmos_min nmos_centroid
   let c_ga = abs(imag(i(vga_$cell)))/omega
   let c_gb = abs(imag(i(vgb_$cell)))/omega
   let c_da = abs(imag(i(vda_$cell)))/omega
@@ -172,10 +200,21 @@ foreach cell pmos_input pmos_odd pmos_long nmos_latch nmos_min nmos_centroid
   end
 end
 
+* split sources of the latch pair, which load P and Q
+let c_sa = abs(imag(i(vsa_pmos_latch)))/omega
+let c_sb = abs(imag(i(vsb_pmos_latch)))/omega
+let source_pct = 100*abs(c_sa - c_sb)/(0.5*(c_sa + c_sb))
+let source_ff = 0.5e15*(c_sa + c_sb)
+echo "source_pmos_latch_ff = $&source_ff"
+echo "source_pmos_latch_pct = $&source_pct"
+if source_pct > worst
+  let worst = source_pct
+end
+
 echo "imbalance_pct = $&worst"
 
 let widest = -1
-foreach cell pmos_input pmos_odd pmos_long nmos_latch nmos_min nmos_centroid
+foreach cell pmos_input pmos_odd pmos_long pmos_latch nmos_latch nmos_min nmos_centroid
   let gd_a = 1e15*abs(imag(i(vgate_a_da_$cell)))/omega
   let gd_b = 1e15*abs(imag(i(vgate_b_db_$cell)))/omega
   let gd_ab = 1e15*abs(imag(i(vgate_a_db_$cell)))/omega

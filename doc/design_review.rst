@@ -13,7 +13,7 @@ Clocked Comparator: Design Review
 
 The comparator cuts the limited 10.7 MHz IF of the UHF proximity-link receiver to one bit at 3.84 MHz, behind the 330 Ohm termination of the IF filter. It is a StrongARM latch with a PMOS input pair in IHP SG13G2 at 1.2 V. The integration nodes P and Q are reset to VSS while CLK is low, and an SR latch holds each decision for a full clock period. A Verilog state machine searches a 5-bit sign-and-magnitude trim code while the radio mutes the IF, and decodes it into eight group enables that switch MIM capacitance onto P or Q. The layout will be drawn from Magic Tcl primitives (matched pair, current mirror, MIM array and guard ring), which the limiting amplifier of the next release will reuse.
 
-The plan of this design is *Clocked Comparator with Offset Trim, IHP SG13G2: Design Plan*, and every section number below refers to it. Findings R1 to R10 are those of *Design review of the comparator plan*, whose failing cases were worked out by hand calculation and small schematic-level ngspice probes, and their fixes are part of the plan. Cases S1 to S4 come from a second review of the plan, and the rule of each goes into the description of the part that it concerns. Findings L1, L3 and L4 come from the review of the layout plan in the same document. Findings P1 to P17 were found here while the primitives, the comparator schematic and its benches were built and characterised. No limit was eased for any of them.
+The plan of this design is *Clocked Comparator with Offset Trim, IHP SG13G2: Design Plan*, and every section number below refers to it. Findings R1 to R10 are those of *Design review of the comparator plan*, whose failing cases were worked out by hand calculation and small schematic-level ngspice probes, and their fixes are part of the plan. Cases S1 to S4 come from a second review of the plan, and the rule of each goes into the description of the part that it concerns. Findings L1, L3 and L4 come from the review of the layout plan in the same document. Findings P1 to P21 were found here while the primitives, the comparator schematic and its benches were built and characterised. No limit was eased for any of them.
 
 ----------
 2 Findings
@@ -201,12 +201,32 @@ The findings, their severity, their fixes and the bench or row that will cover e
      - understates kickback
      - reltol=1e-5, trtol=1 and time points at most 1 ns apart, within 0.06 mV of the 25 ps run at every corner and four times cheaper (``doc/sizing.md`` Section 10.6).
      - Row kickback at 7 corners: 3.16 mV at ff_cold, the worst
+   * - P18
+     - On the wiring estimated from the placement (5.5 fF on P and Q, 1.6 fF on XA and XB, 2.4 fF on CLKB) and the extracted trim array, the decision at ss_cold took 5.26 ns with four fixed units a node, over the 5 ns limit.
+     - blocks decision_time after extraction
+     - The fixed count was lowered to one unit a node: 4.78 ns at ss_cold and a largest step of 2.00 mV at ff_hot on the estimate (``doc/layout.md`` Section 6). On the schematic, which lacks the wiring, the trim rows miss further and trim_dnl misses too (``doc/sizing.md`` Section 11).
+     - ``make estimate``: decision, kickback and trim benches at 7 corners on the variant with the wiring and the extracted array; the rows of the extracted block once it is wired
+   * - P19
+     - The trim array's point-symmetric plate nets bring P out at its top and Q at its centre, so P runs 11.4 um longer than Q in the placement. Left so, the 0.9 fF difference moved the nominal trip point by -1.75 mV to -2.75 mV at the 7 corners.
+     - blocks systematic_offset
+     - P and Q are to be routed to equal length. The estimate gives both the longer route, which holds the nominal trip point within 0.25 mV (``doc/layout.md`` Section 6).
+     - Row systematic_offset on the nominal extracted netlist, once the block is wired
+   * - P20
+     - The logic rows and trim group cells carry their NWell across the middle of each cell, where gate poly and Metal1 cross the well edge, so no n+ ring can close round the well alone. 17 PMOS gates of the first placement lay in no n+ ring on VDD.
+     - latch-up margin of the logic
+     - Each logic row and each trim group cell gets an n+ ring on VDD round the whole cell, with the NWell under the ring and over the PMOS half only, so the NMOS stay in the substrate. The box grew from 1301 um2 to 1317 um2.
+     - ``make check-rings``, entry rings_comparator: every gate in the outer p+ ring and every PMOS gate in an n+ ring
+   * - P21
+     - A dummy of the latch PMOS pair whose source and drain are one net, sharing a strip with the active finger, took the area of whichever strip Magic met first, which differed between the mirror images: 5.05 % source imbalance between P and Q.
+     - systematic offset of the latch
+     - Each dummy stands on a diffusion island of its own, tied wholly to the source beside it. The halves now match to under 1e-13 %, and the dummies add about 0.8 fF as drawn to each of P and Q. The pair_balance row now holds the source term of a pair with a source a half.
+     - Row pair_balance at 7 corners (``signoff/primitives.toml``)
 
 ------------
 3 Work items
 ------------
 
-The foundation, the mirror and MIM array work, the comparator schematic and the trim search are built. They contain the repository, the Makefile and CI, the matched-pair, current-mirror, MIM-array and guard-ring Magic Tcl generators, their cells signed off alone in signoff/primitives.toml, the guard-ring check, the primitive benches, the comparator schematic with its decision, offset, current, kickback and trim benches, the trim state machine with its Icarus tests, the co-simulated offset and trim benches, the two faults of the trim and the CI cost work with the trim decode in the state machine. The held-code temperature study of S3 and the comparator layout are not built, so every comparator figure above is a schematic-level one. The work items are built in the following order.
+The foundation, the mirror and MIM array work, the comparator schematic and the trim search are built. They contain the repository, the Makefile and CI, the matched-pair, current-mirror, MIM-array and guard-ring Magic Tcl generators, their cells signed off alone in signoff/primitives.toml, the guard-ring check, the primitive benches, the comparator schematic with its decision, offset, current, kickback and trim benches, the trim state machine with its Icarus tests, the co-simulated offset and trim benches, the two faults of the trim and the CI cost work with the trim decode in the state machine. The comparator is placed from its own cells, with the wiring estimated from the placement, but not wired. The held-code temperature study of S3 and the wiring, LVS and extraction of the block are not built, so every comparator figure above is a schematic-level one or one of the wiring estimate. The work items are built in the following order.
 
 ======================  ========================================================================================
 Work item               Contents
@@ -216,6 +236,7 @@ mirror and MIM array    mirror and MIM array generators, guard-ring check, pair 
 comparator schematic    schematic, sizing study over 7 corners, decision, current, kickback and offset benches
 trim search             rtl/trim_search.v, Icarus tests, co-simulated offset and trim benches, faults
 CI cost                 trim decode in the state machine, self-timed bench clock, cheaper benches, 2-core run
-comparator layout       layout, extraction and full signoff
+comparator placement    logic cells, latch PMOS pair, tail, placed block, wiring estimate
+comparator layout       wiring, LVS, extraction and full signoff
 hand-over               LEF, behavioural model, datasheet
 ======================  ========================================================================================

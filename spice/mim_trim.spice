@@ -33,5 +33,5 @@ XQ3d  Q QS3 cap_cmim w=1.22u l=1.22u m=1
 
 * fixed capacitance of one node
 .subckt mim_trim_fixed X VSS
-XF    X VSS cap_cmim w=1.22u l=1.22u m=4
+XF    X VSS cap_cmim w=1.22u l=1.22u m=1
 .ends

@@ -11,18 +11,21 @@ set tests {
     ring_parameters   {magic tests/generators/ring_parameters.tcl}
     pair_fingers      {tclsh tests/generators/pair_fingers.tcl}
     schematic         {tclsh tests/generators/schematic.tcl}
+    place_helpers     {tclsh tests/generators/place_helpers.tcl}
     balance           {tclsh tests/benches/balance.tcl}
     gate_drain        {tclsh tests/benches/gate_drain.tcl}
     mirror_parameters {magic tests/generators/mirror_parameters.tcl}
     mirror_ratio      {tclsh tests/benches/mirror_ratio.tcl}
     mismatch          {tclsh tests/benches/mismatch.tcl}
     mim_parameters    {magic tests/generators/mim_parameters.tcl}
+    logic_cells       {magic tests/generators/logic_row.tcl}
     mim_unit          {tclsh tests/benches/mim_unit.tcl}
     mim_steps         {tclsh tests/benches/mim_steps.tcl}
     bench_clock       {tclsh tests/benches/bench_clock.tcl}
     comparator        {tclsh tests/benches/comparator.tcl}
     trim_post         {tclsh tests/benches/trim_post.tcl}
     dnl_sweep         {tclsh tests/benches/dnl_sweep.tcl}
+    wiring_estimate   {tclsh tests/benches/wiring_estimate.tcl}
     trim_search       {tclsh tests/rtl/run.tcl}
     guard_ring        {tclsh tests/checks/guard_ring.tcl}
     rings             {make -s check-rings}

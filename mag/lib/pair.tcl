@@ -1,5 +1,5 @@
 #------------------------------------------------------------------------------
-# pair.tcl: matched MOS pair with dummies, interdigitated or common centroid
+# pair.tcl: matched MOS pair, interdigitated, centroid or mirrored
 #------------------------------------------------------------------------------
 
 # Order of the fingers of each row, as halves a and b
@@ -13,6 +13,15 @@ proc reach::pair_rows {pattern fingers} {
             }
         }
         return [list $row]
+    }
+    if {$pattern eq "mirrored"} {
+        if {$fingers != 1} {
+            error "pair: the mirrored pattern draws one finger a half, not $fingers"
+        }
+        return [list {a b}]
+    }
+    if {$pattern ne "commoncentroid"} {
+        error "pair: no rows for the pattern '$pattern'"
     }
     set first  [concat [lrepeat $fingers a] [lrepeat $fingers b]]
     set second [concat [lrepeat $fingers b] [lrepeat $fingers a]]
@@ -70,14 +79,69 @@ proc reach::pair_fingers {row dummies {edges 0}} {
     return $fingers
 }
 
+# Source nets of a row with split sources: every source region takes the
+# half of the fingers beside it, and a dummy that of its active neighbour.
+# A source region between fingers of both halves cannot be split.  Every
+# dummy is set on a diffusion island of its own, because Magic gives a
+# device whose source and drain are one node the area of whichever region
+# it meets first, which differs between mirror images and left the source
+# areas of the halves 0.16 um2 apart.
+proc reach::pair_split {fingers} {
+    set halves [lmap finger $fingers {
+        set half [dict get $finger half]
+        if {$half eq "dummy"} continue
+        set half
+    }]
+    if {![llength $halves]} {
+        error "pair: a row of dummies has no source to split"
+    }
+    set active 0
+    set result {}
+    set previous ""
+    foreach finger $fingers {
+        set half [dict get $finger half]
+        if {$previous ne "" && ($half eq "dummy") != ($previous eq "dummy")} {
+            dict set finger break 1
+        }
+        set previous $half
+        if {$half eq "dummy"} {
+            set half [expr {$active ? [lindex $halves end] : [lindex $halves 0]}]
+        } else {
+            set active 1
+        }
+        foreach side {left right} {
+            if {[dict get $finger $side] eq "s"} {
+                dict set finger $side s$half
+            }
+        }
+        lappend result $finger
+    }
+    set previous ""
+    foreach finger $result index [lsearch -all $result *] {
+        if {$previous ne "" && ![dict get $finger break]
+                && [dict get $previous right] ne [dict get $finger left]} {
+            error "pair: the source region before finger $index is shared by halves a and b"
+        }
+        set previous $finger
+    }
+    return $result
+}
+
 proc reach::pair_check {p} {
     set who pair
     reach::mos_check $who $p
-    reach::choice  $who pattern [dict get $p pattern] {interdigitated commoncentroid}
+    reach::choice  $who pattern [dict get $p pattern] {interdigitated commoncentroid mirrored}
     reach::choice  $who drains [dict get $p drains] {far near}
+    reach::choice  $who sources [dict get $p sources] {common split}
     reach::integer $who fingers [dict get $p fingers] 1 32
     if {[dict get $p pattern] eq "interdigitated" && [dict get $p fingers] % 2} {
         reach::fail $who "the interdigitated pattern needs an even number of fingers per half, not [dict get $p fingers]"
+    }
+    if {[dict get $p pattern] eq "mirrored" && [dict get $p fingers] != 1} {
+        reach::fail $who "the mirrored pattern draws one finger a half, not [dict get $p fingers]"
+    }
+    if {[dict get $p sources] eq "split" && [dict get $p pattern] ne "mirrored"} {
+        reach::fail $who "split sources need the mirrored pattern, not [dict get $p pattern]"
     }
 }
 
@@ -148,8 +212,11 @@ proc reach::row_well {variants x1 x2 y halfwidth} {
 # drain strip rises beside its own gate pads to the outermost bus, and the
 # gate bus is nearest.  Far takes the drain wiring away from the gates,
 # but at the ends of an interdigitated row the outer half then sees other
-# surroundings than the inner one, which unbalances a small pair.
-proc reach::pair_levels {variants drains} {
+# surroundings than the inner one, which unbalances a small pair.  A
+# mirrored pair has the gate pads of both halves above the row, and each
+# level carries a bus of half a left of the axis and one of half b right
+# of it, so with drains far the levels below hold only drains and source.
+proc reach::pair_levels {variants drains {pattern interdigitated} {sources common}} {
     set top    [dict get $variants top]
     set bottom [dict get $variants bottom]
     set above [expr {[lindex [dict get $top polycont] 1] - [dict get $top centre_y]}]
@@ -158,17 +225,25 @@ proc reach::pair_levels {variants drains} {
     set bus1  [expr {$pad + [reach::rule pad_height] + [reach::rule pad_to_bus]}]
     set bus2  [expr {$bus1 + [reach::rule bus_pitch]}]
     set bus3  [expr {$bus2 + [reach::rule bus_pitch]}]
-    if {$drains eq "far"} {
+    set source [expr {$sources eq "split" ? [list sa $bus2 sb $bus2] : [list s $bus2]}]
+    if {$pattern eq "mirrored" && $drains eq "far"} {
+        set level [dict create ga $bus1 gb $bus1 {*}$source da -$bus1 db -$bus1]
+    } elseif {$pattern eq "mirrored"} {
+        set level [dict create ga $bus1 gb $bus1 {*}$source da $bus3 db $bus3]
+    } elseif {$drains eq "far"} {
         set level [dict create db $bus1 s $bus2 ga $bus3 da -$bus1 gb -$bus3]
     } else {
         set level [dict create ga $bus1 s $bus2 da $bus3 gb -$bus1 db -$bus3]
     }
-    return [dict create above $above below $below outer $bus3 drains $drains level $level]
+    set outer [tcl::mathfunc::max {*}[lmap offset [dict values $level] {expr {abs($offset)}}]]
+    return [dict create above $above below $below outer $outer drains $drains level $level]
 }
 
 # Row placement: every finger of every row with its x, half and gate
-# contact side, and every diffusion strip with its net
-proc reach::pair_place {rows variants dummies edges ox oy outer} {
+# contact side, and every diffusion strip with its net.  Sides gives the
+# gate contact side of each half, and split names the source strips of
+# each half apart.
+proc reach::pair_place {rows variants dummies edges ox oy outer {sides {a top b bottom}} {split 0}} {
     set pitch [dict get $variants top pitch]
     set halfwidth [dict get $variants top half_width]
     set placed {}
@@ -179,7 +254,11 @@ proc reach::pair_place {rows variants dummies edges ox oy outer} {
         set strips {}
         set active 0
         set first 1
-        foreach finger [reach::pair_fingers $row $dummies $edges] {
+        set row_fingers [reach::pair_fingers $row $dummies $edges]
+        if {$split} {
+            set row_fingers [reach::pair_split $row_fingers]
+        }
+        foreach finger $row_fingers {
             dict with finger {}
             if {$first} {
                 set x [expr {$x + $pitch}]
@@ -197,9 +276,9 @@ proc reach::pair_place {rows variants dummies edges ox oy outer} {
             # contacts of its active neighbour, so neither half sees it
             if {$half eq "dummy"} {
                 set neighbour [expr {$active ? [lindex $row end] : [lindex $row 0]}]
-                set contact [expr {$neighbour eq "a" ? "bottom" : "top"}]
+                set contact [expr {[dict get $sides $neighbour] eq "top" ? "bottom" : "top"}]
             } else {
-                set contact [dict get {a top b bottom} $half]
+                set contact [dict get $sides $half]
                 set active 1
             }
             reach::place [dict get $variants $contact] $x $y
@@ -243,17 +322,17 @@ proc reach::pair_gates {row variants levels} {
     }
 }
 
-# Diffusion strips: each source strip rises in Metal2 to both source
-# buses, each drain strip in Metal3 to the far side or in Metal2 on its
-# own side.
+# Diffusion strips: each source strip rises in Metal2 to both buses of
+# its source net, each drain strip in Metal3 to the far side or in Metal2
+# on its own side.
 proc reach::pair_strips {row levels} {
     set y [dict get $row y]
     set level [dict get $levels level]
     set far [expr {[dict get $levels drains] eq "far"}]
     foreach strip [dict get $row strips] {
         lassign $strip net x
-        if {$net eq "s"} {
-            reach::riser $x $y -[dict get $level s] [dict get $level s]
+        if {$net in {s sa sb}} {
+            reach::riser $x $y -[dict get $level $net] [dict get $level $net]
         } elseif {$far} {
             reach::stack $x $y [dict get $level $net]
         } else {
@@ -263,18 +342,33 @@ proc reach::pair_strips {row levels} {
     }
 }
 
-# Metal3 buses of every row from x1 to x2; the source bus appears on both
-# sides of a row.  Returns the shapes of each net.
-proc reach::pair_buses {rows levels x1 x2} {
+# Metal3 buses of every row from x1 to x2; every source bus appears on
+# both sides of a row.  With an axis, the buses of half a end left of it
+# and those of half b right of it, a bus pitch less a bus width apart.
+# Returns the shapes of each net.
+proc reach::pair_buses {rows levels x1 x2 {axis ""}} {
     set wire [reach::rule wire_half]
-    set terminals [dict create ga {} gb {} da {} db {} s {}]
+    set terminals [dict create ga {} gb {} da {} db {}]
+    foreach net [dict keys [dict get $levels level]] {
+        if {[string index $net 0] eq "s"} { dict set terminals $net {} }
+    }
+    set gap [expr {[reach::rule bus_pitch] / 2 - $wire}]
     foreach row $rows {
         set y [dict get $row y]
         dict for {net offset} [dict get $levels level] {
             set ys [list [expr {$y + $offset}]]
-            if {$net eq "s"} { lappend ys [expr {$y - $offset}] }
+            if {[string index $net 0] eq "s"} { lappend ys [expr {$y - $offset}] }
+            set from $x1
+            set to $x2
+            if {$axis ne "" && $net ne "s"} {
+                if {[string index $net end] eq "a"} {
+                    set to [expr {$axis - $gap}]
+                } else {
+                    set from [expr {$axis + $gap}]
+                }
+            }
             foreach by $ys {
-                set shape [list metal3 $x1 [expr {$by - $wire}] $x2 [expr {$by + $wire}]]
+                set shape [list metal3 $from [expr {$by - $wire}] $to [expr {$by + $wire}]]
                 reach::draw {*}$shape
                 dict lappend terminals $net $shape
             }
@@ -305,7 +399,7 @@ proc reach::pair_straps {terminals straps} {
 # terminal in um.
 proc reach::pair {args} {
     set p [reach::options pair {type nmos width 1.0 length 0.13 fingers 2 \
-        pattern interdigitated dummies 1 drains far origin {0 0}} $args]
+        pattern interdigitated dummies 1 drains far sources common origin {0 0}} $args]
     reach::pair_check $p
     dict with p {}
     lassign $origin ox oy
@@ -317,11 +411,14 @@ proc reach::pair {args} {
         dict set variants $contact [reach::device $type $width $length $contact]
     }
     set halfwidth [dict get $variants top half_width]
-    set levels [reach::pair_levels $variants $drains]
+    set levels [reach::pair_levels $variants $drains $pattern $sources]
     set outer  [dict get $levels outer]
 
     set edges [expr {$pattern eq "interdigitated" && $fingers % 4}]
-    set rows [reach::pair_place [reach::pair_rows $pattern $fingers] $variants $dummies $edges $ox $oy $outer]
+    set sides {a top b bottom}
+    if {$pattern eq "mirrored"} { set sides {a top b top} }
+    set rows [reach::pair_place [reach::pair_rows $pattern $fingers] $variants $dummies $edges \
+        $ox $oy $outer $sides [expr {$sources eq "split"}]]
     foreach row $rows {
         reach::pair_gates $row $variants $levels
         reach::pair_strips $row $levels
@@ -351,7 +448,8 @@ proc reach::pair {args} {
     set end [reach::rule via_end]
     set x1 [expr {$left - $end}]
     set x2 [expr {$right + $end}]
-    set terminals [reach::pair_straps [reach::pair_buses $rows $levels $x1 $x2] $straps]
+    set axis [expr {$pattern eq "mirrored" ? ($left + $right) / 2 : ""}]
+    set terminals [reach::pair_straps [reach::pair_buses $rows $levels $x1 $x2 $axis] $straps]
 
     set gates [concat {*}[lmap row $rows {lmap finger [dict get $row fingers] {lindex $finger 0}}]]
     set reach [expr {$halfwidth + ($type eq "pmos" ? [reach::rule well_over] : 0)}]

@@ -88,6 +88,58 @@ proc row_problem {row fingers dummies} {
     return ""
 }
 
+# The row as regions, halves and breaks, left to right
+proc row_tokens {fingers} {
+    set tokens {}
+    foreach finger $fingers index [lsearch -all $fingers *] {
+        if {$index == 0 || [dict get $finger break]} {
+            lappend tokens | [dict get $finger left]
+        }
+        lappend tokens [dict get $finger half] [dict get $finger right]
+    }
+    lappend tokens |
+    return $tokens
+}
+
+# Read from the right with the halves exchanged, the row is itself
+proc mirror_problem {fingers} {
+    set tokens [row_tokens $fingers]
+    set image [lmap token [lreverse $tokens] {
+        string map {a b b a} $token
+    }]
+    if {$image ne $tokens} {
+        return "row [join $tokens { }] mirrors to [join $image { }]"
+    }
+    return ""
+}
+
+# Split sources: no plain source left, every region on the side of its
+# half, every dummy on an island of its own
+proc split_problem {fingers} {
+    set tokens [row_tokens $fingers]
+    set middle [expr {[llength $tokens] / 2}]
+    foreach token $tokens index [lsearch -all $tokens *] {
+        if {$token eq "s"} {
+            return "a plain source region remains"
+        }
+        if {[string match s? $token]} {
+            set side [expr {$index < $middle ? "a" : "b"}]
+            if {[string index $token 1] ne $side} {
+                return "region $token on the side of half $side"
+            }
+        }
+    }
+    foreach finger $fingers index [lsearch -all $fingers *] {
+        if {$index == 0} continue
+        set previous [lindex $fingers [expr {$index - 1}]]
+        set dummy [expr {[dict get $finger half] eq "dummy"}]
+        if {$dummy != ([dict get $previous half] eq "dummy") && ![dict get $finger break]} {
+            return "finger $index shares diffusion across a dummy boundary"
+        }
+    }
+    return ""
+}
+
 #------------------------------------------------------------------------------
 # Checks of the whole pair
 #------------------------------------------------------------------------------
@@ -197,6 +249,58 @@ set status [catch {
         verdict $name "message '$message'"
     } else {
         verdict $name ""
+    }
+
+    # mirrored pair, common and split sources
+    set name mirrored_rows
+    if {[catch {reach::pair_rows mirrored 1} rows]} {
+        verdict $name "refused: $rows"
+    } else {
+        verdict $name [expr {$rows eq {{a b}} ? "" : "rows {$rows}"}]
+    }
+    foreach dummies {1 2} {
+        set name mirrored_dummies_$dummies
+        if {[catch {reach::pair_fingers {a b} $dummies 0} fingers]} {
+            verdict $name "refused: $fingers"
+            continue
+        }
+        set problem [row_problem {a b} $fingers $dummies]
+        if {$problem eq ""} { set problem [mirror_problem $fingers] }
+        verdict $name $problem
+
+        set name mirrored_split_dummies_$dummies
+        if {[catch {reach::pair_split $fingers} split]} {
+            verdict $name "refused: $split"
+        } else {
+            set problem [split_problem $split]
+            if {$problem eq ""} { set problem [mirror_problem $split] }
+            if {$problem eq "" && [dict get [lindex $split 0] left] ne "sa"} {
+                set problem "first dummy on [dict get [lindex $split 0] left]"
+            }
+            verdict $name $problem
+        }
+    }
+
+    # the row checks must see a row that is not mirrored
+    set fingers [reach::pair_fingers {a b b a} 1 1]
+    verdict mirror_check_abba [expr {[mirror_problem $fingers] eq "" ? "found abba mirrored" : ""}]
+    set fingers [reach::pair_fingers {a b} 1 0]
+    verdict split_check_plain [expr {[split_problem $fingers] eq "" ? "found plain sources split" : ""}]
+
+    # refusals
+    foreach {name command words} {
+        mirrored_two_fingers   {reach::pair_rows mirrored 2}                         "one finger a half, not 2"
+        rows_garbled           {reach::pair_rows spiral 2}                           "no rows for the pattern 'spiral'"
+        split_shared_source    {reach::pair_split [reach::pair_fingers {a a b b} 1 0]} "shared by halves a and b"
+        split_dummies_only     {reach::pair_split [reach::pair_fingers {} 2 0]}      "no source to split"
+    } {
+        if {![catch $command message]} {
+            verdict $name "accepted {$command}"
+        } elseif {![string match "pair: *$words*" $message]} {
+            verdict $name "message '$message'"
+        } else {
+            verdict $name ""
+        }
     }
 
     # single finger

@@ -1,0 +1,8 @@
+*------------------------------------------------------------------------------
+* logic_inv_long.spice: long-gate inverter, last clock buffer stage
+*------------------------------------------------------------------------------
+
+.subckt logic_inv_long A Y VDD VSS
+XC5 Y A VSS VSS sg13_lv_nmos w=0.3u l=1.5u ng=1 m=1
+XC6 Y A VDD VDD sg13_lv_pmos w=0.9u l=1.5u ng=1 m=1
+.ends

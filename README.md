@@ -4,7 +4,7 @@ reach-cells is a clocked comparator for the IHP SG13G2 process, together with th
 
 The primitives are Magic Tcl procedures that draw into the current edit cell and return the positions of their terminals. The library contains a matched pair with dummies (interdigitated or common centroid), a current mirror, a unit cap_cmim array and a guard ring. Devices are placed with the PDK's Magic device generators for sg13_lv_nmos, sg13_lv_pmos and cap_cmim, and every primitive is also drawn and signed off as a cell of its own, so the next blocks (first a differential IF limiting amplifier) can reuse them.
 
-The SPICE schematic of a cell is the single source of its device sizes. Each layout generator reads the sizes from that schematic by device name, and LVS then checks the wiring that the generator drew. The hand-over views are to be a LEF abstract in `lef/`, a Verilog behavioural model in `rtl/` and a datasheet in `doc/`. At present the four primitives are built and signed off as cells of their own, with their benches and the guard-ring check; `doc/primitives.md` describes them. The comparator exists as a schematic with its benches, sized over all corners in `doc/sizing.md`, and its trim search state machine is co-simulated in the offset and trim benches. Its layout is not built yet.
+The SPICE schematic of a cell is the single source of its device sizes. Each layout generator reads the sizes from that schematic by device name, and LVS then checks the wiring that the generator drew. The hand-over views are to be a LEF abstract in `lef/`, a Verilog behavioural model in `rtl/` and a datasheet in `doc/`. At present the four primitives are built and signed off as cells of their own, with their benches and the guard-ring check; `doc/primitives.md` describes them. The comparator exists as a schematic with its benches, sized over all corners in `doc/sizing.md`, and its trim search state machine is co-simulated in the offset and trim benches. Its cells (own logic cells, latch PMOS pair and tail included) are drawn and signed off alone, and the block is placed but not yet wired, as `doc/layout.md` describes.
 
 ## 1 Building and testing
 
@@ -15,6 +15,8 @@ Everything is run from the repository root with GNU make, through the targets be
 | `make`             | builds every view (layouts, and the co-simulation libraries in `build/cosim/`) and runs `signoff run` on `signoff/primitives.toml` and `signoff/comparator.toml` |
 | `make test`        | runs the project's tests, then `signoff run` on each configuration, prints `signoff/pending`, and ends with a line `N passed, N failed` |
 | `make check-rings` | runs the guard-ring check on every cell that carries a ring |
+| `make estimate`    | estimates the wiring of the placed comparator and runs the decision, kickback and trim benches on it with the extracted trim array (after `make`) |
+| `make picture`     | renders the placed comparator to `doc/comparator_placement.png` |
 
 Built files go to `build/`, which is not committed. GDS, waveforms and extraction output are never committed, because every one of them is rebuilt from source.
 

@@ -10,7 +10,7 @@ The primitives are Magic Tcl procedures in `mag/lib/` that draw into the current
 
 ## 2 Matched pair
 
-`reach::pair` draws two matched halves, a and b, with a common source. It takes the parameters below as name and value pairs.
+`reach::pair` draws two matched halves, a and b, with a common source or a source for each half. It takes the parameters below as name and value pairs.
 
 | Parameter | Values                          | Meaning |
 |-----------|---------------------------------|---------|
@@ -18,20 +18,23 @@ The primitives are Magic Tcl procedures in `mag/lib/` that draw into the current
 | width     | 0.3 to 20 um, 5 nm grid         | width of one finger |
 | length    | 0.13 to 10 um, 5 nm grid        | gate length |
 | fingers   | 1 to 32                         | fingers of each half in a row; even for interdigitated |
-| pattern   | interdigitated, commoncentroid  | one ABBA row, or two rows (a then b, and b then a) |
+| pattern   | interdigitated, commoncentroid, mirrored | one ABBA row, two rows (a then b, and b then a), or one finger a half mirrored about the vertical axis |
 | dummies   | 1 to 4                          | shorted dummy fingers at each end of every row |
 | drains    | far, near                       | drain wiring across the row, or on the side of its own gates |
+| sources   | common, split                   | one source net s, or sa and sb of the halves; split needs the mirrored pattern |
 | origin    | x y in um                       | gate centre of the first finger |
 
 An interdigitated row repeats a, b, b, a in units of two fingers when the count per half is a multiple of four (a a b b b b a a), and in single fingers otherwise. The common-centroid pattern places a row of a followed by b above a row of b followed by a, so both halves share the centroid in x and in y.
 
 Fingers share diffusion. A drain region is only ever shared by two fingers of the same half, so a run of fingers with an odd count ends on its drain at a diffusion break, and a single-finger interdigitation gives every finger its own drain at an island edge, for both halves alike. The dummies sit on source diffusion at both ends of each row, with the gate tied to the source in Metal1, so that LVS drops them as shorted devices. A dummy takes its gate contact on the side away from the gate contacts of its active neighbour, which keeps its metal away from that half. Each finger of the pair is its own device after extraction, so the length and width errors of the mismatch model average over the fingers.
 
-The source and drain strips use two contact columns, which widens the finger pitch to the gate length plus 0.72 um and leaves room for a riser on every gate and every strip. Half a has its gate contacts above the row and half b below, and every gate pad rises in Metal2 to the gate bus of its half on Metal3. The source strips rise in Metal2 to a source bus on each side, and the source bus always lies between a gate bus and a drain bus, so no gate bus runs beside a drain bus. The drains are wired in one of two ways. With drains far, each drain strip takes a stacked Via1 and Via2 and a Metal3 riser across the row to the drain bus of its half on the far side, nearest the row, and the gate bus of the near half is outermost. The gate risers of a half then never run beside the drain wiring of that half, and the Metal3 riser passes the other half's gate pads two layers up. With drains near, each drain strip rises in Metal2 on the side of its own gates to the outermost bus, and the gate bus is nearest the row; a gate riser still runs beside the drain risers next to it from its pad to the gate bus, about 0.7 um. Far is the default and serves pair_pmos_input, pair_pmos_odd and pair_nmos_centroid. Near serves the small interdigitated pairs pair_nmos_latch, pair_nmos_min and pair_pmos_long, where far unbalances the halves (Section 9). Every bus spans the full width of the row, so both halves see the same buses. The two rows of a common-centroid pair lie one bus pitch apart, and Metal4 straps at the left (a) and right (b) ends join the buses of the two rows. The procedure returns a dictionary with the outline and, for each of ga, gb, da, db and s, a list of shapes {layer x1 y1 x2 y2} in um.
+The source and drain strips use two contact columns, which widens the finger pitch to the gate length plus 0.72 um and leaves room for a riser on every gate and every strip. Half a has its gate contacts above the row and half b below, and every gate pad rises in Metal2 to the gate bus of its half on Metal3. The source strips rise in Metal2 to a source bus on each side, and the source bus always lies between a gate bus and a drain bus, so no gate bus runs beside a drain bus. The drains are wired in one of two ways. With drains far, each drain strip takes a stacked Via1 and Via2 and a Metal3 riser across the row to the drain bus of its half on the far side, nearest the row, and the gate bus of the near half is outermost. The gate risers of a half then never run beside the drain wiring of that half, and the Metal3 riser passes the other half's gate pads two layers up. With drains near, each drain strip rises in Metal2 on the side of its own gates to the outermost bus, and the gate bus is nearest the row; a gate riser still runs beside the drain risers next to it from its pad to the gate bus, about 0.7 um. Far is the default and serves pair_pmos_input, pair_pmos_odd and pair_nmos_centroid. Near serves the small interdigitated pairs pair_nmos_latch, pair_nmos_min and pair_pmos_long, where far unbalances the halves (Section 9). Every bus spans the full width of the row, so both halves see the same buses. The two rows of a common-centroid pair lie one bus pitch apart, and Metal4 straps at the left (a) and right (b) ends join the buses of the two rows. The procedure returns a dictionary with the outline and, for each of ga, gb, da, db and s (sa and sb with split sources), a list of shapes {layer x1 y1 x2 y2} in um.
+
+The mirrored pattern draws one finger of each half, a left and b right of the cell's vertical axis, and every shape of half b is the mirror image of one of half a. Each half has its drain strip towards the axis, at a diffusion break, and its source strip outside, so the dummies at the row ends stand beside the sources. Both halves take their gate contacts above the row. Every bus level but a common source bus holds a Metal3 bus of half a left of the axis and one of half b right of it, 0.31 um apart, and with drains far the drain buses lie below the row between the row and the lower source buses. With split sources each dummy is tied wholly to the source net of its neighbour (gate, both strips and its risers to the source buses), on a diffusion island of its own. A dummy that shares a source strip with its active finger has its source and drain on one node, and Magic then gives it the area of whichever strip it meets first, which differs between the two mirror images. That left the extracted source areas of the halves 0.16 um2 apart and the source capacitance 5 % apart, although the drawing was exactly mirrored. Split sources on the other patterns are refused, because their buses span the row, and so is a mirrored pair with more than one finger a half. A pair cell is drawn with split sources when its schematic puts XMA* and XMB* on different source nets.
 
 The spacings of the MOS generators come from one table in `mag/lib/common.tcl`, which gives each its value in nm and the layout rule that sets it, and `reach::rule` reads it. `reach::pair` is made of named steps that the comparator layout can call in its own order: `reach::pair_levels` (bus levels), `reach::pair_place` (row placement), `reach::pair_gates` (gate pads and risers), `reach::pair_strips` (strip risers), `reach::pair_buses` and `reach::pair_straps`, with `reach::riser`, `reach::stack` and `reach::row_well`, which the mirror shares.
 
-Parameters are checked before anything is drawn. A width under the PDK minimum of 0.15 um, a length under 0.13 um, an odd finger count in the interdigitated pattern, a drains value other than far or near, an unknown parameter name and a value off the 5 nm grid each stop the procedure with an error that names the parameter. Widths from 0.15 um to 0.3 um are legal in the PDK but are refused here too, because the PDK generator draws such a finger with a dogbone contact that breaks rule Gat.d at two contact columns.
+Parameters are checked before anything is drawn. A width under the PDK minimum of 0.15 um, a length under 0.13 um, an odd finger count in the interdigitated pattern, a drains value other than far or near, a sources value other than common or split, an unknown parameter name and a value off the 5 nm grid each stop the procedure with an error that names the parameter. Widths from 0.15 um to 0.3 um are legal in the PDK but are refused here too, because the PDK generator draws such a finger with a dogbone contact that breaks rule Gat.d at two contact columns.
 
 ## 3 Current mirror
 
@@ -108,7 +111,7 @@ A GDS whose bytes are changed inside a shape but whose records stay well formed 
 
 ## 7 Cells
 
-The cells below are signed off alone. Sizes come from the schematics, and the areas are those of `signoff run signoff/primitives.toml` at commit 54bc979, except that of mim_trim, which is from the same command at commit 280a185.
+The cells below are signed off alone. Sizes come from the schematics, and the areas are those of `signoff run signoff/primitives.toml` at commit 54bc979, except that of mim_trim, which is from the same command at commit 280a185, and those of pair_pmos_latch and tail_pmos, which are from the same command on the working tree of commit a9eb210 with these two cells added.
 
 | Cell               | Type | Finger or unit (um) | Fingers or units          | Pattern          | Dummies | Area (um2) |
 |--------------------|------|---------------------|---------------------------|------------------|---------|------------|
@@ -118,6 +121,8 @@ The cells below are signed off alone. Sizes come from the schematics, and the ar
 | pair_pmos_odd      | pmos | 0.5 x 0.13          | 6 a half (3 a row)        | commoncentroid   | 1       | 178.2      |
 | pair_nmos_centroid | nmos | 1.0 x 0.5           | 4 a half (2 a row)        | commoncentroid   | 2       | 159.3      |
 | pair_pmos_long     | pmos | 0.5 x 1.0           | 4 a half                  | interdigitated   | 2       | 208.0      |
+| pair_pmos_latch    | pmos | 0.5 x 0.13          | 1 a half, sources split   | mirrored         | 1       | 77.4       |
+| tail_pmos          | pmos | 1.6 x 0.13          | 10                        | one row          |         | 77.2       |
 | mirror_nmos_1x1    | nmos | 0.6 x 4             | 2 reference, 2 output     | R O O R          | 1       | 160.3      |
 | mirror_nmos_1x4    | nmos | 0.6 x 4             | 1 reference, 4 output     | O O R O O        | 1       | 183.8      |
 | mirror_pmos_1x1    | pmos | 4 x 4               | 2 reference, 2 output     | R O O R          | 1       | 370.9      |
@@ -126,14 +131,24 @@ The cells below are signed off alone. Sizes come from the schematics, and the ar
 | mim_trim           | mim  | 1.22 x 1.22, LSB 1.15 x 1.15 | 26 (13 a node)   | P and Q point-mirrored | ring | 1179.0 |
 | guard_ring_ptap    | ring | 4 x 4 inner box     |                           |                  |         | 23.6       |
 | guard_ring_ntap    | ring | 4 x 4 inner box     |                           |                  |         | 29.4       |
+| logic_inv          | logic | 0.3 / 0.6 x 0.13   | 1 NMOS, 1 PMOS            | row cell         |         | 6.38       |
+| logic_inv_long     | logic | 0.3 / 0.9 x 1.5    | 1 NMOS, 1 PMOS            | row cell         |         | 12.49      |
+| logic_nand2        | logic | 0.6 x 0.13         | 2 NMOS, 2 PMOS            | row cell         |         | 8.65       |
+| logic_switch       | logic | 0.3 x 0.13         | 1 NMOS                    | row cell         |         | 4.55       |
+| trim_group_0       | logic | 0.15 to 0.3 x 0.13 | 3 NMOS, 1 PMOS            | row cell         |         | 12.82      |
+| trim_group_1 to 3  | logic | 0.3 to 1.2 x 0.13  | 3 NMOS, 1 PMOS            | row cell         |         | 12.29      |
 
 pair_pmos_input is the comparator's input pair, in its NWell with the n+ ring inside the p+ ring. It was 4 um by 0.13 um a side in four fingers until its mismatch was measured (Section 12). pair_nmos_min, the smallest finger this generator draws, is the cross-coupled NMOS pair of the comparator's latch (0.6 um a side), and pair_nmos_latch is the 1.2 um pair first planned for it. The other three pairs cover an odd finger count in a row, both patterns, both types and a bias-grade length.
+
+pair_pmos_latch is the latch PMOS pair of the comparator, XPA and XPB, one finger of 0.5 um by 0.13 um a half in the mirrored pattern with drains far and split sources, inside the same two rings as the other PMOS pairs. Its ports are GA, GB, DA, DB, SA, SB, VDD and VSS, and in the comparator SA is P and SB is Q. The cell is 10.89 um by 7.11 um. Each dummy stands wholly on the source net beside it, so P and Q each carry one dummy finger, its Metal1 tie and two source risers. The dummy device alone loads its node with 1.64 fF at tt with the node at VDD, the junction's largest value, as the extracted netlist gives it. Of that, 0.86 fF comes from Magic's double count of the area of a device whose source and drain are one node, and the areas as drawn give 0.78 fF. The whole source capacitance of a half is given in Section 8. Dummies on VDD would take this load off P and Q, at the cost of a tie from each dummy to the n+ ring.
+
+tail_pmos is the tail switch XT of the comparator, 16 um by 0.13 um, drawn as ten fingers of 1.6 um in one row with a source strip at both ends. The cell is 11.78 um by 6.55 um, short and wide for its place under the input pair. Every gate rises to the CLKB bus above the row, every drain strip drops to the T bus below it, and the source buses on both sides are tied to the n+ ring on VDD at both ends. It carries no p+ ring, because the comparator's outer ring encloses it, so `make check-rings` checks it with the supply net only. The schematic gives XT as the comparator's schematic does (w=16u, ng=1, m=1). LVS merges the ten parallel fingers into one device of 16 um, so the comparator's schematic needs no change for the layout to match. The finger count is set in `mag/tail_pmos.tcl` and must be even and divide the width on the 5 nm grid.
 
 The mirrors bias the limiting amplifier of the next release, at 2 uA a unit, so the 1:4 cells give 8 uA, one limiter stage's tail. The lengths of 4 um keep the output conductance down, and the widths hold the saturation voltage of the output at ss and -40 C to 0.21 V (NMOS) and 0.18 V (PMOS), under the 0.3 V low end of the range of Section 10. Ports are IN, OUT and VSS, and VDD for the PMOS cells.
 
 mim_4x4 is a 4-bit binary array with a dummy LSB. Its groups C0 and C1 (one unit each), C2 (2), C3 (4) and C4 (8) share the top plate TOP, each group's bottom plate is its own port, and C2, C3 and C4 share the centroid of the array. mim_trim holds the trim capacitors of the comparator's integration nodes P and Q as Section 3.3 of the Clocked Comparator with Offset Trim, IHP SG13G2: Design Plan plans them. Each node has a fixed group of 4 units to VSS, binary groups of 1, 2 and 4 units to the switch nodes PS1 to PS3 (QS1 to QS3), and an LSB of two smaller units in series from P to PS0 (Q to QS0). The layout of Q is the point mirror of that of P, and the array is laid out for the on-minus-off capacitance of each group (Section 11). The switch nodes PS0 to PS3 are bottom plates on Metal5. Those of PS1 to PS3 lie in the row along the ring, between the ring and a row of VSS shield plates, and the groups are kept apart by empty sites. Their top plates are P on TopMetal1 and reach the fixed units and via sites of the next row across the shields. The two units of the LSB share their top plate (PM), a TopMetal1 bar two rows further in with no other top plate next to it, and the bottom plate of the first is P, reached through a via site. The fixed count and both unit sizes are read from the schematic, and fixed counts from 1 to 7 build. The switch nodes are reached by vias from below their plates.
 
-Every cell passes drc, lvs and pex in that run, except that the LVS items of the lone rings stand on `signoff/pending` as 'tool:' rows (Section 6). `make check-rings` passes on all twelve ringed cells.
+Every cell passes drc, lvs and pex in that run, except that the LVS items of the lone rings stand on `signoff/pending` as 'tool:' rows (Section 6). The logic cells are described in Section 14, and their areas are from the run given there. `make check-rings` passes on all twelve ringed cells. pair_pmos_latch and tail_pmos pass drc, lvs and pex, and `make check-rings`, on the working tree of commit a9eb210 with the two cells added.
 
 ## 8 Pair capacitance balance
 
@@ -165,7 +180,21 @@ The layouts of pair_nmos_min that were tried are listed below. The figures come 
 | 3              | side away from half a                  | 0.96 at ss_cold     |
 | 4              | side away from half a                  | 0.85 at ss_cold     |
 
-The bench's arithmetic is tested on capacitor-only stand-in cells in `tests/benches/balance.tcl`, whose cases include values just inside and just past 1 % and unequal gate and drain values in both orders.
+For pair_pmos_latch the bench also drives SA and SB in turn, with both sources at VDD, and the source imbalance counts towards `imbalance_pct`, because SA and SB are the integration nodes P and Q in the comparator. The figures of `signoff run signoff/primitives.toml --out build/latch_signoff -j 2` on the working tree of commit a9eb210 with the cells pair_pmos_latch and tail_pmos added are given below, as the mean of the two halves in fF. The gate, drain and source imbalances are under 1e-13 % at every corner, because the layout and its extracted netlist are exact mirror images. The row's worst stays at 0.85 % (pair_nmos_min at ss_cold). The gate-drain wiring part of a half is 0.080 fF at every corner (0.24 fF extracted less 0.16 fF of the bare finger at tt), and the cross terms GA-DB and GB-DA are zero.
+
+| Corner  | Gate (fF) | Drain (fF) | Source (fF) |
+|---------|-----------|------------|-------------|
+| tt      | 1.425     | 1.466      | 4.531       |
+| tt_cold | 1.428     | 1.463      | 4.456       |
+| tt_hot  | 1.422     | 1.473      | 4.700       |
+| ss_cold | 1.407     | 1.482      | 4.594       |
+| ss_hot  | 1.406     | 1.493      | 4.862       |
+| ff_cold | 1.445     | 1.444      | 4.315       |
+| ff_hot  | 1.436     | 1.453      | 4.537       |
+
+The first layout of the cell shared a source strip between each dummy and its active finger, and `signoff sim signoff/primitives.toml balance --corner tt` gave it a source imbalance of 5.05 %, with the gate and drain exactly balanced. The extraction then gave the dummy of half a 0.16 um2 more source area than that of half b (Section 2), so each dummy now stands on an island of its own, which added 1.7 um to the width of the cell.
+
+The bench's arithmetic is tested on capacitor-only stand-in cells in `tests/benches/balance.tcl`, whose cases include values just inside and just past 1 % and unequal gate and drain values in both orders. Its cases for split sources (`tests/cases/balance_split.txt`) add a source of either half larger, source values just inside and just past 1 %, the source against the gate and against another cell in both orders, and a deck without pair_pmos_latch, which must give no figure.
 
 ## 9 Gate-drain coupling of the pairs
 
@@ -314,3 +343,86 @@ The eight-finger pair keeps the total width of 4 um, lowers the length term by a
 The whole of CI on a clean clone of commit 54bc979 with the shared folder beside it (`HOME=$(mktemp -d) bash .ci/run`, under `/usr/bin/time -v`, on this machine's 8 cores) took 240.5 CPU seconds (225.6 s user and 14.9 s system) in 71 s of wall time, and ended with 256 passed and 0 failed. Within it, `signoff run signoff/primitives.toml` alone, run again the same way on that clone's build, took 184.4 CPU seconds (174.2 s user and 10.2 s system) in 35 s of wall time. The 280 mismatch runs, the DRC of fourteen cells and the planted fault, which rebuilds every view in a copy, take most of it.
 
 Section 8 of the Design Plan allows 1 CPU minute for building the views, 2 for the own tests and 3 for the primitives sign-off. The sign-off now takes 3.1 CPU minutes, slightly over its line, while the views and own tests together take 0.9 of their 3, so the three stages use 4.0 of their 6 CPU minutes. It was not run on a 2-core machine.
+
+## 14 Logic cells
+
+The comparator's own logic is drawn as rows of cells that abut left to right (Section 5.1 of the Design Plan). Every cell has the same height, a VSS rail along the bottom and a VDD rail along the top on Metal1, a p+ substrate tap under the VSS rail and an n+ well tap under the VDD rail, and an NWell over its upper part whose lower edge lies at the same height in every cell. Cells placed side by side therefore share their rails and their well, with no notch between them. Each NMOS and PMOS finger comes from the PDK generator with one contact column on each side and no gate contact. The gate poly of a column runs from the NMOS up to the PMOS, or to its own pad where the column holds only an NMOS, and takes one contact on a pad that a Via1 can land on. Outputs are joined on Metal1 tracks between the two rows, and every port is on Metal1.
+
+### 14.1 Row
+
+The row has the dimensions below. The NMOS channels start at one height and the PMOS channels end at one height, so the widest NMOS (1.2 um, trim_group_3) and the widest PMOS (0.9 um, logic_inv_long) set the height together with the NWell spacings.
+
+| Quantity                          | Value (um) |
+|-----------------------------------|------------|
+| Row height                        | 4.46       |
+| VSS rail (Metal1)                 | 0 to 0.60  |
+| VDD rail (Metal1)                 | 3.86 to 4.46 |
+| Tap diffusion, both taps          | 0.30 high, 0.24 from the top and bottom edges |
+| p+ tap end from a cell side       | 0.185      |
+| n+ tap end from a cell side       | 0.24       |
+| NMOS channel bottom               | 0.87       |
+| PMOS channel top                  | 3.59       |
+| NWell lower edge                  | 2.38       |
+
+The taps end inside the cell sides, so that a lone cell passes the NWell enclosure of its n+ tap (NW.e) and the pSD of two neighbouring p+ taps keeps the pSD space (pSD.b). Every other layer either runs through the side (rails and NWell) or keeps half its space from it. The outline of a cell is therefore exactly its GDS bounding box, and two cells abut with their outlines touching. A cell narrower than about 1 um would miss the pSD area of its substrate tap (pSD.k), and the drawing stops on such a cell.
+
+`reach::logic_row` draws a row into the edit cell. It takes the parameters below as name and value pairs.
+
+| Parameter | Values                     | Meaning |
+|-----------|----------------------------|---------|
+| cells     | list of entries            | each entry a cell name, or a cell name and `mirrored` for the cell flipped left to right inside its own outline |
+| origin    | x y in um, 5 nm grid       | lower left corner of the first cell |
+
+The procedure returns a dictionary with the entries below. Every shape is {layer x1 y1 x2 y2} in um, in the coordinates of the edit cell.
+
+| Entry   | Contents |
+|---------|----------|
+| outline | box of the whole row |
+| height  | row height |
+| cells   | one dictionary a cell, in the order given, with `cell`, `mirrored` (0 or 1), `outline` and `ports` |
+| ports   | in each cell, a list of Metal1 shapes for every port and every inner net, the rails included; the first shape of a port is the one that its label stands on |
+
+An empty list, an unknown cell, an entry with any word besides `mirrored`, an origin that is not two numbers on the grid and an unknown parameter are refused with an error that names the parameter. Sizes are read from `spice/CELL.spice` by device name, and a width under the PDK minimum of 0.15 um, an NMOS over 1.2 um or a PMOS over 0.9 um are refused, because the row height does not hold them.
+
+### 14.2 Cells
+
+The cells and their devices are listed below. Every device name and size equals that of the comparator device it stands for in `spice/comparator.spice`, and the cell script refuses to build a cell whose schematic differs.
+
+| Cell              | Ports                      | Devices (W / L in um)                                          | Stands for |
+|-------------------|----------------------------|----------------------------------------------------------------|------------|
+| logic_inv         | A Y VDD VSS                | XIA1 NMOS 0.3 / 0.13, XIA2 PMOS 0.6 / 0.13                      | XIA1 and XIA2, and at the same size XIB, XC1 and XC2, XC3 and XC4 |
+| logic_inv_long    | A Y VDD VSS                | XC5 NMOS 0.3 / 1.5, XC6 PMOS 0.9 / 1.5                          | last clock buffer stage |
+| logic_nand2       | A B Y VDD VSS              | XLA1, XLA2 PMOS 0.6 / 0.13 in parallel, XLA3, XLA4 NMOS 0.6 / 0.13 in series through LA | one half of the output latch (A is XBN, B is OUTB, Y is OUT) |
+| logic_switch      | NODE CLKB VDD VSS          | XRP NMOS 0.3 / 0.13 from NODE to VSS                            | each reset switch of P, Q, XA and XB |
+| trim_group_0 to 3 | EN PF PS NODE VDD VSS      | XPN, XPI 0.3 / 0.13 (enable inverter), XPS and XPT 0.15, 0.3, 0.6 and 1.2 / 0.13 by group | one trim group of P (EN is TRIMP[g], NODE is P); the Q side uses the cell mirrored |
+
+The NMOS row of a trim group holds the inverter's NMOS, a diffusion break and then the plate switch to VSS and the tie switch, which share the PS strip. The switches of group 0 are 0.15 um wide, which the pair and mirror generators refuse (Section 2). With one contact column the PDK generator draws them with a dogbone, the diffusion widening to 0.3 um at the contacts, which lie 0.14 um from the gate so that the wider Activ keeps its 0.07 um from the GatPoly (Gat.d). These fingers pass the KLayout deck, and LVS reads them as 0.15 um devices. Fingers of unequal width never share a strip, because the wider diffusion would run beside the narrower finger's gate poly.
+
+The cell boxes below are those of the run in Section 14.3.
+
+| Cell              | Box (um)      | Area (um2) |
+|-------------------|---------------|------------|
+| logic_inv         | 1.43 x 4.46   | 6.38       |
+| logic_inv_long    | 2.80 x 4.46   | 12.49      |
+| logic_nand2       | 1.94 x 4.46   | 8.65       |
+| logic_switch      | 1.02 x 4.46   | 4.55       |
+| trim_group_0      | 2.875 x 4.46  | 12.82      |
+| trim_group_1 to 3 | 2.755 x 4.46  | 12.29      |
+
+### 14.3 Sign-off
+
+`signoff run signoff/primitives.toml --out build/logic_signoff/final --only drc,lvs,pex -j 2` was run on the working tree of commit a9eb210 together with the changes that added these cells (and the unfinished work of other cells in that tree). It gave the results below for the logic cells. The run is partial, because `--only` leaves out the benches, the lock and the planted fault.
+
+| Cell          | drc          | lvs                          | pex wiring (fF) |
+|---------------|--------------|------------------------------|-----------------|
+| logic_inv     | no violation | 2 devices and 4 ports match  | 0.917           |
+| logic_inv_long| no violation | 2 devices and 4 ports match  | 1.428           |
+| logic_nand2   | no violation | 4 devices and 5 ports match  | 1.683           |
+| logic_switch  | no violation | 1 device and 4 ports match   | 0.475           |
+| trim_group_0  | no violation | 4 devices and 6 ports match  | 1.921           |
+| trim_group_1  | no violation | 4 devices and 6 ports match  | 1.901           |
+| trim_group_2  | no violation | 4 devices and 6 ports match  | 1.988           |
+| trim_group_3  | no violation | 4 devices and 6 ports match  | 2.244           |
+
+The sign-off does not judge abutment here, because the cells are listed as blocks of an analog library. The own test `tests/generators/logic_row.tcl` stands in for it. It draws every cell plain and mirrored in one row, and sixteen rows in which each variant stands before and after every other, so that every ordered pair of the sixteen variants meets once, and Magic's DRC finds no error in either. It also checks that the outlines abut from the origin, that every port of each schematic has metal inside its cell and that a mirrored cell's ports are the mirror images of the plain cell's. A gap of 5 nm between two cells must give DRC errors. The GDS of the sixteen rows that the test writes (`build/tests/logic_pairs.gds`) was also run once through the PDK's KLayout deck with its extra rules and without density (`run_drc.py --mp=1 --density_thr=2 --no_density`), which found no violation. The same script runs `tests/generators/logic_sizes.tcl`, which holds every logic cell's schematic against the comparator's devices by name, model, width and length, with widths and lengths 5 nm over and under, an unknown device, a wrong model, a missing width, an empty subcircuit, a garbled value and a missing file, each of which must be reported.
+

@@ -364,6 +364,32 @@ The stages were then timed one after another on two more clones of commit bacad8
 
 The sum of the stages (153 units, 140 to 184 over the six references) lies above the whole run (128 units, 119 to 149). The reference of this machine moved by 30 % within an hour, and the two ranges overlap, so the difference is read as the drift of the machine and not as a cost of the stages. Even the highest of these figures stays under 200 units. A decision of the offset bench now costs about 0.016 units (0.40 CPU s at a reference of 25.4 s), against about 0.040 units (0.43 CPU s at 10.8 s) in the split of Section 8 of the Design Plan. The extracted netlists, expected to cost 10 % to 30 % more a decision, and the comparator's DRC, LVS and extraction are left about 100 units below the 250 that two cores spend in 50 minutes.
 
-## 11 Open points
+## 11 Fixed count after the wiring estimate
 
-With the extracted trim array in place the decision time has 5 % margin at ss_cold and the largest trim step 25 % at ff_hot (Section 9). Wiring on P, Q, XA and XB will slow the decision further once the block is laid out, and lower the trim step, so the fixed count will be derived again on the extracted block. The offset sigma at ff_hot misses its design target by 0.82 mV (Section 5). The edges of CLKB exceed 2 ns at the hot corners (Section 4). The input pair cell now puts about 3 fF less wiring on each drain than the routing it replaced (the primitive guide, Section 8), so the extracted P and Q will be lighter than that routing would have made them, which helps the decision time and raises the trim step.
+The wiring of the placed block, estimated from its placement (the layout guide, Section 6), slowed the decision at ss_cold to 5.26 ns with four fixed units a node and the extracted array. The fixed count was lowered to one unit a node, which gives 4.78 ns and a largest step of 2.00 mV at ff_hot on the estimate. The schematic has none of the array's loss and none of the wiring, so without the fixed units its steps grow further past the trim rows. The figures of `signoff run signoff/comparator.toml -j 5` on the working tree that became the commit of this section (four fixed units before, one after) are given below, 40 samples a corner for the offset.
+
+| Corner | Sigma (mV) | Worst untrimmed (mV) | Trimmed (mV) | Outside +-3 mV | Systematic (mV) |
+|---|---|---|---|---|---|
+| tt      | 4.60 / 4.78 | 11.25 / 11.25 | -3.38 to 3.62 / -3.38 to 3.12 | 5 / 3  | 0.25 / 0.25 |
+| tt_cold | 4.32 / 4.32 | 11.25 / 11.25 | -3.38 to 2.88 / -3.62 to 4.88 | 1 / 7  | -0.25 / 0.25 |
+| tt_hot  | 6.03 / 6.71 | 13.25 / 13.75 | -3.88 to 4.12 / -5.38 to 4.88 | 7 / 9  | 0.25 / 0.25 |
+| ss_cold | 4.00 / 4.06 | 10.75 / 10.75 | -2.38 to 1.88 / -2.62 to 3.38 | 0 / 1  | 0.25 / 0.25 |
+| ss_hot  | 4.67 / 4.99 | 10.75 / 11.75 | -3.38 to 3.88 / -4.12 to 3.38 | 3 / 4  | -0.25 / -0.25 |
+| ff_cold | 4.75 / 4.85 | 11.25 / 11.25 | -3.62 to 3.38 / -3.88 to 3.12 | 5 / 5  | -0.25 / -0.25 |
+| ff_hot  | 7.53 / 8.35 | 15.25 / 16.12 | -3.62 to 4.12 / -4.88 to 5.38 | 8 / 17 | 0.25 / 0.25 |
+
+| Corner | Decision (ns) | Current (uA) | Kickback (mV) | Largest step (mV) | DNL (LSB) | Searches |
+|---|---|---|---|---|---|---|
+| tt      | 2.31 / 2.12 | 0.632 / 0.568 | 2.09 / 2.14 | 3.94 / 5.63 | 0.40 / 0.49 | 7, -8 / 7, -8 |
+| tt_cold | 2.38 / 2.14 | 0.601 / 0.534 | 2.50 / 2.55 | 3.44 / 5.00 | 0.42 / 0.52 | 7, -8 / 7, -8 |
+| tt_hot  | 2.39 / 2.27 | 0.770 / 0.713 | 1.51 / 2.00 | 4.19 / 5.63 | 0.37 / 0.43 | 7, -8 / 7, -8 |
+| ss_cold | 3.89 / 3.39 | 0.572 / 0.504 | 1.86 / 1.88 | 2.62 / 3.81 | 0.43 / 0.52 | 7, -8 / 7, -8 |
+| ss_hot  | 3.08 / 2.85 | 0.642 / 0.579 | 1.27 / 1.30 | 4.06 / 5.69 | 0.39 / 0.47 | 7, -8 / 7, -8 |
+| ff_cold | 1.68 / 1.55 | 0.654 / 0.590 | 3.16 / 3.23 | 4.00 / 5.69 | 0.40 / 0.48 | 7, -8 / 7, -8 |
+| ff_hot  | 1.97 / 1.89 | 1.070 / 1.022 | 2.14 / 2.61 | 4.06 / 5.31 | 0.35 / 0.41 | 7, -8 / 7, -8 |
+
+On the schematic the offset sigma at ff_hot rose to 8.35 mV, because less capacitance on P and Q refers more of the latch's mismatch to the input, and it stays under the 10 mV of offset_sigma. The schematic now also misses trim_dnl at tt_cold and ss_cold (0.52 LSB), beside trim_step_max and offset_trimmed, and all three stand on `signoff/pending` as rows of the schematic. The LSB-doubled fault entry aimed at trim_dnl can therefore catch nothing until the trim rows are judged on the extracted array, and stands on `signoff/pending` with its twin aimed at trim_step_max. Every other row holds at every corner.
+
+## 12 Open points
+
+With the extracted trim array and the wiring estimated from the placement the decision time has 4.4 % margin at ss_cold and the largest trim step 20 % at ff_hot (Section 11). The fixed count will be derived again on the extracted block once it is wired. The offset sigma at ff_hot misses its design target by 0.82 mV (Section 5). The edges of CLKB exceed 2 ns at the hot corners (Section 4). The input pair cell now puts about 3 fF less wiring on each drain than the routing it replaced (the primitive guide, Section 8), so the extracted P and Q will be lighter than that routing would have made them, which helps the decision time and raises the trim step.
