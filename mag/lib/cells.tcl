@@ -193,12 +193,7 @@ proc reach::tail_row {width length fingers} {
     set outline [list [expr {min($x1, [lindex $gates 0] - $reach)}] [expr {-$bus2 - $end}] \
         [expr {max($x2, [lindex $gates end] + $reach)}] [expr {$bus2 + $end}]]
     set result [dict create outline [lmap v $outline {reach::um $v}]]
-    dict for {net shapes} $terminals {
-        dict set result $net [lmap shape $shapes {
-            lassign $shape layer a b c d
-            list $layer [reach::um $a] [reach::um $b] [reach::um $c] [reach::um $d]
-        }]
-    }
+    set result [dict merge $result [reach::shapes_um $terminals]]
     return $result
 }
 

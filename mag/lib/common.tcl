@@ -53,12 +53,29 @@ namespace eval reach {
     }
 }
 
-proc reach::rule {name} {
-    variable rules
-    foreach {key value about} $rules {
+# Value of a key in a table of key, value and reason
+proc reach::table_value {table name what} {
+    foreach {key value about} $table {
         if {$key eq $name} { return $value }
     }
-    error "reach: no layout rule named '$name'"
+    error "reach: no $what named '$name'"
+}
+
+proc reach::rule {name} {
+    variable rules
+    return [reach::table_value $rules $name "layout rule"]
+}
+
+# Terminal shapes of a generator, nm to um
+proc reach::shapes_um {terminals} {
+    set result [dict create]
+    dict for {net shapes} $terminals {
+        dict set result $net [lmap shape $shapes {
+            lassign $shape layer a b c d
+            list $layer [reach::um $a] [reach::um $b] [reach::um $c] [reach::um $d]
+        }]
+    }
+    return $result
 }
 
 # Via footprints of 0.2 um square, as Magic draws a single cut
@@ -233,9 +250,8 @@ proc reach::spice_value {text} {
     error "spice: cannot read the value '$text'"
 }
 
-# Devices of one subcircuit: a list of dicts with name, nodes, model and
-# the numeric parameters (w and l in microns).
-proc reach::schematic {path cell} {
+# Text of a SPICE file with its continuation lines joined
+proc reach::spice_text {path} {
     if {![file readable $path]} {
         error "spice: cannot read $path"
     }
@@ -243,6 +259,13 @@ proc reach::schematic {path cell} {
     set text [read $handle]
     close $handle
     regsub -all {\n[ \t]*\+} $text { } text
+    return $text
+}
+
+# Devices of one subcircuit: a list of dicts with name, nodes, model and
+# the numeric parameters (w and l in microns).
+proc reach::schematic {path cell} {
+    set text [reach::spice_text $path]
 
     set inside 0
     set found 0
@@ -286,4 +309,17 @@ proc reach::schematic {path cell} {
         error "spice: no subcircuit $cell in $path"
     }
     return $result
+}
+
+# Port list of a subcircuit
+proc reach::subckt_ports {path cell} {
+    set text [reach::spice_text $path]
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $words 0] .subckt]
+                && [string equal -nocase [lindex $words 1] $cell]} {
+            return [lrange $words 2 end]
+        }
+    }
+    error "spice: no subcircuit $cell in $path"
 }

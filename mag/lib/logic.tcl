@@ -42,10 +42,7 @@ namespace eval reach {
 
 proc reach::logic_rule {name} {
     variable logic_rules
-    foreach {key value about} $logic_rules {
-        if {$key eq $name} { return $value }
-    }
-    error "logic: no row rule named '$name'"
+    return [reach::table_value $logic_rules $name "row rule"]
 }
 
 #------------------------------------------------------------------------------
@@ -136,25 +133,6 @@ proc reach::logic_plan_devices {cell} {
 #------------------------------------------------------------------------------
 # Schematics
 #------------------------------------------------------------------------------
-
-# Port list of a subcircuit
-proc reach::subckt_ports {path cell} {
-    if {![file readable $path]} {
-        error "spice: cannot read $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    regsub -all {\n[ \t]*\+} $text { } text
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string equal -nocase [lindex $words 0] .subckt]
-                && [string equal -nocase [lindex $words 1] $cell]} {
-            return [lrange $words 2 end]
-        }
-    }
-    error "spice: no subcircuit $cell in $path"
-}
 
 # Problems of a cell schematic against the comparator: every device of the
 # cell must be a comparator device of the same name, model, width and

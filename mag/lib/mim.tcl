@@ -1074,25 +1074,10 @@ proc reach::mim_array {args} {
 # Cells
 #------------------------------------------------------------------------------
 
-proc reach::mim_ports {path cell} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    regsub -all {\n[ \t]*\+} $text { } text
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string equal -nocase [lindex $words 0] .subckt]
-                && [string equal -nocase [lindex $words 1] $cell]} {
-            return [lrange $words 2 end]
-        }
-    }
-    error "spice: no subcircuit $cell in $path"
-}
-
 # Units of a subcircuit as a count a {top bottom} pair, with the units of
 # subcircuits from the same file counted through their instances.
 proc reach::mim_units {path cell {nodes {}}} {
-    set ports [reach::mim_ports $path $cell]
+    set ports [reach::subckt_ports $path $cell]
     set rename [dict create]
     foreach port $ports node $nodes {
         if {$node ne ""} { dict set rename $port $node }
@@ -1193,7 +1178,7 @@ proc reach::build_mim {cell args} {
         buses [dict get $p buses] clearance [dict get $p clearance] zones [dict get $p zones] \
         sheets [dict get $p sheets] bars [dict get $p bars] sizes [dict get $p sizes]]
     set labels {}
-    foreach port [reach::mim_ports $path $cell] {
+    foreach port [reach::subckt_ports $path $cell] {
         if {![dict exists $array $port]} {
             error "$cell: port $port is no net of the array"
         }

@@ -459,11 +459,6 @@ proc reach::pair {args} {
         [expr {max($x2, [tcl::mathfunc::max {*}$gates] + $reach)}] \
         [expr {[dict get [lindex $rows 0] y] + $outer + $end}]]
     set result [dict create outline [lmap v $outline {reach::um $v}] rows [llength $rows]]
-    dict for {net shapes} $terminals {
-        dict set result $net [lmap shape $shapes {
-            lassign $shape layer a b c d
-            list $layer [reach::um $a] [reach::um $b] [reach::um $c] [reach::um $d]
-        }]
-    }
+    set result [dict merge $result [reach::shapes_um $terminals]]
     return $result
 }

@@ -525,10 +525,7 @@ namespace eval reach {
 
 proc reach::frame_rule {name} {
     variable frame_rules
-    foreach {key value about} $frame_rules {
-        if {$key eq $name} { return $value }
-    }
-    error "reach: no frame rule named '$name'"
+    return [reach::table_value $frame_rules $name "frame rule"]
 }
 
 # Ring of the given tap width round the shapes of some logic cells.  The
