@@ -11,6 +11,7 @@ set tests {
     ring_parameters   {magic tests/generators/ring_parameters.tcl}
     pair_fingers      {tclsh tests/generators/pair_fingers.tcl}
     schematic         {tclsh tests/generators/schematic.tcl}
+    cell_sizes        {tclsh tests/generators/cell_sizes.tcl}
     place_helpers     {tclsh tests/generators/place_helpers.tcl}
     balance           {tclsh tests/benches/balance.tcl}
     gate_drain        {tclsh tests/benches/gate_drain.tcl}
