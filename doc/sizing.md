@@ -364,6 +364,8 @@ The stages were then timed one after another on two more clones of commit bacad8
 
 The sum of the stages (153 units, 140 to 184 over the six references) lies above the whole run (128 units, 119 to 149). The reference of this machine moved by 30 % within an hour, and the two ranges overlap, so the difference is read as the drift of the machine and not as a cost of the stages. Even the highest of these figures stays under 200 units. A decision of the offset bench now costs about 0.016 units (0.40 CPU s at a reference of 25.4 s), against about 0.040 units (0.43 CPU s at 10.8 s) in the split of Section 8 of the Design Plan. The extracted netlists, expected to cost 10 % to 30 % more a decision, and the comparator's DRC, LVS and extraction are left about 100 units below the 250 that two cores spend in 50 minutes.
 
+The placed block of the layout guide adds its cells to the primitives' sign-off, its build to `make views` and their tests. The same 2-core run on a clean clone of commit d150908 took 35 min 1 s of wall time and 3,568 CPU s, passed with 1122 tests passed and 0 failed, and cost 183 units against six reference runs beside it (18.2 s to 22.3 s, median 19.5 s), or 160 to 196 units over their spread. That leaves about 55 units below 250 for the wiring, LVS and extraction of the block and for its extracted netlists.
+
 ## 11 Fixed count after the wiring estimate
 
 The wiring of the placed block, estimated from its placement (the layout guide, Section 6), slowed the decision at ss_cold to 5.26 ns with four fixed units a node and the extracted array. The fixed count was lowered to one unit a node, which gives 4.78 ns and a largest step of 2.00 mV at ff_hot on the estimate. The schematic has none of the array's loss and none of the wiring, so without the fixed units its steps grow further past the trim rows. The figures of `signoff run signoff/comparator.toml -j 5` on the working tree that became the commit of this section (four fixed units before, one after) are given below, 40 samples a corner for the offset.
