@@ -47,14 +47,9 @@ build/gds/%.gds: mag/%.tcl spice/%.spice $(LIBRARY)
 	@$(MAGIC) $< </dev/null >build/logs/$*.magic.txt 2>&1 || \
 	    { grep -i error build/logs/$*.magic.txt; exit 1; }
 
-# The placed comparator reads every cell it places from build/gds and
+# The placed comparator reads the cells it places from build/gds and
 # keeps them as instances.  It prints its box and area.
-PLACED  = pair_pmos_input pair_pmos_latch pair_nmos_min tail_pmos mim_trim \
-          logic_inv logic_inv_long logic_nand2 logic_switch \
-          trim_group_0 trim_group_1 trim_group_2 trim_group_3
-
-build/gds/comparator.gds: mag/comparator.tcl spice/comparator.spice $(LIBRARY) \
-        $(PLACED:%=build/gds/%.gds) $(PLACED:%=spice/%.spice)
+build/gds/comparator.gds: mag/comparator.tcl spice/comparator.spice $(LIBRARY) $(LAYOUTS)
 	@mkdir -p build/gds build/logs
 	@echo "magic  comparator"
 	@$(MAGIC) $< </dev/null >build/logs/comparator.magic.txt 2>&1 || \

@@ -64,13 +64,7 @@ proc differs {name words path cell device against} {
 
 # The case must stop with an error holding the given words.
 proc stops {name words path cell device against} {
-    if {![catch {size_problems $path $cell $device [reference $against]} message]} {
-        verdict $name "accepted, reported '[join $message {; }]'"
-    } elseif {[string first $words $message] < 0} {
-        verdict $name "message '$message' lacks '$words'"
-    } else {
-        verdict $name ""
-    }
+    stopped $name $words "[list size_problems $path $cell $device] \[[list reference $against]\]"
 }
 
 set status [catch {

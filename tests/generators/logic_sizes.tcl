@@ -22,17 +22,6 @@ proc mismatch {name words path cell} {
     }
 }
 
-# The call must stop with an error holding the given words.
-proc stopped {name words script} {
-    if {![catch {uplevel #0 $script} message]} {
-        verdict $name "accepted, returned '$message'"
-    } elseif {[string first $words $message] < 0} {
-        verdict $name "message '$message' lacks '$words'"
-    } else {
-        verdict $name ""
-    }
-}
-
 set status [catch {
     foreach part {common logic} {
         source [file join $root mag lib $part.tcl]

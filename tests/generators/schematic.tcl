@@ -8,17 +8,6 @@ proc close_to {value expected} {
     return [expr {abs($value - $expected) <= 1e-9 * max(1.0, abs($expected))}]
 }
 
-# A call that must fail with the given words in its message
-proc refused {name words script} {
-    if {![catch {uplevel #0 $script} message]} {
-        verdict $name "accepted, returned '$message'"
-    } elseif {[string first $words $message] < 0} {
-        verdict $name "message '$message' lacks '$words'"
-    } else {
-        verdict $name ""
-    }
-}
-
 # Field of every device, checked against the expected list
 proc field_problem {devices field expected} {
     set seen {}
@@ -69,8 +58,8 @@ set status [catch {
             verdict $name ""
         }
     }
-    refused value_garbage "spice: cannot read the value '1q'" {reach::spice_value 1q}
-    refused value_bare_exponent "spice: cannot read the value '1e'" {reach::spice_value 1e}
+    stopped value_garbage "spice: cannot read the value '1q'" {reach::spice_value 1q}
+    stopped value_bare_exponent "spice: cannot read the value '1e'" {reach::spice_value 1e}
 
     #--------------------------------------------------------------------------
     # Pair subcircuit
@@ -153,11 +142,11 @@ set status [catch {
     # Bad input
     #--------------------------------------------------------------------------
 
-    refused missing_file "spice: cannot read" \
+    stopped missing_file "spice: cannot read" \
         [list reach::schematic [file join $cases schematic_absent.spice] schematic_pair]
-    refused garbled_parameter "cannot read 'junk'" \
+    stopped garbled_parameter "cannot read 'junk'" \
         [list reach::schematic [file join $cases schematic_garbled.spice] schematic_garbled]
-    refused missing_subcircuit "spice: no subcircuit schematic_absent" \
+    stopped missing_subcircuit "spice: no subcircuit schematic_absent" \
         [list reach::schematic $path schematic_absent]
 } message]
 if {$status} {

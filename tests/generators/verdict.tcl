@@ -23,3 +23,14 @@ proc refusal {name who words command {known ""}} {
         verdict $name "" $known
     }
 }
+
+# The script must stop with an error holding the given words.
+proc stopped {name words script} {
+    if {![catch {uplevel #0 $script} message]} {
+        verdict $name "accepted, returned '$message'"
+    } elseif {[string first $words $message] < 0} {
+        verdict $name "message '$message' lacks '$words'"
+    } else {
+        verdict $name ""
+    }
+}
