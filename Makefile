@@ -93,7 +93,7 @@ check-rings: views
 	    if $(PYTHON_EXE) checks/guard_ring.py build/gds/$$cell.gds $$cell $$options >$$log 2>&1; then \
 	        echo "pass: rings_$$cell"; \
 	    else \
-	        echo "fail: rings_$$cell: $$(grep -m1 -v ': pass$$' $$log | sed 's/^guard_ring: [^:]*: //')"; \
+	        echo "fail: rings_$$cell: $$( (grep -m1 ': problem: ' $$log || grep -m1 -v ': pass$$' $$log) | sed 's/^guard_ring: [^:]*: //')"; \
 	        status=1; \
 	    fi; \
 	done; exit $$status

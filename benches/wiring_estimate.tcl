@@ -451,7 +451,10 @@ proc wiring::main {arguments} {
     puts "wiring_estimate: [relative [file join $folder wiring.txt]]"
 }
 
-if {[catch {wiring::main $argv} message]} {
-    puts stderr $message
-    exit 1
+# Run as a script; sourced, it gives its procedures only.
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[catch {wiring::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
 }

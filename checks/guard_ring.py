@@ -90,6 +90,15 @@ def read_cell(path, name):
         cells = sorted(cell.name for cell in layout.each_cell())
         raise Refusal(f"no cell {name} in {path} (cells: {', '.join(cells) or 'none'})")
     cell = layout.cell(name)
+
+    # Only the cell's own labels name its nets.  A placed cell's port
+    # label names that cell's port, which the wiring may join to another.
+    for index_of_child in cell.called_cells():
+        child = layout.cell(index_of_child)
+        for index in layout.layer_indexes():
+            texts = [shape for shape in child.shapes(index).each() if shape.is_text()]
+            for shape in texts:
+                child.shapes(index).erase(shape)
     cell.flatten(True)
     return layout, cell
 

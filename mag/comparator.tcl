@@ -3,6 +3,7 @@
 #------------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] lib cells.tcl]
+source [file join [file dirname [info script]] lib route.tcl]
 
 #------------------------------------------------------------------------------
 # Cells and instances
@@ -397,6 +398,14 @@ proc shield_plane {} {
             lappend units $box
         }
     }
+
+    # Units over the input pair are left bare, so that none of its buses
+    # runs under the plane.
+    set pair [reach::grow_nm [dict get $placed Xpair box] 600]
+    set shielded [lmap unit $shielded {
+        if {[reach::box_gap $unit $pair] < 0} continue
+        set unit
+    }]
     set plane [reach::plane $shielded $keep 600 1500 300]
     set plane_vias [reach::via_sites $vss $plane $units 100 850 2000]
     if {![llength $plane_vias]} {
@@ -506,13 +515,401 @@ proc ports {} {
     set pins [list \
         INP  [edge_pin bottom [expr {$axis + $offset}]] \
         INN  [edge_pin bottom [expr {$axis - $offset}]] \
-        CLK  [edge_pin top [centre XC1 x]] \
+        CLK  [edge_pin top [expr {[centre XC1 x] + [lindex [anchor XC1 A] 0]}]] \
         OUT  [edge_pin top [centre XLA x]] \
         OUTB [edge_pin top [centre XLB x]] \
         VDD  [edge_pin top [expr {$axis + 4000}]]]
     foreach bit {0 1 2 3} {
         lappend pins TRIMP\[$bit\] [edge_pin right [centre XP$bit y]]
         lappend pins TRIMQ\[$bit\] [edge_pin left [centre XQ$bit y]]
+    }
+}
+
+#------------------------------------------------------------------------------
+# Wiring
+#------------------------------------------------------------------------------
+
+# Nets that their cells join inside
+set internal {LA LB PF0 PF1 PF2 PF3 QF0 QF1 QF2 QF3}
+
+# Routing order: the matched nodes first, their mirror images next to
+# them, the supplies last
+set order {
+    XA XB P Q INP INN T CLKB CLKI CLKN XAN XBN OUT OUTB CLK
+    PS0 QS0 PS1 QS1 PS2 QS2 PS3 QS3
+    TRIMP[0] TRIMQ[0] TRIMP[1] TRIMQ[1] TRIMP[2] TRIMQ[2] TRIMP[3] TRIMQ[3]
+    VSS VDD
+}
+
+# Nets routed as the mirror image of the net before them, as far as the
+# mirror image is free
+set mirrors {XB XA Q P INN INP XBN XAN OUTB OUT}
+
+# Router layers of the GDS layers in the cells
+set routed_layers {8 1 10 2 30 3 19 v1 29 v2}
+
+# Stacks in nm from the plate layers down to Metal3: the site, the Metal5
+# box that joins it to the plate, and the net
+set via_half    100
+set stack_pad   200
+set mim_clear   920
+
+# Length in nm of the end of a drain bus of the input pair that P or Q
+# may meet
+set bus_end     500
+
+# Nets taken up and routed again, at most
+set rip_limit   40
+
+# A stack from a Metal5 point down to a Metal3 landing, each level with a
+# 0.4 um pad for the metal area (M4.d, M3.d)
+proc stack {net x y {metal5 {}}} {
+    global stacks stack_pad
+    set pad [list [expr {$x - $stack_pad}] [expr {$y - $stack_pad}] [expr {$x + $stack_pad}] [expr {$y + $stack_pad}]]
+    if {$metal5 ne ""} { lappend stacks $net metal5 $metal5 }
+    lappend stacks $net metal5 $pad $net via4 [list $x $y] $net metal4 $pad \
+        $net via3 [list $x $y] $net metal3 $pad
+    return $pad
+}
+
+# The plate nets leave their plates at the outer side, where a Via4
+# keeps its space to every MIM (MIM.i), at the height of the sub-plate
+# nearest the trim cell's PS port.  P and Q come down at the outer via
+# sites of the array's middle row, mirror images of each other, clear of
+# the core between them.
+proc plate_stacks {} {
+    global placed stacks mim_clear plate_reach
+    set stacks {}
+    set array [dict get $placed Xcaps]
+    set landings [dict create]
+    foreach net {P Q} {
+        set sites {}
+        foreach shape [dict get $array shapes] {
+            if {[lrange $shape 0 1] ne {125 0}} continue
+            lassign [lrange $shape 2 5] x1 y1 x2 y2
+            set x [expr {($x1 + $x2) / 2}]
+            set y [expr {($y1 + $y2) / 2}]
+            foreach box [reach::net_shapes $array $net 126 126] {
+                if {[reach::inside $box $x $y]} { lappend sites [list $x $y] }
+            }
+        }
+        set best ""
+        foreach site $sites {
+            lassign $site x y
+            set score [expr {abs($y - [centre Xcaps y]) * 10 - abs($x - $::axis)}]
+            if {$best eq "" || $score < [lindex $best 0]} { set best [list $score $x $y] }
+        }
+        if {$best eq ""} {
+            error "comparator: the array has no TopVia1 site on $net"
+        }
+        dict set landings $net [stack $net [lindex $best 1] [lindex $best 2]]
+    }
+
+    lassign [dict get $array box] ax1 - ax2
+    foreach side {P Q} {
+        foreach group {0 1 2 3} {
+            set net ${side}S$group
+            set port [lsearch -inline -index 0 [dict get $placed X$side$group labels] PS]
+            set py [lindex $port 4]
+            set plates [reach::net_shapes $array $net 67 67]
+            set units [lindex [reach::units_on $array $plates] 0]
+            if {$group == 0} {
+                # The LSB plate stands alone inside the array and leaves
+                # towards the logic edge (Q) or the input edge (P).
+                lassign [lindex $plates 0] x1 y1 x2 y2
+                lassign [lindex $units 0] - uy1 - uy2
+                set x [expr {($x1 + $x2) / 2}]
+                if {$side eq "P"} {
+                    set y [expr {$uy1 - $mim_clear}]
+                    set joint [list [expr {$x - 200}] [expr {$y - 200}] [expr {$x + 200}] $y1]
+                } else {
+                    set y [expr {$uy2 + $mim_clear}]
+                    set joint [list [expr {$x - 200}] $y2 [expr {$x + 200}] [expr {$y + 200}]]
+                }
+            } else {
+                set best ""
+                foreach box $plates {
+                    lassign $box x1 y1 x2 y2
+                    set edge [expr {$side eq "P" ? $x2 : $x1}]
+                    set outer [expr {$side eq "P" ? $x2 >= [lindex [reach::box_union $plates] 2] : $x1 <= [lindex [reach::box_union $plates] 0]}]
+                    if {!$outer} continue
+                    set cy [expr {($y1 + $y2) / 2}]
+                    if {$best eq "" || abs($cy - $py) < abs([lindex $best 1] - $py)} {
+                        set best [list $edge $cy $y1 $y2]
+                    }
+                }
+
+                # Off the row of the trim cell's ports, so that the P or Q
+                # wire between the cell's PS and NODE ports can pass
+                lassign $best edge y y1 y2
+                if {abs($y - $py) < 800} {
+                    set y [expr {abs($y1 + 300 - $py) > abs($y2 - 300 - $py) ? $y1 + 300 : $y2 - 300}]
+                }
+                set unit_edge [expr {$side eq "P" ? [lindex [reach::box_union $units] 2] : [lindex [reach::box_union $units] 0]}]
+                set sign [expr {$side eq "P" ? 1 : -1}]
+                set x [expr {$unit_edge + $sign * $mim_clear}]
+                set joint [list [expr {min($edge - $sign * 100, $x + $sign * 200)}] [expr {$y - 200}] \
+                    [expr {max($edge - $sign * 100, $x + $sign * 200)}] [expr {$y + 200}]]
+            }
+            dict set landings $net [stack $net $x $y $joint]
+        }
+    }
+
+    # VSS from the outer ring up to the Metal4 plane at the side columns,
+    # clear of the trim pins
+    lassign $::outer ox1 - ox2
+    set ring [expr {$::ring_width / 2}]
+    foreach column [list [expr {$ox1 + $ring}] [expr {$ox2 - $ring}]] {
+        set heights {}
+        foreach box $::plane {
+            lassign $box x1 y1 x2 y2
+            if {$y2 - $y1 >= 2000 && ($x1 <= [lindex $::inner 0] || $x2 >= [lindex $::inner 2])
+                    && abs(($x1 + $x2) / 2 - $column) < 3000} {
+                lappend heights [expr {($y1 + $y2) / 2}]
+            }
+        }
+        foreach y [lsort -integer -unique $heights] {
+            set clash 0
+            foreach {name pin} $::pins {
+                lassign $pin x1 y1 x2 y2
+                if {abs(($x1 + $x2) / 2 - $column) < 1000 && abs(($y1 + $y2) / 2 - $y) < 1500} { set clash 1 }
+            }
+            if {$clash} continue
+            set pad [list [expr {$column - $::stack_pad}] [expr {$y - $::stack_pad}] \
+                [expr {$column + $::stack_pad}] [expr {$y + $::stack_pad}]]
+            if {$column < $::axis} {
+                set plane [list [expr {$column - 200}] [expr {$y - 300}] 1200 [expr {$y + 300}]]
+            } else {
+                set plane [list 27020 [expr {$y - 300}] [expr {$column + 200}] [expr {$y + 300}]]
+            }
+            lappend stacks VSS via1 [list $column $y] VSS metal2 $pad VSS via2 [list $column $y] \
+                VSS metal3 $pad VSS via3 [list $column $y] VSS metal4 $plane
+        }
+    }
+    return $landings
+}
+
+# Terminals of every routed net as lists of {layer box}, each list one
+# piece of metal, and the static obstacles with their nets
+proc terminals_of_nets {landings} {
+    global placed rings tap_width inner ring_width pins routed_layers internal
+    set pieces [dict create]
+    set owned [dict create]
+    dict for {name data} $placed {
+        if {$name eq "Xcaps"} continue
+        set ports [dict get $data ports]
+        foreach label [dict get $data labels] {
+            lassign $label text layer datatype
+            if {![dict exists $ports $text] || $layer ni {8 10 30}} continue
+            set net [dict get $ports $text]
+            set boxes [reach::net_shapes $data $text $layer $layer]
+            foreach box $boxes {
+                dict set owned [list $name $layer $box] $net
+            }
+
+            # P and Q meet the input pair's drain buses at their outer
+            # ends only, mirror images of each other, so that neither
+            # crosses the other buses of the pair.
+            if {$name eq "Xpair" && $net in {P Q}} {
+                lassign [lindex $boxes 0] x1 y1 x2 y2
+                if {$net eq "P"} {
+                    set boxes [list [list [expr {$x2 - $::bus_end}] $y1 $x2 $y2]]
+                } else {
+                    set boxes [list [list $x1 $y1 [expr {$x1 + $::bus_end}] $y2]]
+                }
+            }
+            foreach box $boxes {
+                dict lappend pieces $net [list [dict get $routed_layers $layer] $box]
+            }
+        }
+    }
+    dict for {name frame} $rings {
+        foreach box [ring_sides [dict get $frame inner] $tap_width] {
+            dict lappend pieces VDD [list 1 $box]
+        }
+    }
+    foreach box [ring_sides $inner $ring_width] {
+        dict lappend pieces VSS [list 1 $box]
+    }
+    foreach {net box} $pins {
+        dict lappend pieces $net [list 2 $box]
+    }
+    dict for {net box} $landings {
+        dict lappend pieces $net [list 3 $box]
+    }
+
+    set obstacles {}
+    dict for {name data} $placed {
+        if {$name eq "Xcaps"} continue
+        foreach shape [dict get $data shapes] {
+            lassign $shape layer datatype
+            if {$datatype != 0 || ![dict exists $routed_layers $layer]} continue
+            set box [lrange $shape 2 5]
+            set key [list $name $layer $box]
+            set net [expr {[dict exists $owned $key] ? [dict get $owned $key] : ""}]
+            lappend obstacles [dict get $routed_layers $layer] $box $net
+        }
+    }
+    dict for {net shapes} $pieces {
+        foreach shape $shapes {
+            lassign $shape layer box
+            if {$layer != 2 && $layer != 3 && !($layer == 1)} continue
+            lappend obstacles $layer $box $net
+        }
+    }
+    foreach {net layer box} $::stacks {
+        set code [dict get {metal2 2 metal3 3 via1 v1 via2 v2 metal4 - via3 - via4 - metal5 -} $layer]
+        if {$code eq "-"} continue
+        if {[string match via* $layer]} {
+            lassign $box x y
+            set box [list [expr {$x - 100}] [expr {$y - 100}] [expr {$x + 100}] [expr {$y + 100}]]
+        }
+        lappend obstacles $code $box $net
+    }
+
+    # Pieces of a net that touch on one layer are one terminal.
+    set terminals [dict create]
+    dict for {net shapes} $pieces {
+        if {$net in $internal} continue
+        set groups {}
+        foreach shape $shapes {
+            set joined {}
+            set rest {}
+            foreach group $groups {
+                set hit 0
+                foreach member $group {
+                    if {[lindex $member 0] == [lindex $shape 0]
+                            && [reach::box_gap [lindex $member 1] [lindex $shape 1]] <= 0} {
+                        set hit 1
+                        break
+                    }
+                }
+                if {$hit} { lappend joined {*}$group } else { lappend rest $group }
+            }
+            set groups [concat $rest [list [concat $joined [list $shape]]]]
+        }
+        dict set terminals $net [lmap group $groups {concat {*}$group}]
+    }
+    return [list $terminals $obstacles]
+}
+
+proc ring_sides {inner width} {
+    lassign $inner x1 y1 x2 y2
+    set X1 [expr {$x1 - $width}]
+    set Y1 [expr {$y1 - $width}]
+    set X2 [expr {$x2 + $width}]
+    set Y2 [expr {$y2 + $width}]
+    return [list [list $X1 $Y1 $X2 $y1] [list $X1 $y2 $X2 $Y2] [list $X1 $y1 $x1 $y2] [list $x2 $y1 $X2 $y2]]
+}
+
+# Every net of the schematic but the internal ones is routed, in order.
+proc wiring {} {
+    global placed order outer axis wires array_keepout
+    set landings [plate_stacks]
+    lassign [terminals_of_nets $landings] terminals obstacles
+
+    set nets [lsort [dict keys $terminals]]
+    foreach net $nets {
+        if {$net ni $order} { error "comparator: net $net has no place in the routing order" }
+    }
+    foreach net $order {
+        if {$net ni $nets} { error "comparator: no terminal of $net is placed" }
+    }
+
+    # Lines through every small terminal, mirrored about the axis
+    set forced_x {}
+    set forced_y {}
+    dict for {net list} $terminals {
+        foreach terminal $list {
+            foreach {layer box} $terminal {
+                lassign $box x1 y1 x2 y2
+                if {$x2 - $x1 <= 600} {
+                    set x [expr {($x1 + $x2) / 2}]
+                    lappend forced_x [snap $x] [snap [expr {2 * $axis - $x}]]
+                }
+                if {$y2 - $y1 <= 600} {
+                    lappend forced_y [snap [expr {($y1 + $y2) / 2}]]
+                }
+            }
+        }
+    }
+    # and through the middle of each gap between the Metal2 risers of a
+    # cell that a wire can pass
+    dict for {name data} $placed {
+        if {$name eq "Xcaps"} continue
+        set risers [lsort -integer -index 2 [lmap shape [dict get $data shapes] {
+            if {[lrange $shape 0 1] ne {10 0}} continue
+            set shape
+        }]]
+        foreach a $risers {
+            lassign $a - - ax1 ay1 ax2 ay2
+            set next ""
+            foreach b $risers {
+                lassign $b - - bx1 by1 bx2 by2
+                if {$bx1 < $ax2 || $by1 > $ay2 || $by2 < $ay1} continue
+                if {$next eq "" || $bx1 < $next} { set next $bx1 }
+            }
+            if {$next ne "" && $next - $ax2 >= 620} {
+                set x [expr {($ax2 + $next) / 2}]
+                lappend forced_x [snap $x] [snap [expr {2 * $axis - $x}]]
+            }
+        }
+    }
+    reach::route::grid $outer [list [snap $axis] 0] $forced_x $forced_y
+    foreach {layer box net} $obstacles {
+        reach::route::obstacle $layer $box $net
+    }
+
+    # No block-level signal under a switched plate on Metal3.
+    set array [dict get $placed Xcaps]
+    set vss [reach::net_shapes $array VSS 67 67]
+    lassign [reach::units_on $array $vss] - switched
+    foreach unit $switched {
+        reach::route::keepout [reach::grow_nm $unit 300] {P Q PS0 PS1 PS2 PS3 QS0 QS1 QS2 QS3}
+    }
+
+    foreach net $order {
+        reach::route::reserve $net [dict get $terminals $net]
+    }
+    # A net that finds no way is routed again after the nets whose wires
+    # close it in are taken up, and those follow it.
+    set wires [dict create]
+    set queue $order
+    set tries 0
+    while {[llength $queue]} {
+        set queue [lassign $queue net]
+        set hints {}
+        if {[dict exists $::mirrors $net] && [dict exists $wires [dict get $::mirrors $net]]} {
+            set hints $reach::route::paths([dict get $::mirrors $net])
+        }
+        set partner ""
+        dict for {copy original} $::mirrors {
+            if {$original eq $net && ![dict exists $wires $copy]} { set partner $copy }
+        }
+        if {![catch {reach::route::net $net [dict get $terminals $net] $hints $partner} drawing]} {
+            dict set wires $net $drawing
+            continue
+        }
+        if {[incr tries] > $::rip_limit} {
+            error "comparator: $drawing"
+        }
+        set culprits {}
+        foreach place $reach::route::unjoined {
+            foreach owner [reach::route::blockers {*}$place 1200] {
+                if {$owner ne $net && [dict exists $wires $owner] && $owner ni $culprits} {
+                    lappend culprits $owner
+                }
+            }
+        }
+        if {![llength $culprits]} {
+            error "comparator: $drawing"
+        }
+        puts "comparator: $net is closed in by [join $culprits {, }], which are routed again after it"
+        foreach owner $culprits {
+            reach::route::unroute $owner
+            dict unset wires $owner
+        }
+        set queue [concat [list $net] $culprits $queue]
     }
 }
 
@@ -632,6 +1029,19 @@ proc draw {} {
         reach::pin $net metal2 {*}$box
     }
 
+    foreach {net layer box} $::stacks {
+        if {[string match via* $layer]} {
+            reach::via $layer {*}$box
+        } else {
+            reach::draw $layer {*}$box
+        }
+    }
+    dict for {net drawing} $::wires {
+        foreach {layer box} $drawing {
+            reach::draw [dict get {1 metal1 2 metal2 3 metal3 v1 via1 v2 via2} $layer] {*}$box
+        }
+    }
+
     select top cell
     gds write [reach::output comparator]
 }
@@ -659,6 +1069,7 @@ reach::run {
     shield_plane
     check_placement
     ports
+    wiring
     draw
 
     # Box and area of the cell as written, outer ring and implant included
@@ -672,6 +1083,13 @@ reach::run {
     }
 
     file mkdir [file join $reach_root build comparator]
+    set handle [open [file join $reach_root build comparator wires.txt] w]
+    dict for {net drawing} $wires {
+        foreach {layer box} $drawing {
+            puts $handle [format "%-9s %-2s %s" $net $layer [join [lmap v $box {reach::um $v}] " "]]
+        }
+    }
+    close $handle
     set handle [open [file join $reach_root build comparator terminals.txt] w]
     foreach terminal [terminals] {
         lassign $terminal net layer x y

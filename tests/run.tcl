@@ -13,6 +13,7 @@ set tests {
     schematic         {tclsh tests/generators/schematic.tcl}
     cell_sizes        {tclsh tests/generators/cell_sizes.tcl}
     place_helpers     {tclsh tests/generators/place_helpers.tcl}
+    route             {tclsh tests/generators/route.tcl}
     balance           {tclsh tests/benches/balance.tcl}
     gate_drain        {tclsh tests/benches/gate_drain.tcl}
     mirror_parameters {magic tests/generators/mirror_parameters.tcl}
@@ -27,6 +28,7 @@ set tests {
     trim_post         {tclsh tests/benches/trim_post.tcl}
     dnl_sweep         {tclsh tests/benches/dnl_sweep.tcl}
     wiring_estimate   {tclsh tests/benches/wiring_estimate.tcl}
+    wire_capacitance  {tclsh tests/benches/wire_capacitance.tcl}
     trim_search       {tclsh tests/rtl/run.tcl}
     guard_ring        {tclsh tests/checks/guard_ring.tcl}
     rings             {make -s check-rings}

@@ -54,6 +54,8 @@ set cases {
         {{p\+ tap ring .* carries VDD and VSS}}
     ring_metal2_label   ring_metal2_label   {--ground VSS}  pass
         {{on VSS holds 1 of 1 gates}}
+    ring_sub_label      ring_sub_label      {--ground VSS}  pass
+        {{p\+ tap ring .* on VSS holds 1 of 1 gates}}
     ring_metal2_floating  ring_metal2_floating  {--ground VSS}  fail
         {{p\+ tap ring .* carries no label, not VSS}}
     ring_split_left     ring_split_left     {--ground VSS}  fail
