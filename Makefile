@@ -35,9 +35,11 @@ RINGED  = pair_pmos_input:--ground=VSS,--supply=VDD \
           tail_pmos:--supply=VDD \
           comparator:--ground=VSS,--supply=VDD
 
-.PHONY: all views check-rings signoff estimate test picture clean
+.PHONY: all cells views check-rings signoff estimate test picture clean
 
 all: views signoff
+
+cells: $(LAYOUTS)
 
 views: $(LAYOUTS) build/gds/comparator.gds $(COSIM)
 
@@ -83,9 +85,12 @@ build/cosim/%.so: benches/%.v $(SEQUENCER)
 	    $(SEQUENCER:%=../../../%) >vlnggen.txt 2>&1 || { cat vlnggen.txt; exit 1; }
 	@cp build/cosim/$*/$*.so $@
 
-# One line a cell in the form the test runner reads
-check-rings: views
+# One line a cell in the form the test runner reads.  The check judges
+# the GDS as built, so that a fault copy can build only the cells that it
+# changes; a GDS that is not there fails.
+check-rings:
 	@test -n "$(PYTHON_EXE)" || { echo "fail: rings: PYTHON_EXE is not set"; exit 1; }
+	@mkdir -p build/logs
 	@status=0; \
 	for entry in $(RINGED); do \
 	    cell=$${entry%%:*}; options=$$(echo $${entry#*:} | tr , ' '); \
