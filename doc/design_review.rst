@@ -13,7 +13,7 @@ Clocked Comparator: Design Review
 
 The comparator cuts the limited 10.7 MHz IF of the UHF proximity-link receiver to one bit at 3.84 MHz, behind the 330 Ohm termination of the IF filter. It is a StrongARM latch with a PMOS input pair in IHP SG13G2 at 1.2 V. The integration nodes P and Q are reset to VSS while CLK is low, and an SR latch holds each decision for a full clock period. A Verilog state machine searches a 5-bit sign-and-magnitude trim code while the radio mutes the IF, and decodes it into eight group enables that switch MIM capacitance onto P or Q. The layout will be drawn from Magic Tcl primitives (matched pair, current mirror, MIM array and guard ring), which the limiting amplifier of the next release will reuse.
 
-The plan of this design is *Clocked Comparator with Offset Trim, IHP SG13G2: Design Plan*, and every section number below refers to it. Findings R1 to R10 are those of *Design review of the comparator plan*, whose failing cases were worked out by hand calculation and small schematic-level ngspice probes, and their fixes are part of the plan. Cases S1 to S4 come from a second review of the plan, and the rule of each goes into the description of the part that it concerns. Findings L1, L3 and L4 come from the review of the layout plan in the same document. Findings P1 to P21 were found here while the primitives, the comparator schematic and its benches were built and characterised. No limit was eased for any of them.
+The plan of this design is *Clocked Comparator with Offset Trim, IHP SG13G2: Design Plan*, and every section number below refers to it. Findings R1 to R10 are those of *Design review of the comparator plan*, whose failing cases were worked out by hand calculation and small schematic-level ngspice probes, and their fixes are part of the plan. Cases S1 to S4 come from a second review of the plan, and the rule of each goes into the description of the part that it concerns. Findings L1, L3 and L4 come from the review of the layout plan in the same document. Findings P1 to P28 were found here while the primitives, the comparator schematic and its benches, and its layout were built and characterised. No limit was eased for any of them.
 
 ----------
 2 Findings
@@ -164,12 +164,12 @@ The findings, their severity, their fixes and the bench or row that will cover e
      - An unused trim group's plate net is tied to its node, so every parasitic of that net loads the node while the group is off and leaves it when the group is on. On the extracted ``mim_trim`` of commit c680794, PS3 carried 9.4 fF to VSS and 1.1 fF to the substrate against 10.6 fF from plate to plate, and the step bench gave a transfer that falls by 7.0 fF from code 7 to code 8 (DNL -16.1 LSB), while the plate-to-plate row mim_ratio passed at 1.42 %.
      - blocks trim_dnl, trim_step_max and offset_trimmed after extraction
      - The array is laid out and judged on the on-minus-off capacitance of each group. The switched plates lie in one row between the ring and a VSS shield row, so each unit loses the same share to VSS, with the groups apart and no tracks. Own step bench ``benches/mim_steps.sp`` with rows mim_monotonic, mim_dnl and mim_pq (``doc/primitives.md`` Section 11).
-     - Rows mim_monotonic (1), mim_dnl (-0.09 LSB), mim_pq (1e-14 fF) and mim_ratio (1.46 %) at 7 corners in ``signoff run signoff/primitives.toml`` at commit 280a185; the hand sum over the extracted capacitances in ``tests/benches/mim_steps.tcl``; the comparator's trim bench on the extracted array at 7 corners (``doc/sizing.md`` Section 9)
+     - Rows mim_monotonic (1), mim_dnl (-0.09 LSB), mim_pq (1e-14 fF) and mim_ratio (1.46 %) at 7 corners in ``signoff run signoff/primitives.toml`` at commit 280a185; the hand sum over the extracted capacitances in ``tests/benches/mim_steps.tcl``; the comparator's trim bench on the extracted array at 7 corners (``doc/sizing.md`` Section 9). On the extracted block of commit 4618855 the case returns through the routing: the plate net PS0 of the series LSB runs 19.9 um to its trim cell and carries about 3 fF, so the LSB weighs -1.44 mV at tt and rows trim_dnl (4.84 LSB at ff_hot) and trim_step_max (5.62 mV at ff_hot) are missed, on ``signoff/pending`` (``doc/layout.md`` Section 9)
    * - L4
      - An LSB sized at 1.2 mV at ss -40 C for an 18 mV range leaves the low codes 1.2 times the mean, a first step of 3.0 mV at ff 125 C, over the 2.5 mV of trim_step_max.
      - blocks trim_step_max
      - The trim is sized on the largest local step measured directly (steps 0 to 4 and 7 to 8 of both signs). On the extracted array the fixed count was derived again against that step at ff_hot and the decision time at ss_cold (P14).
-     - Row trim_step_max of the trim bench with the extracted array in place, 1.88 mV at ff_hot and within its row at 7 corners (``doc/sizing.md`` Section 9). At schematic level the row now stands on ``signoff/pending`` (4.19 mV at tt_hot), because the fixed count is derived on the extracted array
+     - Row trim_step_max of the trim bench with the extracted array in place, 1.88 mV at ff_hot and within its row at 7 corners (``doc/sizing.md`` Section 9). On the extracted block of commit 4618855 the row is missed at 3.75 mV to 5.62 mV (ff_hot) and gives no value at ss_cold, because the routed plate net of the LSB outweighs it (row L1); it stands on ``signoff/pending`` (``doc/layout.md`` Section 9)
    * - P13
      - With equal units the series LSB loses a larger share of its step than a whole unit, because its middle node floats and a whole plate carries half an LSB. Arrays that met mim_ratio (the LSB within 2 % of half a unit plate to plate) left the LSB step 13 % to 27 % short, and the comparator's trim DNL on them was 0.57 LSB to 0.81 LSB at every corner. Arrays whose LSB stepped right were 7 % to 10 % over half a unit plate to plate and failed mim_ratio.
      - blocks trim_dnl after extraction
@@ -185,7 +185,7 @@ The findings, their severity, their fixes and the bench or row that will cover e
      - The schematic-level CI run cost about 485 reference units held to two cores (108 minutes of wall time on the slower machine), and the extracted netlists of the layout add 10 % to 30 % a decision, its DRC, LVS and extraction and the rebuild of the fault copies. Every landing with the layout would have ended CI past 60 minutes.
      - CI over its time limit on every landing
      - The trim decode moved into the state machine's RTL (P15). The offset and trim benches run a self-timed clock with a 3.5 ns reset phase (P16), approximations chained without load periods, narrower windows and mirrored windows for the negative trim codes. The current and kickback benches are stepped by the truncation error (P17), and the decision bench runs shorter transients (``doc/sizing.md`` Section 10).
-     - The CI run of a clean clone of commit bacad80 held to two cores with an empty HOME: 26 min 3 s of wall time and 2,707 CPU s, 128 reference units (119 to 149 over six reference runs beside it), 855 passed and 0 failed (``doc/sizing.md`` Section 10.8)
+     - The CI run of a clean clone of commit bacad80 held to two cores with an empty HOME: 26 min 3 s of wall time and 2,707 CPU s, 128 reference units (119 to 149 over six reference runs beside it), 855 passed and 0 failed (``doc/sizing.md`` Section 10.8). With the wired block, its DRC, LVS, extraction, benches on the extracted netlist and the faults that rebuild it, a clean clone of commit f313eb8 on 8 cores took 30 min 24 s and 7,150 CPU s, about 314 reference units, over the 250 allowed: this case is open again (``doc/layout.md`` Section 12)
    * - P15
      - The sign-and-magnitude decoder was 50 of the 111 transistors of the block and static in almost every decision, yet it took about a quarter of every transient: the nominal offset run at tt took 15.5 CPU s with it and 11.5 CPU s without it.
      - blocks the CI cost, before and after extraction
@@ -221,12 +221,47 @@ The findings, their severity, their fixes and the bench or row that will cover e
      - systematic offset of the latch
      - Each dummy stands on a diffusion island of its own, tied wholly to the source beside it. The halves now match to under 1e-13 %, and the dummies add about 0.8 fF as drawn to each of P and Q. The pair_balance row now holds the source term of a pair with a source a half.
      - Row pair_balance at 7 corners (``signoff/primitives.toml``)
+   * - P22
+     - The wired comparator failed its own guard-ring check: every p+ ring on VSS carried the labels S and VSS, because the latch NMOS pair's port S, wired to VSS in the block, kept its label in the flattened GDS.
+     - false failure of check-rings on the intact block
+     - The guard-ring check reads the labels of the checked cell only, since a placed cell's port label names that cell's port. The outer ring is the block's guard ring; the check passes on the intact block and fails without the outer ring, because no p+ ring on VSS then holds every gate and the inner rings of the pair cells carry no label of the block. LVS is not relied on for the fault.
+     - Case ring_sub_label of ``tests/checks/guard_ring.tcl``; ``make check-rings`` (rings_comparator passes); fault entry ring_removed_comparator in ``signoff/comparator.toml``, caught by the check (``doc/layout.md`` Section 11)
+   * - P23
+     - The LSB-doubled patch changed only the schematic, whose unit count the array's script then refused, so a fault entry that rebuilds the layout would have failed in the build rather than in the trim rows.
+     - fault entries lsb_doubled and lsb_doubled_step not judged on the layout
+     - The patch doubles the series units in the array's map as well, and both entries rebuild the views in the fault copy (``make -s views``). While the clean extracted block misses trim_dnl and trim_step_max, the entries can catch nothing and stand on ``signoff/pending``.
+     - Fault entries lsb_doubled and lsb_doubled_step; the patched array and comparator were built once by hand in a copy (box 30.32 um by 45.30 um)
+   * - P24
+     - Two vias of one net placed by separate paths, or by one path that jogged between forced lines closer than the pitch, stood 0.18 um to 0.21 um apart: five V2.b markers in the kit's DRC. A Via1 landing on a 0.22 um terminal stuck 5 nm out of it and left a notch of 0.16 um to the terminal's own metal (M1.b).
+     - DRC of the wired block
+     - A via's cut is kept the cut space from every other cut of its own net too, a path remembers its last via, forced lines under 10 nm apart are one, and a Via1 landing stays inside a terminal that can hold it and sits on the middle of one that cannot.
+     - Row drc of ``signoff run signoff/comparator.toml`` (passes); cases via_space, bar_just_near and wide_bar_near of ``tests/generators/route.tcl``
+   * - P25
+     - After extraction the decision at ss_cold does not settle within the bench's window (5.47 ns at ss_hot), and the kickback reaches 5.62 mV at ff_cold. P and Q carry 33.5 fF and 33.4 fF, about 20 fF more than the wiring estimate assumed, most of it inside the cells: the input pair's drain and gate buses to its tail bus (3.3 fF and 4.6 fF each) and the dummies of the latch PMOS pair, extracted with 3.38 um2 of diffusion on P and on Q.
+     - misses decision_time and kickback
+     - None in this step. The pair's bus order and the dummies' tie must be reworked, or the sizes set against the extracted cells; the wiring estimate must add the cells' own extracted wiring.
+     - Rows decision_time and kickback on ``signoff/pending`` with their figures (``doc/layout.md`` Section 9)
+   * - P26
+     - After extraction the systematic offset is -5.25 mV to -9.25 mV at the 7 corners. P, XA and their wires couple more to T and CLKB than Q and XB do (P to T 4.60 fF against 3.41 fF, P to CLKB 1.94 fF against 1.03 fF), because the point-symmetric array lies over a mirror-symmetric core and the router cannot give every net its mirror image.
+     - misses systematic_offset, eats trim range (offset_trimmed)
+     - The matched nets take their partner's mirrored paths, and P and Q meet the pair's drain buses at their outer ends: the offset went from -8.75 mV to -14.75 mV down to -5.25 mV to -9.25 mV. Four variants were measured (``doc/layout.md`` Section 9). A layout whose two sides load P and Q alike is open.
+     - Row systematic_offset on ``signoff/pending``; case mirror_partner of ``tests/generators/route.tcl``
+   * - P27
+     - The series LSB weighs -1.44 mV at tt after extraction: its plate net runs from the via point in the core to the group 0 cell 7 um away and loads P (Q) with about 3 fF while the group is off, more than the LSB's own 0.3 fF.
+     - misses trim_dnl, trim_step_max, trim_search_error and offset_trimmed
+     - None in this step. The group 0 cells must stand at their via points, or the LSB must move to where its cell can stand.
+     - Rows trim_dnl, trim_step_max, trim_search_error and offset_trimmed on ``signoff/pending`` (``doc/layout.md`` Section 9)
+   * - P28
+     - The hand figure of a routed wire and the extraction were never compared, so a per-length table wrong by a factor of 2, or wires that the extraction missed, would have passed unseen.
+     - trust in every wiring figure of the layout guide
+     - ``tests/benches/wire_capacitance.tcl`` takes INP's block wiring (the block's extracted total less the input pair's gate bus alone) against the hand figure from the routed boxes and the process specification, within a factor of 1.5 either way.
+     - Case inp_extracted: 1.877 fF extracted against 1.278 fF by hand (ratio 1.47) at commit 4618855; cases ratio_149, ratio_151, ratio_068 and ratio_066 at the bounds
 
 ------------
 3 Work items
 ------------
 
-The foundation, the mirror and MIM array work, the comparator schematic and the trim search are built. They contain the repository, the Makefile and CI, the matched-pair, current-mirror, MIM-array and guard-ring Magic Tcl generators, their cells signed off alone in signoff/primitives.toml, the guard-ring check, the primitive benches, the comparator schematic with its decision, offset, current, kickback and trim benches, the trim state machine with its Icarus tests, the co-simulated offset and trim benches, the two faults of the trim and the CI cost work with the trim decode in the state machine. The comparator is placed from its own cells, with the wiring estimated from the placement, but not wired. The held-code temperature study of S3 and the wiring, LVS and extraction of the block are not built, so every comparator figure above is a schematic-level one or one of the wiring estimate. The work items are built in the following order.
+The foundation, the mirror and MIM array work, the comparator schematic and the trim search are built. They contain the repository, the Makefile and CI, the matched-pair, current-mirror, MIM-array and guard-ring Magic Tcl generators, their cells signed off alone in signoff/primitives.toml, the guard-ring check, the primitive benches, the comparator schematic with its decision, offset, current, kickback and trim benches, the trim state machine with its Icarus tests, the co-simulated offset and trim benches, the two faults of the trim and the CI cost work with the trim decode in the state machine. The comparator is placed from its own cells, wired, and signed off whole on its extracted netlist, where it misses seven rows (P25 to P27). The held-code temperature study of S3 is not built. The work items are built in the following order.
 
 ======================  ========================================================================================
 Work item               Contents

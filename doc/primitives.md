@@ -99,15 +99,15 @@ The ring carries contacts along every side and continuous Metal1 over its whole 
 
 ## 6 Guard-ring check
 
-`checks/guard_ring.py` is a KLayout Python script, run as `$PYTHON_EXE checks/guard_ring.py GDS CELL --ground NET --supply NET`, with either option or both. It reads the layer numbers from the PDK's KLayout layer properties and takes p+ taps, n+ taps and gates as the PDK's LVS deck does (an n+ tap is Activ without pSD inside NWell, because Magic writes no nSD layer). The net of a ring is found by extraction from Cont up to TopMetal2 and the labels on the metal text layers.
+`checks/guard_ring.py` is a KLayout Python script, run as `$PYTHON_EXE checks/guard_ring.py GDS CELL --ground NET --supply NET`, with either option or both. It reads the layer numbers from the PDK's KLayout layer properties and takes p+ taps, n+ taps and gates as the PDK's LVS deck does (an n+ tap is Activ without pSD inside NWell, because Magic writes no nSD layer). The net of a ring is found by extraction from Cont up to TopMetal2 and the labels on the metal text layers. Only the labels of the checked cell itself count: in a block such as the comparator, a placed cell's port label names that cell's port (the latch pair's S, which the block wires to VSS), not the block's net.
 
 With `--ground NET` the cell passes only if one closed p+ tap ring on NET encloses every gate of the cell. With `--supply NET` every NWell that holds a PMOS gate must be enclosed by a closed n+ tap ring on NET that encloses every PMOS gate of that well, and a cell without PMOS must still hold one closed n+ ring on NET. Tap sides that meet only at a corner point count as open. A ring that carries no label, or any label besides NET, is on the wrong net. The script prints one line for each problem with its place in um and a last line that ends in `pass` or `fail (N problems)`, and it exits 0 only on a pass. A missing file, a GDS that is cut or garbled, a cell that is not in the file, an unknown option and any exception end it with exit code 2 and a message.
 
 `make check-rings` runs it on every cell that carries a ring, with VSS as the ground net and, for PMOS cells and the lone n+ ring, VDD as the supply net. For the two lone ring cells this check stands in for LVS, which signoff refuses on a schematic with no device; their LVS items stay on `signoff/pending` as 'tool:' rows.
 
-Its tests (`tests/checks/guard_ring.tcl`) draw small cells with Magic scripts in `tests/cases/` at test time, from the same ring and device generators, and run the check on each. The cases are an intact ring, a gap of one grid step (5 nm) across the tap, a device one grid step outside the ring, the ring labelled VDD, a PMOS in its well inside both rings, a well ring with a gap, and a missing file, a GDS cut in half, a GDS without its last record, a text file and an absent cell name. Further cases found by probing are a device on the inner edge of the ring and one touching its outer edge, two ring sides that meet at a corner point, poly across the ring, a ring with no label or with two, a label on Metal2 through a via and on a floating Metal2, two rings around two device groups (in both orders), and a well ring on the wrong net or on one side only. The corner case passed at first, because KLayout joined the two sides into one closed ring, and the check was changed to keep such sides apart.
+Its tests (`tests/checks/guard_ring.tcl`) draw small cells with Magic scripts in `tests/cases/` at test time, from the same ring and device generators, and run the check on each. The cases are an intact ring, a gap of one grid step (5 nm) across the tap, a device one grid step outside the ring, the ring labelled VDD, a PMOS in its well inside both rings, a well ring with a gap, and a missing file, a GDS cut in half, a GDS without its last record, a text file and an absent cell name. Further cases found by probing are a device on the inner edge of the ring and one touching its outer edge, two ring sides that meet at a corner point, poly across the ring, a ring with no label or with two, a label on Metal2 through a via and on a floating Metal2, two rings around two device groups (in both orders), a well ring on the wrong net or on one side only, and a ring whose metal also carries the port label of a placed subcell. The corner case passed at first, because KLayout joined the two sides into one closed ring, and the check was changed to keep such sides apart.
 
-A GDS whose bytes are changed inside a shape but whose records stay well formed is judged on the shapes that it then holds, so such damage is not found. The planted fault `tests/faults/ring_removed.patch` removes the substrate ring from the NMOS pair cells, and the `[[fault]]` entry of `signoff/primitives.toml` shows `make check-rings` failing on it.
+A GDS whose bytes are changed inside a shape but whose records stay well formed is judged on the shapes that it then holds, so such damage is not found. The planted fault `tests/faults/ring_removed.patch` removes the substrate ring from the NMOS pair cells, and the `[[fault]]` entry of `signoff/primitives.toml` shows `make check-rings` failing on it. `tests/faults/ring_removed_comparator.patch` drops the comparator's outer ring, and its entry in `signoff/comparator.toml` shows the check failing on the built block (the layout guide, Section 11).
 
 ## 7 Cells
 
