@@ -94,7 +94,7 @@ The findings, their severity, their fixes and the bench or row that will cover e
      - The correction of a held code follows I/gm (about 1.7 times from -40 C to 125 C in weak inversion) while threshold mismatch does not. An offset of 15 mV trimmed at 125 C leaves about 6 mV at -40 C.
      - blocks offset_trimmed
      - Offset measured with a code held from another temperature. The datasheet states the temperature change after which the radio must mute the IF and search again.
-     - not built yet: the offset bench of the trim search work, and the datasheet of the hand-over work. The rule goes into the description of the part, and the case stands on signoff/pending
+     - Fails: a code searched at 27 C and held misses offset_trimmed's +-3 mV at -40 C and at 125 C. No bench holds a code across temperature, and the temperature change needing a new search is not given (signoff/pending)
    * - S4
      - Steps computed from single-bit weights are wrong at the carries, because each step scales with added capacitance over node capacitance and weights do not add. A perfect array with a 36 fF node, a 1.1 fF LSB and a 2.5 mV first step shows -0.54 LSB of DNL from 7 to 8, while 0.6 fF of wiring on bit 3 hides a true step of 3.2 mV.
      - blocks trim_step_max and trim_dnl
